@@ -1,0 +1,252 @@
+Design review table
+===================
+
+TowPixel is a time-to-saturation HDR pixel for SKY130, drawn by the project's
+Magic primitive library. Before any design work, the design review of the plan
+found nine faults in the architecture plan, and a second review of the plan
+found four more cases. Use this table when you build a part of the pixel. It
+tells you, for each fault, what the plan changed and which test or signoff row
+will show the fix in a run.
+
+The table was written from the architecture plan, the design review of the plan
+and the four cases of the second review. Nothing named here was run to write
+it. The design review's figures come from its probe circuits on the PDK's
+models. The second review's figures are hand calculations, and nothing was
+simulated for them.
+
+Almost none of the tests exist yet. Today the primitive library has nfet and
+pfet current mirrors and substrate and n-well guard rings (``layout/prims/``).
+The model, the pixel cells and the pixel testbenches do not exist.
+``signoff/pixel.toml`` lists the cells and benches with no layout and no decks
+yet, and every row of the specification stands on ``signoff/pending``. A key
+such as ``unbuilt:bench:params`` is the pending row of a part that is not built
+yet. A key such as ``pixel:spec:swing`` is signoff's row of the specification.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 25 7 25 28
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+   * - 1
+     - DR and handover SNR cannot both pass
+     - The first plan's inputs give 29.6 dB of handover SNR at tt, 27 °C,
+       1.62 V, not 31 dB. At ff with low MiM capacitance
+       DR1 + 20 log(ΔV2 / σ_V2) is 129 dB, below the 130 dB that both rows
+       need, so no ramp setting passes. A fixed imax with each corner's own
+       well re-tunes the ramp per corner and flatters DR by 1.3 dB.
+     - blocker
+     - The budget is made at ff (low C), 27 °C. MS1 and MS2 are W 2 µm,
+       L 1 µm, the column sink is long, the diode is 1 µm and CHOLD is about
+       90 fF for about 1 dB of margin. One ramp (Vmin, ΔV2, t_min) holds for
+       every corner, and imax = q_ef / t_min per corner. The planned sum is
+       132 dB.
+     - Not built yet. The model test that reproduces 29.6 dB from the first
+       plan's inputs (``unbuilt:model:budget``). The params bench with the
+       model at tt, ss and ff, -40 °C and 27 °C, 1.62 V, printing DR, SNR_h
+       and their sum (``unbuilt:bench:params``), for
+       ``pixel:spec:dynamic_range`` and ``pixel:spec:handover_snr``.
+   * - 2
+     - The comparator's input device loads PD
+     - The PD-side lvt device (W 2 µm, L 1 µm) sits in triode while PD is
+       above VCOMP. C_pd is 38 fF to 40 fF against 25 fF without it, so read
+       noise is 54 e to 79 e, and C_pd changes by 5 fF over the swing.
+       Turning the comparator on after reset pulled PD down by 0.2 V.
+     - blocker
+     - The PD side adds a small capacitance that stays nearly constant (a
+       small device, a bootstrapped input or a buffered copy of PD). The
+       comparator stays biased through reset. C_pd is measured in the
+       integration state with the comparator attached.
+     - Not built yet. The C_pd bench with a known current into PD and the
+       comparator attached, at reset and at the trip, with the
+       reset-then-enable transient (``unbuilt:bench:cpd``, on
+       ``unbuilt:cell:comparator``). The noise bench on the extracted C_pd at
+       tt, ss and ff (``unbuilt:bench:noise``), for
+       ``pixel:spec:read_noise``.
+   * - 3
+     - Read noise is above 50 e at ss, 85 °C
+     - .noise of the OUT1 chain with MS1 at W 1 µm, L 0.5 µm, a 1 µA sink
+       and 2 pF gave 164 µV to 188 µV, mostly 1/f, against 135 µV planned.
+       At ss, 85 °C with high MiM capacitance this is 52 e to 58 e.
+     - serious
+     - MS1 and MS2 at W 2 µm, L 1 µm (105 µV to 111 µV in the probe) and a
+       long-L column sink.
+     - Not built yet. The noise bench at ss, 85 °C, 1.62 V with the column
+       mirror as drawn (``unbuilt:bench:noise``, on
+       ``unbuilt:cell:column_bias``), for ``pixel:spec:read_noise``.
+   * - 4
+     - PD is read above VDD in the reset sample
+     - Reset release lifts PD by 20 mV to 40 mV and the SEL edge by 80 mV
+       more. The drain-side follower then has 41 mV across it, and INL over
+       0.5 V is 2.5 % to 3.2 % at ss, -40 °C and 85 °C, both supplies.
+     - serious
+     - Both reset devices are fed from VRST = VDD - 0.15 V and stay
+       complementary, and VCOMP = VRST - 0.55 V. The probe then gave 0.24 %
+       to 0.54 %.
+     - Not built yet. The integration bench as a transient with real RST,
+       RST_B and SEL edges and the sinks on, at ss, -40 °C and 85 °C,
+       1.62 V and 1.98 V (``unbuilt:bench:integration``), for
+       ``pixel:spec:swing`` and ``pixel:spec:inl``. The delete_pfet_reset
+       fault, which must fail ``pixel:spec:swing``
+       (``unbuilt:fault:delete_pfet_reset``).
+   * - 5
+     - The comparator pair is in triode at the trip on cold corners
+     - A pfet_01v8 diode load sits near 0.55 V at -40 °C and leaves the pair
+       0 V to 0.1 V. The trip point moved +78 mV at ff, -40 °C, 1.62 V, so
+       all 40 Monte Carlo samples would miss the ±50 mV limit.
+     - serious
+     - A pfet_01v8_lvt mirror load of at least 8 µm² per device, and a
+       headroom of at least 0.15 V at ss and ff, -40 °C, 1.62 V.
+     - Not built yet. The trip bench at ss and ff, -40 °C, 1.62 V, nominal
+       and 40 samples (``unbuilt:bench:trip``), for
+       ``pixel:spec:mc_trip_error``. The comparator DC bench printing the
+       first-stage output at balance (``unbuilt:bench:comparator``).
+   * - 6
+     - The comparator cannot drive the gate at 1.98 V
+     - The pair's low output equals its tail, 0.82 V to 0.95 V at 1.98 V. A
+       plain inverter after it drew 17.6 µA to 70 µA per pixel, and with a
+       1:1 inverter the transmission gate never closed at ff, 85 °C, 1.98 V.
+     - serious
+     - A pfet common-source stage loaded by a sink from VBN, then an
+       inverter. The probe gave rail-to-rail outputs at six corners, about
+       0.3 µA per pixel and a trip error under 1.4 mV.
+     - Not built yet. The trip bench at ff, 85 °C and tt, 27 °C, 1.98 V,
+       printing the trip error and the pixel's supply current during
+       integration (``unbuilt:bench:trip``).
+   * - 7
+     - ngspice's default gmin swamps the dark current
+     - With the default gmin of 1e-12 S a PD node reads 2.3 pA of dark
+       current at -40 °C and 27 °C, against 6.9 fA with gmin 1e-20. A dark
+       pixel trips in 5 ms, and the diode's shot noise reads 130 times too
+       high.
+     - serious
+     - Every configuration and every deck sets gmin to 1e-18 or lower. A
+       bench figure compares the DC dark current of the extracted PD net at
+       27 °C with js · A + jsw · P within 10 %.
+     - The option exists. ``signoff/primitives.toml`` and
+       ``signoff/pixel.toml`` set ``[spice] options = "gmin=1e-18"``.
+       Not built yet. The dark-current figure of the params bench
+       (``unbuilt:bench:params``), and the trnoise check at 10 fA against
+       .noise and 3.2e-33 A²/Hz in the full-length benches outside CI
+       (``unbuilt:bench:trnoise``).
+   * - 8
+     - Dark current was understated, and the hot rows fail from about 30 °C
+     - The plan scaled the diode by area and left out the sidewall term. The
+       PDK gives 6.8 fA at 27 °C and 3.4 pA at 85 °C for a 1.5 µm diode. DR
+       falls below 100 dB just above 28 °C to 31 °C, and at 85 °C the
+       handover current q_ef / t_int - i_d is negative, which the model's
+       formula cannot evaluate.
+     - serious
+     - i_d is taken from a DC bench of the extracted PD net. The DR and
+       handover SNR rows have hot twins at 40 °C, 55 °C and 85 °C, so the
+       whole failing band is measured and printed. The model handles a zero
+       or negative handover current and a small negative i_d. Case 4 below
+       changes the rule for a zero or negative handover current.
+     - Not built yet. Model cases at i_d · t_int of 0.99 and 1.01 times q_ef
+       and at i_d = 3.4 pA (``unbuilt:model:pixel``). The params bench at
+       40 °C, 55 °C and 85 °C printing finite figures
+       (``unbuilt:bench:params``), for ``pixel:spec:dynamic_range_hot`` and
+       ``pixel:spec:handover_snr_hot``.
+   * - 9
+     - The half_hold_cap fault is caught only inside a narrow margin
+     - Halving CHOLD costs about 2.4 dB of handover SNR in the fixed budget.
+       A design with more margin at every corner passes with half the
+       capacitor, and a logarithmic ramp would leave about 30 dB of margin.
+       While the row fails on the clean copy, signoff cannot count the fault.
+     - serious
+     - The thesis's ramp stays the binding operating mode, and the
+       logarithmic ramp is a datasheet option. CHOLD is the smallest MiM with
+       about 1 dB of margin at the worst binding corner. The fault's computed
+       cost is written down, the fault is listed as a miss if the finished
+       design has more margin, and CHOLD is never shrunk to catch it.
+     - Not built yet. The params bench printing SNR_h with full and half
+       CHOLD at ff, 27 °C (``unbuilt:bench:params``). The half_hold_cap fault,
+       which must fail ``pixel:spec:handover_snr``
+       (``unbuilt:fault:half_hold_cap``).
+
+Cases of the second review
+--------------------------
+
+Each case concerns a part that does not exist yet. The rule it asks for is
+written below into the description of that part, and the case stands on the
+pending list under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 35 17 15 30
+
+   * - No.
+     - Case
+     - Where in the plan
+     - Status
+     - What covers it
+   * - 1
+     - The SEL edge at readout can un-trip the comparator and overwrite the
+       held ramp value. The comparator has no latch, and the transmission
+       gate closes whenever PD is above VCOMP. A photocurrent 5 % above
+       handover trips at 28.6 ms and is only 27 mV below VCOMP at 30 ms. The
+       SEL edge of finding 4 lifts PD above VCOMP, CMP goes high again and
+       HOLD follows VTS. If the ramp has returned to Vmax, OUT2 reads about
+       60 times too bright. No row catches it.
+     - Pixel circuit, and Operation (Trip, Readout)
+     - Not built yet. The pixel does not exist (``unbuilt:cell:pixel``).
+     - Rule for the pixel. A global control forces every transmission gate
+       open from t_int, before any SEL edge, until the next reset. A bench
+       reads OUT2 for trips just before t_int. Pending key
+       ``unbuilt:case:sel_untrip``.
+   * - 2
+     - OUT2 has no offset reference, though its errors exceed the handover
+       signal. The handover signal on HOLD is 0.6 V x 465 µs / 30 ms =
+       9.3 mV. The SEL edge charge of about 2 fC on a floating 90 fF HOLD is
+       about 22 mV, and the threshold spread of MS2 is about 3 mV. A pixel
+       tripped at handover can read about three times its value with about
+       30 % spread.
+     - Operation (Readout), Plan budget (σ_V2, handover SNR), Benches and
+       figures
+     - Not built yet. The pixel, the model and the params bench do not
+       exist.
+     - Rule for the readout. Each pixel gets an OUT2 reference read with HOLD
+       floating at known VTS levels, and the reference is subtracted from
+       OUT2. Its noise enters σ_V2. A gated figure gives the corrected OUT2
+       transfer error near handover. Pending key
+       ``unbuilt:case:out2_reference``.
+   * - 3
+     - Dynamic range is computed from the follower's linear swing, not from
+       the charge at the trip. The budget sets q_ef = C_pd · ΔV_lin, but the
+       pixel trips at VCOMP. At 1.98 V a linear swing of 0.91 V makes imax
+       0.91 / 0.55 times too high (+4.4 dB). At ff, 1.62 V a swing of 0.65 V
+       adds 1.5 dB, more than the 1.0 dB margin.
+     - Operation (VCOMP, imax), Plan budget (q_ef), Benches and figures
+       (swing, params)
+     - Not built yet. The model and the integration and params benches do
+       not exist.
+     - Rule for the model and the benches. q_ef is the charge collected from
+       reset release to the actual comparator trip. One VCOMP rule holds for
+       all corners, and the linear swing must cover the trip point. Pending
+       key ``unbuilt:case:trip_charge``.
+   * - 4
+     - The hot handover row can pass at 85 °C, where the pixel has no
+       handover. At 85 °C i_d is 2.0 pA and q_ef / t_int is 0.46 pA. The
+       substitute iph = q_ef / t_int gives about 31 dB, which passes the
+       row.
+     - Temperature (model rule for zero or negative handover current)
+     - Not built yet. The model does not exist (``unbuilt:model:pixel``).
+     - Rule for the model. When q_ef / t_int - i_d is zero or negative,
+       ``params.handover_snr_db`` is a failing value, and the substitute SNR
+       is printed under another name that no row uses. Pending key
+       ``unbuilt:case:hot_handover``.
+
+Keeping the table current
+-------------------------
+
+You keep this table current. When later work adds a model, cell, bench or
+fault named here, you replace its "Not built yet" entry with the name of the
+test and the run that gives its figure, and its key leaves the pending list. A
+change to a fix in the plan goes into the same row in the same change.
