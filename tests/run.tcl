@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source tests/verdict.tcl
 
 # Run every test file and both sign-off configurations, or only the named test files
 set tests [lsort [glob -nocomplain tests/test_*.tcl]]
@@ -67,7 +68,7 @@ foreach configuration $configurations {
         puts "   $line"
     }
     set verdict [lindex $lines end]
-    if {[regexp {^SIGNOFF (PASS|OPEN) } $verdict]} {
+    if {[verdict_lets_run_go_on $verdict]} {
         incr passed
         puts "   pass signoff_$name: [lindex $verdict 1] in $seconds s"
     } else {

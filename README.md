@@ -86,7 +86,20 @@ A proc refuses an illegal parameter with an error that names the cell and the li
 | `subring_wide`, `nwring_wide` | rings | opening 5 x 3, width 0.5 |
 | `subring_pixel`, `nwring_pixel` | rings | opening 14 x 14, width 0.34 |
 
-The mirror bench `benches/mirror.sp` holds every output at the voltage of its reference, so the ratio error at equal drain voltage is a check of the drawn ratio. The limit is ±1 %.
+The mirror bench `benches/mirror.sp` holds every output at the voltage of its reference, so the ratio error at equal drain voltage is a check of the drawn ratio. Its limit is ±1 %. `tests/test_mirror_ratio.tcl` runs the same bench on the extracted netlists of `nmirror_multi` and `pmirror_load` at tt, 27 °C, and compares each output current with the hand figure from the drawn fingers (2 and 3 times the reference) within 2 %.
+
+The same bench gives the spread of each ratio over 40 mismatch samples at tt, ss and ff. These rows are stretch rows for the datasheet, so they gate nothing. Each limit is the Pelgrom bound `gm/I · Avt · sqrt(1/A_ref + 1/A_out)` with the weak-inversion `gm/I` of 29.7 /V (n = 1.3 at 27 °C) and the kit's Vth constants of 3.36 mV·um (nfet_01v8) and 5.86 mV·um (pfet_01v8). The figures below are the worst corner of the run of `signoff run signoff/primitives.toml` on the commit that added them.
+
+| Cell | Output | Sigma of the ratio error | Bound |
+|---|---|---|---|
+| `nmirror_min` | OUT1 | 69.7 % | 40 % |
+| `nmirror_multi` | OUT1, OUT2 | 5.8 %, 4.7 % | 10 %, 9 % |
+| `nmirror_sink` | OUT1 to OUT4 | 4.6 % to 5.1 % | 8 % |
+| `pmirror_min` | OUT1 | 17.0 % | 70 % |
+| `pmirror_multi` | OUT1, OUT2 | 4.7 %, 3.8 % | 18 %, 16 % |
+| `pmirror_load` | OUT1, OUT2 | 4.6 %, 6.6 % | 11 %, 13 % |
+
+`nmirror_min` misses its bound by 1.7 times. At W 0.42 um and L 0.15 um the kit's nfet_01v8 model bins use a Vth constant of 7.356 mV·um and add voff and toxe mismatch, so the constant of 3.36 mV·um understates the spread of minimum nfets. Size matched nfets from a mismatch run, never from that constant.
 
 signoff's lvs fails a cell whose schematic holds no device, and a guard ring is only wires. The six ring cells therefore stand on `signoff/pending` with a reason that starts with `tool:`, and `layout/checks/ring_net.tcl` stands in. It extracts a ring with Magic and passes only when the ring is one net, its port, with no device.
 
