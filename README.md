@@ -99,7 +99,7 @@ The same bench gives the spread of each ratio over 40 mismatch samples at tt, ss
 | `pmirror_multi` | OUT1, OUT2 | 4.7 %, 3.8 % | 18 %, 16 % |
 | `pmirror_load` | OUT1, OUT2 | 4.6 %, 6.6 % | 11 %, 13 % |
 
-`nmirror_min` misses its bound by 1.7 times. At W 0.42 um and L 0.15 um the kit's nfet_01v8 model bins use a Vth constant of 7.356 mV·um and add voff and toxe mismatch, so the constant of 3.36 mV·um understates the spread of minimum nfets. Size matched nfets from a mismatch run, never from that constant.
+`nmirror_min` misses its bound by 1.7 times. The kit's nfet_01v8 model bin for W 0.42 um and L 0.15 um adds voff mismatch of 7 mV·um and toxe mismatch to the Vth term of 3.356 mV·um. For one finger that is 28 mV of voff spread against 13.4 mV of Vth spread. The Vth constant alone therefore understates the spread of minimum nfets. Size matched nfets from a mismatch run, never from that constant.
 
 signoff's lvs fails a cell whose schematic holds no device, and a guard ring is only wires. The six ring cells therefore stand on `signoff/pending` with a reason that starts with `tool:`, and `layout/checks/ring_net.tcl` stands in. It extracts a ring with Magic and passes only when the ring is one net, its port, with no device.
 
