@@ -27,6 +27,13 @@ ehold_nsink_3 nsink_hold3 0 nsink_ref 0 1
 vmeter_nsink_4 nsink_hold4 nsink_out4 0
 ehold_nsink_4 nsink_hold4 0 nsink_ref 0 1
 
+iref_nwide vdd nwide_ref 50u
+xnwide nwide_ref nwide_out1 nwide_out2 0 nmirror_wide
+vmeter_nwide_1 nwide_hold1 nwide_out1 0
+ehold_nwide_1 nwide_hold1 0 nwide_ref 0 1
+vmeter_nwide_2 nwide_hold2 nwide_out2 0
+ehold_nwide_2 nwide_hold2 0 nwide_ref 0 1
+
 * pfet mirrors source their reference into ground
 iref_pmin pmin_ref 0 5u
 xpmin pmin_ref pmin_out1 vdd pmirror_min
@@ -47,6 +54,11 @@ ehold_pload_1 pload_hold1 0 pload_ref 0 1
 vmeter_pload_2 pload_out2 pload_hold2 0
 ehold_pload_2 pload_hold2 0 pload_ref 0 1
 
+iref_podd podd_ref 0 20u
+xpodd podd_ref podd_out1 vdd pmirror_odd
+vmeter_podd_1 podd_out1 podd_hold1 0
+ehold_podd_1 podd_hold1 0 podd_ref 0 1
+
 .control
 op
 let nmirror_min_out1_error_pct = 100 * (i(vmeter_nmin_1) / (1 * 10u) - 1)
@@ -56,6 +68,8 @@ let nmirror_sink_out1_error_pct = 100 * (i(vmeter_nsink_1) / (1 * 1u) - 1)
 let nmirror_sink_out2_error_pct = 100 * (i(vmeter_nsink_2) / (1 * 1u) - 1)
 let nmirror_sink_out3_error_pct = 100 * (i(vmeter_nsink_3) / (1 * 1u) - 1)
 let nmirror_sink_out4_error_pct = 100 * (i(vmeter_nsink_4) / (1 * 1u) - 1)
+let nmirror_wide_out1_error_pct = 100 * (i(vmeter_nwide_1) / (1 * 50u) - 1)
+let nmirror_wide_out2_error_pct = 100 * (i(vmeter_nwide_2) / (4 * 50u) - 1)
 let pmirror_min_out1_error_pct = 100 * (i(vmeter_pmin_1) / (1 * 5u) - 1)
 let pmirror_multi_out1_error_pct = 100 * (i(vmeter_pmulti_1) / (1 * 10u) - 1)
 let pmirror_multi_out2_error_pct = 100 * (i(vmeter_pmulti_2) / (2 * 10u) - 1)
@@ -63,7 +77,10 @@ let pmirror_load_out1_error_pct = 100 * (i(vmeter_pload_1) / (3 * 2u) - 1)
 let pmirror_load_out2_error_pct = 100 * (i(vmeter_pload_2) / (1 * 2u) - 1)
 print nmirror_min_out1_error_pct nmirror_multi_out1_error_pct nmirror_multi_out2_error_pct
 print nmirror_sink_out1_error_pct nmirror_sink_out2_error_pct nmirror_sink_out3_error_pct nmirror_sink_out4_error_pct
+print nmirror_wide_out1_error_pct nmirror_wide_out2_error_pct
 print pmirror_min_out1_error_pct pmirror_multi_out1_error_pct pmirror_multi_out2_error_pct
 print pmirror_load_out1_error_pct pmirror_load_out2_error_pct
+let pmirror_odd_out1_error_pct = 100 * (i(vmeter_podd_1) / (1 * 20u) - 1)
+print pmirror_odd_out1_error_pct
 .endc
 .end

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] lib.tcl]
 
-set mirrors {nmirror_min nmirror_multi nmirror_sink pmirror_min pmirror_multi pmirror_load}
+set mirrors {nmirror_min nmirror_multi nmirror_sink nmirror_wide pmirror_min pmirror_multi pmirror_load pmirror_odd}
 
 step "extracting the swept mirrors"
 if {[catch {exec signoff extract signoff/primitives.toml {*}$mirrors 2>@1} output]} {

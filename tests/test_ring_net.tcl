@@ -9,8 +9,8 @@ proc ring_net {layout port} {
 
 step "checking the swept rings"
 foreach {cell port} {
-    subring_min VSS subring_wide VSS subring_pixel VSS
-    nwring_min VDD nwring_wide VDD nwring_pixel VDD
+    subring_min VSS subring_wide VSS subring_pixel VSS subring_odd VSS
+    nwring_min VDD nwring_wide VDD nwring_pixel VDD nwring_odd VDD
 } {
     lassign [ring_net build/layout/$cell.mag $port] passed output
     check ring_net_$cell $passed $output

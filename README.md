@@ -79,12 +79,15 @@ A proc refuses an illegal parameter with an error that names the cell and the li
 | `nmirror_min` | mirror | nfet_01v8, W 0.42, L 0.15, 2 fingers, ratios 1 |
 | `nmirror_multi` | mirror | nfet_01v8, W 1, L 0.5, 4 fingers, ratios 1 2 |
 | `nmirror_sink` | mirror | nfet_01v8, W 1, L 2, 2 fingers, ratios 1 1 1 1, ring 0.5 |
+| `nmirror_wide` | mirror | nfet_01v8, W 5, L 0.15, 2 fingers, ratios 1 4 |
 | `pmirror_min` | mirror | pfet_01v8, W 0.42, L 0.15, 2 fingers, ratios 1 |
 | `pmirror_multi` | mirror | pfet_01v8, W 1, L 0.5, 4 fingers, ratios 1 2 |
 | `pmirror_load` | mirror | pfet_01v8, W 2, L 1, 2 fingers, ratios 3 1, ring 0.34 in a 20 x 6 opening |
+| `pmirror_odd` | mirror | pfet_01v8, W 0.655, L 0.185, 6 fingers, ratios 1, ring 0.175 |
 | `subring_min`, `nwring_min` | rings | opening 0.79 x 0.79, width 0.17 |
 | `subring_wide`, `nwring_wide` | rings | opening 5 x 3, width 0.5 |
 | `subring_pixel`, `nwring_pixel` | rings | opening 14 x 14, width 0.34 |
+| `subring_odd`, `nwring_odd` | rings | opening 1.235 x 2.005, width 0.175 |
 
 The mirror bench `benches/mirror.sp` holds every output at the voltage of its reference, so the ratio error at equal drain voltage is a check of the drawn ratio. Its limit is ±1 %. `tests/test_mirror_ratio.tcl` runs the same bench on the extracted netlists of `nmirror_multi` and `pmirror_load` at tt, 27 °C, and compares each output current with the hand figure from the drawn fingers (2 and 3 times the reference) within 2 %.
 
@@ -95,13 +98,17 @@ The same bench gives the spread of each ratio over 40 mismatch samples at tt, ss
 | `nmirror_min` | OUT1 | 69.7 % | 40 % |
 | `nmirror_multi` | OUT1, OUT2 | 5.8 %, 4.7 % | 10 %, 9 % |
 | `nmirror_sink` | OUT1 to OUT4 | 4.6 % to 5.1 % | 8 % |
-| `pmirror_min` | OUT1 | 17.0 % | 70 % |
-| `pmirror_multi` | OUT1, OUT2 | 4.7 %, 3.8 % | 18 %, 16 % |
-| `pmirror_load` | OUT1, OUT2 | 4.6 %, 6.6 % | 11 %, 13 % |
+| `nmirror_wide` | OUT1, OUT2 | 9.5 %, 6.6 % | 12 %, 10 % |
+| `pmirror_min` | OUT1 | 17.1 % | 70 % |
+| `pmirror_multi` | OUT1, OUT2 | 4.8 %, 4.2 % | 18 %, 16 % |
+| `pmirror_load` | OUT1, OUT2 | 4.1 %, 4.4 % | 11 %, 13 % |
+| `pmirror_odd` | OUT1 | 9.1 % | 29 % |
+
+A sample's mismatch follows its place in the deck, so a change of the bench moves these figures by about the spread of a 40-sample sigma, about 11 %.
 
 `nmirror_min` misses its bound by 1.7 times. The kit's nfet_01v8 model bin for W 0.42 um and L 0.15 um adds voff mismatch of 7 mV·um and toxe mismatch to the Vth term of 3.356 mV·um. For one finger that is 28 mV of voff spread against 13.4 mV of Vth spread. The Vth constant alone therefore understates the spread of minimum nfets. Size matched nfets from a mismatch run, never from that constant.
 
-signoff's lvs fails a cell whose schematic holds no device, and a guard ring is only wires. The six ring cells therefore stand on `signoff/pending` with a reason that starts with `tool:`, and `layout/checks/ring_net.tcl` stands in. It extracts a ring with Magic and passes only when the ring is one net, its port, with no device.
+signoff's lvs fails a cell whose schematic holds no device, and a guard ring is only wires. The eight ring cells therefore stand on `signoff/pending` with a reason that starts with `tool:`, and `layout/checks/ring_net.tcl` stands in. It extracts a ring with Magic and passes only when the ring is one net, its port, with no device.
 
 ```sh
 tclsh layout/checks/ring_net.tcl build/layout/subring_min.mag VSS
