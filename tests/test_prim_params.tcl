@@ -25,6 +25,7 @@ mirror_case pmirror_w_under_minimum refused -device pfet_01v8 -w 0.415
 mirror_case pmirror_l_under_minimum refused -device pfet_01v8 -l 0.145
 mirror_case mirror_fingers_at_minimum built -fingers 2
 mirror_case mirror_fingers_under_minimum refused -fingers 0
+mirror_case mirror_fingers_one refused -fingers 1
 mirror_case mirror_fingers_odd refused -fingers 3
 mirror_case mirror_fingers_garbled refused -fingers two
 mirror_case mirror_ratios_empty refused -ratios {}
