@@ -2,7 +2,7 @@
 
 TowPixel Layout Kit is a Magic primitive library in Tcl for SKY130, and the high-dynamic-range pixel tile that will be built from it. The pixel is a time-to-saturation (TS) pixel that works from 1.62 V to 1.98 V. Every layout is drawn from Tcl source by Magic, and the `signoff` command judges what is built against the locked specification in `signoff/pixel.limits.toml`.
 
-This release has the first primitives: nfet and pfet current mirrors, and substrate and n-well guard rings. The pixel, its comparator, the column bias and the 2x2 tile are not built yet. `signoff/pending` lists everything that is not built or not met.
+This release has the first primitives, which are nfet and pfet current mirrors and substrate and n-well guard rings. The pixel, its comparator, the column bias and the 2x2 tile are not built yet. `signoff/pending` lists everything that is not built or not met.
 
 ## Set-up
 
