@@ -75,12 +75,11 @@ let pmirror_multi_out1_error_pct = 100 * (i(vmeter_pmulti_1) / (1 * 10u) - 1)
 let pmirror_multi_out2_error_pct = 100 * (i(vmeter_pmulti_2) / (2 * 10u) - 1)
 let pmirror_load_out1_error_pct = 100 * (i(vmeter_pload_1) / (3 * 2u) - 1)
 let pmirror_load_out2_error_pct = 100 * (i(vmeter_pload_2) / (1 * 2u) - 1)
+let pmirror_odd_out1_error_pct = 100 * (i(vmeter_podd_1) / (1 * 20u) - 1)
 print nmirror_min_out1_error_pct nmirror_multi_out1_error_pct nmirror_multi_out2_error_pct
 print nmirror_sink_out1_error_pct nmirror_sink_out2_error_pct nmirror_sink_out3_error_pct nmirror_sink_out4_error_pct
 print nmirror_wide_out1_error_pct nmirror_wide_out2_error_pct
 print pmirror_min_out1_error_pct pmirror_multi_out1_error_pct pmirror_multi_out2_error_pct
-print pmirror_load_out1_error_pct pmirror_load_out2_error_pct
-let pmirror_odd_out1_error_pct = 100 * (i(vmeter_podd_1) / (1 * 20u) - 1)
-print pmirror_odd_out1_error_pct
+print pmirror_load_out1_error_pct pmirror_load_out2_error_pct pmirror_odd_out1_error_pct
 .endc
 .end

@@ -53,7 +53,7 @@ foreach test $tests {
     }
 }
 
-# Only PASS and OPEN let the run go on, and OPEN is not signed off
+# Run each sign-off configuration whole
 foreach configuration $configurations {
     puts "== signoff run $configuration"
     set name [file rootname [file tail $configuration]]
