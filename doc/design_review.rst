@@ -15,8 +15,13 @@ models. The second review's figures are hand calculations, and nothing was
 simulated for them.
 
 Almost none of the tests exist yet. Today the primitive library has nfet and
-pfet current mirrors and substrate and n-well guard rings (``layout/prims/``).
-The model, the pixel cells and the pixel testbenches do not exist.
+pfet current mirrors, common-centroid pairs, res_xhigh_po and cap_mim_m3_1
+arrays, and substrate and n-well guard rings (``layout/prims/``), with the
+geometry check for pairs and rings (``layout/checks/geometry.tcl``). The
+model, the pixel cells and the pixel testbenches do not exist. The pair proc
+takes nfet_01v8_lvt and pfet_01v8_lvt, which findings 5 and 6 ask of the
+comparator, and the pair bench gives the offset spread of the sizes in the
+primitive sweep, but no comparator size is chosen yet.
 ``signoff/pixel.toml`` lists the cells and benches with no layout and no decks
 yet, and every row of the specification stands on ``signoff/pending``. A key
 such as ``unbuilt:bench:params`` is the pending row of a part that is not built

@@ -9,9 +9,17 @@ namespace eval prim {
             model sky130_fd_pr__nfet_01v8 gate nmos diffusion ndiff contact ndiffc
             min_w 0.42 min_l 0.15 ring substrate rail VSS
         }
+        nfet_01v8_lvt {
+            model sky130_fd_pr__nfet_01v8_lvt gate nmoslvt diffusion ndiff contact ndiffc
+            min_w 0.42 min_l 0.15 ring substrate rail VSS
+        }
         pfet_01v8 {
             model sky130_fd_pr__pfet_01v8 gate pmos diffusion pdiff contact pdiffc
             min_w 0.42 min_l 0.15 ring nwell rail VDD
+        }
+        pfet_01v8_lvt {
+            model sky130_fd_pr__pfet_01v8_lvt gate pmoslvt diffusion pdiff contact pdiffc
+            min_w 0.42 min_l 0.35 ring nwell rail VDD
         }
     }
 

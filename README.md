@@ -2,7 +2,7 @@
 
 TowPixel Layout Kit is a Magic primitive library in Tcl for SKY130, and the high-dynamic-range pixel tile that will be built from it. The pixel is a time-to-saturation (TS) pixel that works from 1.62 V to 1.98 V. Every layout is drawn from Tcl source by Magic, and the `signoff` command judges what is built against the locked specification in `signoff/pixel.limits.toml`.
 
-This release has the first primitives, which are nfet and pfet current mirrors and substrate and n-well guard rings. The pixel, its comparator, the column bias and the 2x2 tile are not built yet. `signoff/pending` lists everything that is not built or not met.
+This release has the primitive library. It has nfet and pfet current mirrors, common-centroid differential pairs, res_xhigh_po resistor arrays, cap_mim_m3_1 capacitor arrays, substrate and n-well guard rings, and a geometry check for pairs and rings. The pixel, its comparator, the column bias and the 2x2 tile are not built yet. `signoff/pending` lists everything that is not built or not met.
 
 ## Set-up
 
@@ -19,11 +19,14 @@ CI runs `bash .ci/run`, which installs the system packages it uses, prints `sign
 
 ## Drawing a primitive
 
-Each primitive is a Tcl proc in the namespace `prim`, run by Magic in batch with the kit's magicrc. Each call writes exactly one cell to `FOLDER/NAME.mag` and its subcircuit to `FOLDER/NAME.spice`. The netlist is written from the parameters, never from the drawn shapes, so LVS compares two independent descriptions. Every port is labelled on met1 in the cell.
+Each primitive is a Tcl proc in the namespace `prim`, run by Magic in batch with the kit's magicrc. Each call writes exactly one cell to `FOLDER/NAME.mag` and its subcircuit to `FOLDER/NAME.spice`. The netlist is written from the parameters, never from the drawn shapes, so LVS compares two independent descriptions. Every port is labelled on metal in the cell, on met1 except for the MiM array.
 
 ```tcl
 source layout/prims.tcl
 prim::mirror -name my_sink -device nfet_01v8 -w 1 -l 2 -fingers 2 -ratios {1 1 1 1} -folder build/mine
+prim::pair -name my_pair -device nfet_01v8_lvt -w 1 -l 1 -fingers 4 -pattern ABBA -folder build/mine
+prim::res_array -name my_bias -w 0.35 -l 17 -segments 8 -folder build/mine
+prim::mim_array -name my_hold -w 3.2 -l 3.2 -rows 2 -columns 2 -folder build/mine
 prim::substrate_ring -name my_ring -inner {0 0 14 14} -width 0.34 -folder build/mine
 ```
 
@@ -36,9 +39,9 @@ Run such a script with `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.t
 | Parameter | Default | Meaning | Limit |
 |---|---|---|---|
 | `-name` | required | cell name | lower case letters, digits and underscores |
-| `-device` | `nfet_01v8` | `nfet_01v8` or `pfet_01v8` | |
+| `-device` | `nfet_01v8` | `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` or `pfet_01v8_lvt` | |
 | `-w` | required | width of one finger, um | 0.42 or more |
-| `-l` | required | gate length, um | 0.15 or more |
+| `-l` | required | gate length, um | 0.15 or more, 0.35 or more for `pfet_01v8_lvt` |
 | `-fingers` | 2 | fingers of the reference | even, 2 or more |
 | `-ratios` | `{1}` | output currents as whole multiples of the reference | at least one, each 1 or more |
 | `-ring` | 0.17 | width of the guard ring, um | 0.17 or more |
@@ -52,6 +55,70 @@ Output k has `fingers` times its ratio fingers. Each device has an even number o
 | `IREF` | reference drain and shared gate | reference drain and shared gate |
 | `OUT1` to `OUTn` | output drains | output drains |
 | rail | `VSS`, sources, substrate ring and dummy gates | `VDD`, sources, n-well ring and dummy gates |
+
+### Common-centroid pair
+
+`prim::pair` draws a differential pair whose halves A and B are interleaved in one row as ABBA, or in two rows as ABBA over BAAB. Each letter is a unit of two fingers that share their drain, so the sources of neighbouring units are shared and every drain lies inside its own unit. A dummy gate stands at each end of each row, tied to the rail, with its outer diffusion on the rail too. The gates of each unit join under the row and run down to the gate tracks, the drains run up to the drain tracks, and the sources run down to the source track. Every gate strap crosses both gate tracks and every drain strap crosses both drain tracks, so the two halves see the same wiring. In two rows the second row is the mirror image of the first, and li risers at the left end join the tracks of the two rows.
+
+| Parameter | Default | Meaning | Limit |
+|---|---|---|---|
+| `-name` | required | cell name | lower case letters, digits and underscores |
+| `-device` | `nfet_01v8` | `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` or `pfet_01v8_lvt` | |
+| `-w` | required | width of one finger, um | 0.42 or more |
+| `-l` | required | gate length, um | 0.15 or more, 0.35 or more for `pfet_01v8_lvt` |
+| `-fingers` | 4 | fingers of each half | a multiple of 4 for `ABBA`, of 8 for `ABBA/BAAB` |
+| `-pattern` | `ABBA` | `ABBA` or `ABBA/BAAB` | |
+| `-ring` | 0.17 | width of the guard ring, um | 0.17 or more |
+| `-folder` | `build/layout` | output folder | must exist |
+
+| Port | nfet pair | pfet pair |
+|---|---|---|
+| `GA`, `GB` | gates of halves A and B | gates of halves A and B |
+| `DA`, `DB` | drains of halves A and B | drains of halves A and B |
+| `S` | common source | common source |
+| rail | `VSS`, substrate ring and dummy gates | `VDD`, n-well ring and dummy gates |
+
+The cell carries two Magic properties for the geometry check. `centroid_halves` names the gate nets of the two halves and `guard_ring` names the kind of its ring. The mirror writes `guard_ring` too.
+
+### Resistor array
+
+`prim::res_array` draws res_xhigh_po segments side by side, 0.21 um apart, joined in series by li at alternate ends. A dummy segment tied to the ring stands at each end, and a substrate tap ring surrounds the row.
+
+| Parameter | Default | Meaning | Limit |
+|---|---|---|---|
+| `-name` | required | cell name | lower case letters, digits and underscores |
+| `-w` | required | segment width, um | 0.35, 0.69, 1.41, 2.85 or 5.73 |
+| `-l` | required | segment length L of the kit's model, um | 0.51 or more |
+| `-segments` | 1 | segments in series | whole, 1 or more |
+| `-dummies` | 1 | a dummy segment at each end | 0 or 1 |
+| `-ring` | 0.17 | width of the guard ring, um | 0.17 or more |
+| `-folder` | `build/layout` | output folder | must exist |
+
+| Port | Meaning |
+|---|---|
+| `R1`, `R2` | ends of the series chain |
+| `VSS` | substrate ring, resistor body terminal and dummies |
+
+The least L is 0.51 um because at 0.50 um the drawn body is 0.34 um long, under the 0.35 um width rule of Magic's full DRC (P+ poly.1a).
+
+### MiM array
+
+`prim::mim_array` draws cap_mim_m3_1 units in rows and columns on one met3 bottom plate, with the top plates joined on met4. With `-dummies 1` a ring of dummy units surrounds the array, each with both plates tied to BOT. The netlist lists the active units only, because signoff's lvs drops shorted dummies. Keep unrelated met3 at least 1.34 um from the outer units.
+
+| Parameter | Default | Meaning | Limit |
+|---|---|---|---|
+| `-name` | required | cell name | lower case letters, digits and underscores |
+| `-w` | required | unit width, um | 2 to 30 |
+| `-l` | required | unit length, um | 2 to 30 |
+| `-rows` | 1 | rows of active units | whole, 1 or more |
+| `-columns` | 1 | columns of active units | whole, 1 or more |
+| `-dummies` | 0 | ring of dummy units | 0 or 1 |
+| `-folder` | `build/layout` | output folder | must exist |
+
+| Port | Layer | Meaning |
+|---|---|---|
+| `TOP` | met4 | top plates |
+| `BOT` | met3 | bottom plate and dummies |
 
 ### Guard rings
 
@@ -72,7 +139,7 @@ A proc refuses an illegal parameter with an error that names the cell and the li
 
 ## The sweep
 
-`layout/sweep.tcl` draws the cells that `signoff/primitives.toml` signs off. Each must pass drc, lvs and pex there, and each mirror output has a row for its ratio error at tt, ss and ff, -40 °C and 85 °C, 1.62 V and 1.98 V.
+`layout/sweep.tcl` draws the cells that `signoff/primitives.toml` signs off. Each must pass drc, lvs and pex there. Each mirror output has a row for its ratio error, each pair a row for its systematic offset and one for its offset spread, each resistor array a row for its resistance and each MiM array a row for its capacitance.
 
 | Cell | Proc | Parameters |
 |---|---|---|
@@ -84,6 +151,19 @@ A proc refuses an illegal parameter with an error that names the cell and the li
 | `pmirror_multi` | mirror | pfet_01v8, W 1, L 0.5, 4 fingers, ratios 1 2 |
 | `pmirror_load` | mirror | pfet_01v8, W 2, L 1, 2 fingers, ratios 3 1, ring 0.34 in a 20 x 6 opening |
 | `pmirror_odd` | mirror | pfet_01v8, W 0.655, L 0.185, 6 fingers, ratios 1, ring 0.175 |
+| `npair_min` | pair | nfet_01v8, W 0.42, L 0.15, 4 fingers a side, ABBA |
+| `npair_lvt` | pair | nfet_01v8_lvt, W 1, L 1, 4 fingers a side, ABBA |
+| `npair_grid` | pair | nfet_01v8_lvt, W 1, L 0.5, 8 fingers a side, ABBA/BAAB |
+| `ppair_load` | pair | pfet_01v8, W 1, L 0.5, 4 fingers a side, ABBA, ring 0.34 |
+| `ppair_odd` | pair | pfet_01v8, W 0.655, L 0.185, 8 fingers a side, ABBA/BAAB, ring 0.175 |
+| `res_min` | res_array | W 0.35, L 0.51, 1 segment |
+| `res_bias` | res_array | W 0.35, L 17, 8 segments |
+| `res_wide` | res_array | W 0.69, L 5, 4 segments |
+| `res_odd` | res_array | W 1.41, L 2.345, 3 segments, no dummies, ring 0.175 |
+| `mim_min` | mim_array | W 2, L 2, 1 by 1 |
+| `mim_pixel` | mim_array | W 3.5, L 3.5, 1 by 1 |
+| `mim_hold` | mim_array | W 3.2, L 3.2, 2 by 2 |
+| `mim_matched` | mim_array | W 4, L 3, 2 by 3, dummy ring |
 | `subring_min`, `nwring_min` | rings | opening 0.79 x 0.79, width 0.17 |
 | `subring_wide`, `nwring_wide` | rings | opening 5 x 3, width 0.5 |
 | `subring_pixel`, `nwring_pixel` | rings | opening 14 x 14, width 0.34 |
@@ -108,11 +188,80 @@ A sample's mismatch follows its place in the deck, so a change of the bench move
 
 `nmirror_min` misses its bound by 1.7 times. The kit's nfet_01v8 model bin for W 0.42 um and L 0.15 um adds voff mismatch of 7 mV·um and toxe mismatch to the Vth term of 3.356 mV·um. For one finger that is 28 mV of voff spread against 13.4 mV of Vth spread. The Vth constant alone therefore understates the spread of minimum nfets. Size matched nfets from a mismatch run, never from that constant.
 
+### Pair offset
+
+The pair bench `benches/pair.sp` diode-connects each half and feeds both halves 0.5 uA, so the difference of the gate voltages is the input offset. A positive offset means that half A needs more gate drive. The systematic offset must stay within ±0.1 mV at tt, ss and ff, -40 °C and 85 °C, 1.62 V and 1.98 V. The spread rows take 40 mismatch samples at tt, ss and ff, and each limit is 1.25 times the Pelgrom figure `sqrt(2) · Avt / sqrt(n · W · L)` for n fingers a side, with the kit's Vth constants of 3.36 mV·um (nfet_01v8), 5.46 mV·um (nfet_01v8_lvt) and 5.86 mV·um (pfet_01v8). The figures below are the worst corner of `signoff run signoff/primitives.toml` on the commit that added them.
+
+| Cell | Offset sigma | Pelgrom figure | Limit |
+|---|---|---|---|
+| `npair_min` | 36.98 mV | 9.47 mV | 11.8 mV, stretch row |
+| `npair_lvt` | 3.28 mV | 3.86 mV | 4.8 mV |
+| `npair_grid` | 4.55 mV | 3.86 mV | 4.8 mV |
+| `ppair_load` | 6.30 mV | 5.86 mV | 7.3 mV |
+| `ppair_odd` | 6.99 mV | 8.42 mV | 10.5 mV |
+
+`npair_min` misses its figure by 3.9 times for the reason given for `nmirror_min` above, so its row is a stretch row. The lvt model has only the Vth term, and `npair_lvt` and `npair_grid` lie within 18 % of the Pelgrom figure, which is about the spread of a 40-sample sigma. `tests/test_pair.tcl` compares the figure of `npair_lvt` and `ppair_load` with the Pelgrom figure within 35 %, and checks the sense and scale of the offset by feeding half A 10 % more current and comparing with the gate step of one half for the same current step.
+
+### Resistor and MiM figures
+
+The resistor bench `benches/resistor.sp` applies 0.1 V across each array at 27 °C. Its limits come from the kit's body and head terms at 1.7 kohm/sq (ff) and 2.3 kohm/sq (ss), with 3 % margin. The MiM bench `benches/mim.sp` drives TOP at 1 MHz and reads the current into BOT. Its limits run from the cap_mim_m3_1 model at low capacitance less 2 % to the model at high capacitance plus 10 %. The figures are from `signoff run signoff/primitives.toml` on the commit that added them.
+
+| Cell | tt | ss | ff | Limits |
+|---|---|---|---|---|
+| `res_min` | 3.548 kohm | 4.075 kohm | 3.022 kohm | 2.93 to 4.2 kohm |
+| `res_bias` | 1001 kohm | 1152 kohm | 851.2 kohm | 825 to 1187 kohm |
+| `res_wide` | 63.08 kohm | 72.52 kohm | 53.64 kohm | 52 to 74.7 kohm |
+| `res_odd` | 10.54 kohm | 12.11 kohm | 8.967 kohm | 8.69 to 12.48 kohm |
+| `mim_min` | 9.68 fF | 11.68 fF | 7.96 fF | 7.3 to 12.4 fF |
+| `mim_pixel` | 27.86 fF | 32.49 fF | 23.71 fF | 22 to 34.4 fF |
+| `mim_hold` | 95.35 fF | 111.43 fF | 81.01 fF | 73.9 to 116.4 fF |
+| `mim_matched` | 169.72 fF | 197.16 fF | 145.16 fF | 129.6 to 202.7 fF |
+
+`tests/test_resistor.tcl` compares each extracted array at tt, 27 °C with the hand figure from the kit's effective length and width and two heads, within 10 %. The plain count × 2 kohm/sq × L/W reads 22 % low at W 0.35 um. `tests/test_mim.tcl` compares each array at tt with 2 fF/um² times the drawn area plus the perimeter term, within 5 %.
+
+Magic's extraction with the kit's rules counts met4 over met3 coupling straight through the MiM top plate, which shields it, so each MiM figure reads high by 0.44 fF (`mim_min`) to 12.9 fF (`mim_matched`), 4.6 % to 8.2 %. The test lists this as a miss for each array. The +10 % of the upper limits covers it.
+
+### Guard rings alone
+
 signoff's lvs fails a cell whose schematic holds no device, and a guard ring is only wires. The eight ring cells therefore stand on `signoff/pending` with a reason that starts with `tool:`, and `layout/checks/ring_net.tcl` stands in. It extracts a ring with Magic and passes only when the ring is one net, its port, with no device.
 
 ```sh
 tclsh layout/checks/ring_net.tcl build/layout/subring_min.mag VSS
 ```
+
+## Geometry check
+
+`layout/checks/geometry.tcl` checks the drawn geometry of the cells that carry its marks. You run it on one layout from the project's root.
+
+```sh
+tclsh layout/checks/geometry.tcl build/layout/npair_min.mag
+```
+
+It reads every cell in the layout's hierarchy and checks each marked cell on its own. Magic flattens and extracts each such cell in `build/checks/geometry/CELL/`.
+
+| Property | Value | What the check confirms |
+|---|---|---|
+| `centroid_halves` | the two gate nets, such as `GA GB` | The area-weighted centroids of the gates of the two halves differ by less than half the 0.005 um grid in x and in y |
+| `guard_ring` | `substrate` or `nwell` | One connected piece of p+ tap (`substrate`) or n+ tap (`nwell`) closes off every device of the cell from the outside |
+
+It prints each pair with both centroids in um, and each ring with its piece of tap and the devices that piece encloses. The last line is the result, and the exit status is 0 only on a pass.
+
+| Last line | Meaning |
+|---|---|
+| `geometry: pass, 1 pair and 1 ring` | Every marked cell passed |
+| `geometry: FAIL, 1 failure in 0 pairs and 1 ring, the first: ...` | A pair or a ring failed, and the lines above name each failure |
+| `geometry: FAIL ...` | The layout is missing or garbled, Magic stopped, a line was unparsed, or no cell carries a mark |
+
+A device is a transistor gate or the body of a resistor, capacitor or diode. Tap that meets only at a corner counts as open. The ring check reads tap diffusion only, so a cut in the li or met1 strap over a closed tap passes it. The centroid check compares positions only, so halves of unequal area with one centroid pass it, and lvs is what catches unequal halves. Until the comparator exists, the ring check runs on the swept mirrors, pairs and resistor arrays. `tests/test_geometry.tcl` tests the check on pairs drawn by `tests/cases/geometry_pairs.tcl`, with halves A and B in both orders and each half moved by one grid step.
+
+## Faults
+
+Each planted fault is a deliberate-bug patch in `tests/faults/`, which signoff applies to a copy of the project, rebuilds with `make`, and must see caught.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| `resistor_spacing` | moves the last res_xhigh_po segment of every array 0.01 um towards its neighbour, 0.20 um against the 0.21 um rule | drc of `res_bias` |
+| `open_guard_ring` | leaves out the right side of every ring that `prim::draw_ring` draws | the geometry check on `nmirror_min` |
 
 ## Layout of the repository
 
