@@ -18,8 +18,8 @@ Almost none of the tests exist yet. Today the primitive library has nfet and
 pfet current mirrors, common-centroid pairs, res_xhigh_po and cap_mim_m3_1
 arrays, and substrate and n-well guard rings (``layout/prims/``), with the
 geometry check for pairs and rings (``layout/checks/geometry.tcl``). The
-model, the pixel cells and the pixel testbenches do not exist. The pair proc
-takes nfet_01v8_lvt and pfet_01v8_lvt, which findings 5 and 6 ask of the
+model, the pixel cells and the pixel testbenches do not exist. The pair and mirror procs
+take nfet_01v8_lvt and pfet_01v8_lvt, which findings 5 and 6 ask of the
 comparator, and the pair bench gives the offset spread of the sizes in the
 primitive sweep, but no comparator size is chosen yet.
 ``signoff/pixel.toml`` lists the cells and benches with no layout and no decks
