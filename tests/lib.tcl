@@ -55,3 +55,78 @@ proc fresh_folder {name} {
     file mkdir $folder
     return $folder
 }
+
+# Run parameter cases in one Magic session and check each outcome
+# Each case is {name expect procedure options}, and expect is built or refused.
+proc run_cases {top cases} {
+    global root
+    set script "source [file join $root layout prims.tcl]\n"
+    foreach case $cases {
+        lassign $case name expect procedure options
+        set folder [file join $top $name]
+        file mkdir $folder
+        if {![dict exists $options -folder]} {
+            dict set options -folder $folder
+        }
+        if {![dict exists $options -name]} {
+            dict set options -name case_cell
+        }
+        append script [string map [list @NAME@ $name @PROC@ $procedure @OPTIONS@ [list $options] @FOLDER@ $folder] {
+            set failed [catch {prim::@PROC@ {*}@OPTIONS@} message]
+            set files [llength [glob -nocomplain -directory @FOLDER@ *]]
+            puts "RESULT @NAME@ [expr {$failed ? "refused" : "built"}] $files [list $message]"
+        }]
+    }
+    step "running [llength $cases] cases in Magic"
+
+    set outcomes {}
+    foreach line [run_magic $top $script] {
+        lassign $line name outcome files message
+        dict set outcomes $name [list $outcome $files $message]
+    }
+    foreach case $cases {
+        lassign $case name expect
+        if {![dict exists $outcomes $name]} {
+            check $name 0 "no outcome came back from Magic"
+            continue
+        }
+        lassign [dict get $outcomes $name] outcome files message
+        if {$expect eq "built"} {
+            check $name [expr {$outcome eq "built" && $files == 2}] "$outcome with $files files: $message"
+        } else {
+            check $name [expr {$outcome eq "refused" && $files == 0 && [string match "*: *" $message]}] \
+                "$outcome with $files files: $message"
+        }
+    }
+}
+
+# Run a bench on extracted netlists at tt, 27 C, 1.8 V and return its printed figures
+proc run_extracted_bench {folder bench cells} {
+    set title [string trimleft [lindex [split $bench \n] 0] "* "]
+    set deck "* $title on extracted netlists\n"
+    append deck ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+    append deck ".temp 27\n.param vdd=1.8\n.option gmin=1e-18\n"
+    foreach cell $cells {
+        append deck ".include [file normalize build/extracted/$cell.spice]\n"
+    }
+    append deck [join [lrange [split $bench \n] 1 end] \n]
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $deck
+    close $channel
+    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit [file join $folder .spiceinit]
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> name value] && [string is double -strict $value]} {
+            dict set values $name $value
+        }
+    }
+    if {$status || [dict size $values] == 0} {
+        error "the bench failed in $folder: [string range $output end-300 end]"
+    }
+    return $values
+}

@@ -9,7 +9,7 @@ set model sky130_fd_pr__cap_mim_m3_1
 set unit {-w 2 -l 2}
 set cases {}
 proc case {name expect args} {
-    lappend ::cases [list $name $expect [dict merge $::unit $args]]
+    lappend ::cases [list $name $expect mim_array [dict merge $::unit $args]]
 }
 
 step "listing MiM array cases"
@@ -36,49 +36,11 @@ case mim_dummies_garbled refused -dummies yes
 case mim_unknown_option refused -kit nokit
 case mim_missing_folder refused -folder build/tests/nowhere
 case mim_bad_name refused -name Bad-Name
-set cases [linsert $cases end [list mim_missing_w refused {-l 2}] [list mim_missing_l refused {-w 2}]]
+lappend cases [list mim_missing_w refused mim_array {-l 2}] [list mim_missing_l refused mim_array {-w 2}]
 
 # Run every case in one Magic session, each in a folder of its own
 set top [fresh_folder mim_params]
-set script "source [file join $root layout prims.tcl]\n"
-foreach case $cases {
-    lassign $case name expect options
-    set folder [file join $top $name]
-    file mkdir $folder
-    if {![dict exists $options -folder]} {
-        dict set options -folder $folder
-    }
-    if {![dict exists $options -name]} {
-        dict set options -name case_cell
-    }
-    append script [string map [list @NAME@ $name @OPTIONS@ [list $options] @FOLDER@ $folder] {
-        set failed [catch {prim::mim_array {*}@OPTIONS@} message]
-        set files [llength [glob -nocomplain -directory @FOLDER@ *]]
-        puts "RESULT @NAME@ [expr {$failed ? "refused" : "built"}] $files [list $message]"
-    }]
-}
-step "running [llength $cases] cases in Magic"
-set results [run_magic $top $script]
-
-set outcomes {}
-foreach line $results {
-    lassign $line name outcome files message
-    dict set outcomes $name [list $outcome $files $message]
-}
-foreach case $cases {
-    lassign $case name expect
-    if {![dict exists $outcomes $name]} {
-        check $name 0 "no outcome came back from Magic"
-        continue
-    }
-    lassign [dict get $outcomes $name] outcome files message
-    if {$expect eq "built"} {
-        check $name [expr {$outcome eq "built" && $files == 2}] "$outcome with $files files: $message"
-    } else {
-        check $name [expr {$outcome eq "refused" && $files == 0 && [string match "*: *" $message]}] \
-            "$outcome with $files files: $message"
-    }
-}
+run_cases $top $cases
 
 # A built array lists one instance for each active unit
 step "counting instances in a written netlist"
@@ -153,35 +115,17 @@ foreach {cell hand} $cells {
 }
 
 step "running the bench on the extracted netlists at tt"
-set folder [fresh_folder mim_cap]
 if {[catch {open benches/mim.sp} channel]} {
     check mim_bench_ran 0 $channel
     exit 0
 }
 set bench [read $channel]
 close $channel
-set deck "* MiM capacitance hand check\n"
-append deck ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-append deck ".temp 27\n.param vdd=1.8\n.option gmin=1e-18\n"
-foreach cell [dict keys $cells] {
-    append deck ".include [file normalize build/extracted/$cell.spice]\n"
+if {[catch {run_extracted_bench [fresh_folder mim_cap] $bench [dict keys $cells]} values]} {
+    check mim_bench_ran 0 $values
+    exit 0
 }
-append deck [join [lrange [split $bench \n] 1 end] \n]
-set channel [open [file join $folder deck.sp] w]
-puts $channel $deck
-close $channel
-file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit [file join $folder .spiceinit]
-set here [pwd]
-cd $folder
-set status [catch {exec ngspice -b deck.sp 2>@1} output]
-cd $here
-set values {}
-foreach line [split $output \n] {
-    if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> name value] && [string is double -strict $value]} {
-        dict set values $name $value
-    }
-}
-check mim_bench_ran [expr {$status == 0 && [dict size $values] > 0}] [string range $output end-300 end]
+check mim_bench_ran 1
 
 step "comparing with the hand calculation"
 foreach {cell hand} $cells {

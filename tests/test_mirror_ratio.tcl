@@ -46,7 +46,6 @@ foreach {cell hand} $hands {
 }
 
 step "running the bench on the extracted netlists at tt, 27 C, 1.8 V"
-set folder [fresh_folder mirror_ratio]
 set channel [open benches/mirror.sp]
 set bench [read $channel]
 close $channel
@@ -55,28 +54,11 @@ foreach {cell hand} $hands {
     append prints " i([dict get $hand meter])"
 }
 set bench [string map [list "\n.endc" "\n$prints\n.endc"] $bench]
-set deck "* mirror ratio hand check\n"
-append deck ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-append deck ".temp 27\n.param vdd=1.8\n.option gmin=1e-18\n"
-foreach cell $mirrors {
-    append deck ".include [file normalize build/extracted/$cell.spice]\n"
+if {[catch {run_extracted_bench [fresh_folder mirror_ratio] $bench $mirrors} values]} {
+    check mirror_bench_ran 0 $values
+    exit 0
 }
-append deck [join [lrange [split $bench \n] 1 end] \n]
-set channel [open [file join $folder deck.sp] w]
-puts $channel $deck
-close $channel
-file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit [file join $folder .spiceinit]
-set here [pwd]
-cd $folder
-set status [catch {exec ngspice -b deck.sp 2>@1} output]
-cd $here
-set values {}
-foreach line [split $output \n] {
-    if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> name value] && [string is double -strict $value]} {
-        dict set values $name $value
-    }
-}
-check mirror_bench_ran [expr {$status == 0 && [dict size $values] > 0}] [string range $output end-300 end]
+check mirror_bench_ran 1
 
 step "comparing with the drawn ratio"
 foreach {cell hand} $hands {

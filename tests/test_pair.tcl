@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] lib.tcl]
 set pair {-device nfet_01v8 -w 0.42 -l 0.15 -fingers 4 -pattern ABBA}
 set cases {}
 proc pair_case {name expect args} {
-    lappend ::cases [list $name $expect [dict merge $::pair $args]]
+    lappend ::cases [list $name $expect pair [dict merge $::pair $args]]
 }
 
 step "listing pair parameter cases"
@@ -32,41 +32,10 @@ pair_case pair_pattern_unknown refused -pattern ABAB
 pair_case pair_ring_at_minimum built -ring 0.17
 pair_case pair_ring_under_minimum refused -ring 0.165
 pair_case pair_unknown_option refused -kit nokit
-lappend cases [list pair_missing_option refused {-device nfet_01v8 -l 0.15}]
+lappend cases [list pair_missing_option refused pair {-device nfet_01v8 -l 0.15}]
 
 # Run every case in one Magic session, each in a folder of its own
-set top [fresh_folder pair_params]
-set script "source [file join $root layout prims.tcl]\n"
-foreach case $cases {
-    lassign $case name expect options
-    set folder [file join $top $name]
-    file mkdir $folder
-    append script [string map [list @NAME@ $name @OPTIONS@ [list $options] @FOLDER@ $folder] {
-        set failed [catch {prim::pair -name case_cell -folder @FOLDER@ {*}@OPTIONS@} message]
-        set files [llength [glob -nocomplain -directory @FOLDER@ *]]
-        puts "RESULT @NAME@ [expr {$failed ? "refused" : "built"}] $files [list $message]"
-    }]
-}
-step "running [llength $cases] cases in Magic"
-set outcomes {}
-foreach line [run_magic $top $script] {
-    lassign $line name outcome files message
-    dict set outcomes $name [list $outcome $files $message]
-}
-foreach case $cases {
-    lassign $case name expect
-    if {![dict exists $outcomes $name]} {
-        check $name 0 "no outcome came back from Magic"
-        continue
-    }
-    lassign [dict get $outcomes $name] outcome files message
-    if {$expect eq "built"} {
-        check $name [expr {$outcome eq "built" && $files == 2}] "$outcome with $files files: $message"
-    } else {
-        check $name [expr {$outcome eq "refused" && $files == 0 && [string match "*: *" $message]}] \
-            "$outcome with $files files: $message"
-    }
-}
+run_cases [fresh_folder pair_params] $cases
 
 step "extracting the swept pairs"
 set pairs {npair_min npair_lvt npair_grid ppair_load ppair_odd}
@@ -112,36 +81,6 @@ foreach {cell hand} $drawn {
         "found $counts"
 }
 
-# Run the pair bench on the extracted netlists with its own header
-proc run_bench {folder bench} {
-    global root
-    set deck "* pair bench hand check\n"
-    append deck ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-    append deck ".temp 27\n.param vdd=1.8\n.option gmin=1e-18\n"
-    foreach cell $::pairs {
-        append deck ".include [file normalize build/extracted/$cell.spice]\n"
-    }
-    append deck [join [lrange [split $bench \n] 1 end] \n]
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $deck
-    close $channel
-    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit [file join $folder .spiceinit]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    set values {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> name value] && [string is double -strict $value]} {
-            dict set values $name $value
-        }
-    }
-    if {$status || [dict size $values] == 0} {
-        error "bench failed: [string range $output end-300 end]"
-    }
-    return $values
-}
-
 step "feeding half A 10 % more current at tt, 27 C"
 set channel [open benches/pair.sp]
 set bench [read $channel]
@@ -162,7 +101,7 @@ foreach {run map} $skews {
 }
 set results [dict create]
 foreach run [dict keys $runs] {
-    if {[catch {run_bench [fresh_folder pair_$run] [dict get $runs $run]} values]} {
+    if {[catch {run_extracted_bench [fresh_folder pair_$run] [dict get $runs $run] $pairs} values]} {
         check pair_${run}_bench 0 $values
         exit 0
     }

@@ -59,46 +59,7 @@ case ring_missing_folder refused substrate_ring -inner {0 0 1 1} -folder build/t
 case ring_bad_name refused substrate_ring -inner {0 0 1 1} -name Bad-Name
 
 # Run every case in one Magic session, each in a folder of its own
-set top [fresh_folder prim_params]
-set script "source [file join $root layout prims.tcl]\n"
-foreach case $cases {
-    lassign $case name expect procedure options
-    set folder [file join $top $name]
-    file mkdir $folder
-    if {![dict exists $options -folder]} {
-        dict set options -folder $folder
-    }
-    if {![dict exists $options -name]} {
-        dict set options -name case_cell
-    }
-    append script [string map [list @NAME@ $name @PROC@ $procedure @OPTIONS@ [list $options] @FOLDER@ $folder] {
-        set failed [catch {prim::@PROC@ {*}@OPTIONS@} message]
-        set files [llength [glob -nocomplain -directory @FOLDER@ *]]
-        puts "RESULT @NAME@ [expr {$failed ? "refused" : "built"}] $files [list $message]"
-    }]
-}
-step "running [llength $cases] cases in Magic"
-set results [run_magic $top $script]
-
-set outcomes {}
-foreach line $results {
-    lassign $line name outcome files message
-    dict set outcomes $name [list $outcome $files $message]
-}
-foreach case $cases {
-    lassign $case name expect
-    if {![dict exists $outcomes $name]} {
-        check $name 0 "no outcome came back from Magic"
-        continue
-    }
-    lassign [dict get $outcomes $name] outcome files message
-    if {$expect eq "built"} {
-        check $name [expr {$outcome eq "built" && $files == 2}] "$outcome with $files files: $message"
-    } else {
-        check $name [expr {$outcome eq "refused" && $files == 0 && [string match "*: *" $message]}] \
-            "$outcome with $files files: $message"
-    }
-}
+run_cases [fresh_folder prim_params] $cases
 
 # The ring size limit is the size that the refusal names
 step "finding the opening that a minimum mirror needs"

@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] lib.tcl]
 set array {-w 0.35 -l 0.51 -segments 1}
 set cases {}
 proc case {name expect args} {
-    lappend ::cases [list $name $expect $args]
+    lappend ::cases [list $name $expect res_array $args]
 }
 proc array_case {name expect args} {
     case $name $expect {*}[dict merge $::array $args]
@@ -49,50 +49,12 @@ case res_missing_l refused -w 0.35 -segments 1
 
 # Run every case in one Magic session, each in a folder of its own
 set top [fresh_folder resistor_params]
-set script "source [file join $root layout prims.tcl]\n"
-foreach case $cases {
-    lassign $case name expect options
-    set folder [file join $top $name]
-    file mkdir $folder
-    if {![dict exists $options -folder]} {
-        dict set options -folder $folder
-    }
-    if {![dict exists $options -name]} {
-        dict set options -name case_cell
-    }
-    append script [string map [list @NAME@ $name @OPTIONS@ [list $options] @FOLDER@ $folder] {
-        set failed [catch {prim::res_array {*}@OPTIONS@} message]
-        set files [llength [glob -nocomplain -directory @FOLDER@ *]]
-        puts "RESULT @NAME@ [expr {$failed ? "refused" : "built"}] $files [list $message]"
-    }]
-}
-step "running [llength $cases] cases in Magic"
-set results [run_magic $top $script]
-
-set outcomes {}
-foreach line $results {
-    lassign $line name outcome files message
-    dict set outcomes $name [list $outcome $files $message]
-}
-foreach case $cases {
-    lassign $case name expect
-    if {![dict exists $outcomes $name]} {
-        check $name 0 "no outcome came back from Magic"
-        continue
-    }
-    lassign [dict get $outcomes $name] outcome files message
-    if {$expect eq "built"} {
-        check $name [expr {$outcome eq "built" && $files == 2}] "$outcome with $files files: $message"
-    } else {
-        check $name [expr {$outcome eq "refused" && $files == 0 && [string match "*: *" $message]}] \
-            "$outcome with $files files: $message"
-    }
-}
+run_cases $top $cases
 
 # The netlist names the subcircuit of the width and one instance a segment
 step "reading the netlists of the built cases"
 foreach case $cases {
-    lassign $case name expect options
+    lassign $case name expect procedure options
     if {$expect ne "built"} {
         continue
     }
@@ -174,7 +136,6 @@ foreach {cell hand} $hands {
 }
 
 step "running the bench on the extracted netlists at tt, 27 C"
-set folder [fresh_folder resistor_hand]
 set channel [open benches/resistor.sp]
 set bench [read $channel]
 close $channel
@@ -183,28 +144,11 @@ foreach cell $cells {
     append prints " i(vmeter_[string range $cell 4 end])"
 }
 set bench [string map [list "\n.endc" "\n$prints\n.endc"] $bench]
-set deck "* resistor hand check\n"
-append deck ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-append deck ".temp 27\n.param vdd=1.8\n.option gmin=1e-18\n"
-foreach cell $cells {
-    append deck ".include [file normalize build/extracted/$cell.spice]\n"
+if {[catch {run_extracted_bench [fresh_folder resistor_hand] $bench $cells} values]} {
+    check resistor_bench_ran 0 $values
+    exit 0
 }
-append deck [join [lrange [split $bench \n] 1 end] \n]
-set channel [open [file join $folder deck.sp] w]
-puts $channel $deck
-close $channel
-file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit [file join $folder .spiceinit]
-set here [pwd]
-cd $folder
-set status [catch {exec ngspice -b deck.sp 2>@1} output]
-cd $here
-set values {}
-foreach line [split $output \n] {
-    if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> name value] && [string is double -strict $value]} {
-        dict set values $name $value
-    }
-}
-check resistor_bench_ran [expr {$status == 0 && [dict size $values] > 0}] [string range $output end-300 end]
+check resistor_bench_ran 1
 
 step "comparing with the hand calculation"
 foreach {cell hand} $hands {
