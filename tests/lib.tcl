@@ -100,6 +100,28 @@ proc run_cases {top cases} {
     }
 }
 
+# Read a bench, with more values to print before its .endc
+proc read_bench {path {prints {}}} {
+    set channel [open $path]
+    set bench [read $channel]
+    close $channel
+    if {[llength $prints]} {
+        set bench [string map [list "\n.endc" "\nprint [join $prints]\n.endc"] $bench]
+    }
+    return $bench
+}
+
+# Copy built cells, edit each copy in one Magic session and return the names drawn
+# Each edit is a name, the built cell to copy and the Magic commands that change it.
+proc edit_copies {folder edits} {
+    set script ""
+    foreach {name cell edit} $edits {
+        file copy -force build/layout/$cell.mag [file join $folder $name.mag]
+        append script "load [list [file join $folder $name]]\nselect top cell\n$edit\nsave\nputs \"RESULT $name\"\n"
+    }
+    return [run_magic $folder $script]
+}
+
 # Run a bench on extracted netlists at tt, 27 C, 1.8 V and return its printed figures
 proc run_extracted_bench {folder bench cells} {
     set title [string trimleft [lindex [split $bench \n] 0] "* "]

@@ -134,12 +134,7 @@ set edits {
     ring_no_device subring_min {property guard_ring substrate}
     ring_unknown_kind nmirror_min {property guard_ring nokit}
 }
-set script "cd [list $folder]"
-foreach {name cell edit} $edits {
-    file copy build/layout/$cell.mag [file join $folder $name.mag]
-    append script "\nload $name\n$edit\nsave $name\nputs \"RESULT $name\""
-}
-set drawn [run_magic $folder $script]
+set drawn [edit_copies $folder $edits]
 check geometry_marks_drawn [expr {[llength $drawn] == 6}] "Magic drew $drawn"
 # a stray piece of tap read before or after the ring leaves the ring to pass
 must_pass geometry_ring_stray_above [file join $folder ring_stray_above.mag] "piece 2 of 2 of psubdiff"

@@ -115,12 +115,10 @@ foreach {cell hand} $cells {
 }
 
 step "running the bench on the extracted netlists at tt"
-if {[catch {open benches/mim.sp} channel]} {
-    check mim_bench_ran 0 $channel
+if {[catch {read_bench benches/mim.sp} bench]} {
+    check mim_bench_ran 0 $bench
     exit 0
 }
-set bench [read $channel]
-close $channel
 if {[catch {run_extracted_bench [fresh_folder mim_cap] $bench [dict keys $cells]} values]} {
     check mim_bench_ran 0 $values
     exit 0

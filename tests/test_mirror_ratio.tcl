@@ -46,14 +46,11 @@ foreach {cell hand} $hands {
 }
 
 step "running the bench on the extracted netlists at tt, 27 C, 1.8 V"
-set channel [open benches/mirror.sp]
-set bench [read $channel]
-close $channel
-set prints "print"
+set meters {}
 foreach {cell hand} $hands {
-    append prints " i([dict get $hand meter])"
+    lappend meters i([dict get $hand meter])
 }
-set bench [string map [list "\n.endc" "\n$prints\n.endc"] $bench]
+set bench [read_bench benches/mirror.sp $meters]
 if {[catch {run_extracted_bench [fresh_folder mirror_ratio] $bench $mirrors} values]} {
     check mirror_bench_ran 0 $values
     exit 0

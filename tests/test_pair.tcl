@@ -82,10 +82,7 @@ foreach {cell hand} $drawn {
 }
 
 step "feeding half A 10 % more current at tt, 27 C"
-set channel [open benches/pair.sp]
-set bench [read $channel]
-close $channel
-set bench [string map [list "\n.endc" "\nprint v(nlvt_ga) v(pload_ga)\n.endc"] $bench]
+set bench [read_bench benches/pair.sp {v(nlvt_ga) v(pload_ga)}]
 set skews {
     skewed {"ia_nlvt vdd nlvt_ga 0.5u" "ia_nlvt vdd nlvt_ga 0.55u"
         "ia_pload pload_ga 0 0.5u" "ia_pload pload_ga 0 0.55u"}

@@ -110,9 +110,9 @@ step "extracting the swept resistor arrays"
 set cells [dict keys $hands]
 if {[catch {exec signoff extract signoff/primitives.toml {*}$cells 2>@1} output]} {
     check resistor_extract 0 [string range $output end-400 end]
-} else {
-    check resistor_extract 1
+    exit 0
 }
+check resistor_extract 1
 
 step "counting extracted segments"
 foreach {cell hand} $hands {
@@ -136,14 +136,11 @@ foreach {cell hand} $hands {
 }
 
 step "running the bench on the extracted netlists at tt, 27 C"
-set channel [open benches/resistor.sp]
-set bench [read $channel]
-close $channel
-set prints "print"
+set meters {}
 foreach cell $cells {
-    append prints " i(vmeter_[string range $cell 4 end])"
+    lappend meters i(vmeter_[string range $cell 4 end])
 }
-set bench [string map [list "\n.endc" "\n$prints\n.endc"] $bench]
+set bench [read_bench benches/resistor.sp $meters]
 if {[catch {run_extracted_bench [fresh_folder resistor_hand] $bench $cells} values]} {
     check resistor_bench_ran 0 $values
     exit 0

@@ -22,14 +22,9 @@ set edits {
     floating_metal subring_min {box 0.2um 0.2um 0.6um 0.6um; paint metal1}
     separate_tap nwring_wide {box 8um 1um 8.8um 1.8um; paint nwell; box 8.2um 1.2um 8.6um 1.6um; paint nsubdiffcont}
     inner_device subring_wide {box 1um 1um 2um 1.5um; paint ndiff; box 1.4um 0.8um 1.6um 1.7um; paint poly}
-    no_label subring_min {select top cell; erase labels}
+    no_label subring_min {erase labels}
 }
-set script ""
-foreach {name cell edit} $edits {
-    file copy build/layout/$cell.mag [file join $folder $name.mag]
-    append script "load [file join $folder $name]\nselect top cell\n$edit\nsave\nputs \"RESULT $name\"\n"
-}
-set drawn [run_magic $folder $script]
+set drawn [edit_copies $folder $edits]
 check ring_net_copies_drawn [expr {[llength $drawn] == 4}] "Magic drew $drawn"
 
 step "checking that each faulty copy fails"
