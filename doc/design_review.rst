@@ -18,7 +18,10 @@ Almost none of the tests exist yet. Today the primitive library has nfet and
 pfet current mirrors, common-centroid pairs, res_xhigh_po and cap_mim_m3_1
 arrays, and substrate and n-well guard rings (``layout/prims/``), with the
 geometry check for pairs and rings (``layout/checks/geometry.tcl``). The
-model, the pixel cells and the pixel testbenches do not exist. The pair and mirror procs
+pixel model of the reference thesis and the plan budget script are in
+``model/``, tested by ``tests/test_model.tcl``, and ``doc/plan_budget.rst``
+gives the budget they print. The pixel cells and the pixel testbenches do not
+exist. The pair and mirror procs
 take nfet_01v8_lvt and pfet_01v8_lvt, which findings 5 and 6 ask of the
 comparator, and the pair bench gives the offset spread of the sizes in the
 primitive sweep, but no comparator size is chosen yet.
@@ -53,8 +56,11 @@ Findings of the design review
        90 fF for about 1 dB of margin. One ramp (Vmin, ΔV2, t_min) holds for
        every corner, and imax = q_ef / t_min per corner. The planned sum is
        132 dB.
-     - Not built yet. The model test that reproduces 29.6 dB from the first
-       plan's inputs (``unbuilt:model:budget``). The params bench with the
+     - ``tests/test_model.tcl`` runs the first plan's inputs
+       (``tests/cases/model/first_plan.params``) and gets 29.48 dB, which
+       reads as 29.5 dB at one decimal. It runs the plan budget at tt and ff
+       and gets the plan's figures, with a sum of 131.99 dB at ff
+       (``doc/plan_budget.rst``). Not built yet. The params bench with the
        model at tt, ss and ff, -40 °C and 27 °C, 1.62 V, printing DR, SNR_h
        and their sum (``unbuilt:bench:params``), for
        ``pixel:spec:dynamic_range`` and ``pixel:spec:handover_snr``.
@@ -154,8 +160,11 @@ Findings of the design review
        whole failing band is measured and printed. The model handles a zero
        or negative handover current and a small negative i_d. Case 4 below
        changes the rule for a zero or negative handover current.
-     - Not built yet. Model cases at i_d · t_int of 0.99 and 1.01 times q_ef
-       and at i_d = 3.4 pA (``unbuilt:model:pixel``). The params bench at
+     - ``tests/test_model.tcl`` runs model cases at i_d · t_int of 0.99 and
+       1.01 times q_ef, at i_d = 3.4 pA, at 2.0 pA and 85 °C, and at
+       -0.2 fA. Each prints finite figures with its flag, and at 1.01 times
+       q_ef and above the low end of DR comes from OUT2. Not built yet. The
+       params bench at
        40 °C, 55 °C and 85 °C printing finite figures
        (``unbuilt:bench:params``), for ``pixel:spec:dynamic_range_hot`` and
        ``pixel:spec:handover_snr_hot``.
@@ -171,8 +180,13 @@ Findings of the design review
        about 1 dB of margin at the worst binding corner. The fault's computed
        cost is written down, the fault is listed as a miss if the finished
        design has more margin, and CHOLD is never shrunk to catch it.
-     - Not built yet. The params bench printing SNR_h with full and half
-       CHOLD at ff, 27 °C (``unbuilt:bench:params``). The half_hold_cap fault,
+     - ``tests/test_model.tcl`` computes the cost of halving CHOLD in the
+       plan budget, 2.37 dB at tt and 2.42 dB at ff (``doc/plan_budget.rst``).
+       With shot noise the logarithmic ramp gives 45.3 dB at ff, about 15 dB
+       of margin, not 30 dB. Not built yet. The params bench printing SNR_h
+       with full and half CHOLD at ff, 27 °C (``unbuilt:bench:params``),
+       which the model prints as ``handover_snr_half_hold_db``. The
+       half_hold_cap fault,
        which must fail ``pixel:spec:handover_snr``
        (``unbuilt:fault:half_hold_cap``).
 
@@ -230,8 +244,11 @@ pending list under its own key.
        adds 1.5 dB, more than the 1.0 dB margin.
      - Operation (VCOMP, imax), Plan budget (q_ef), Benches and figures
        (swing, params)
-     - Not built yet. The model and the integration and params benches do
-       not exist.
+     - Model part built. The model takes q_ef from the trip and fails the
+       handover when the given swing does not cover it (cases
+       ``trip_past_swing`` and ``trip_at_swing`` of ``tests/test_model.tcl``).
+       Not built yet. The integration and params benches that measure the
+       trip and the swing.
      - Rule for the model and the benches. q_ef is the charge collected from
        reset release to the actual comparator trip. One VCOMP rule holds for
        all corners, and the linear swing must cover the trip point. Pending
@@ -242,11 +259,13 @@ pending list under its own key.
        substitute iph = q_ef / t_int gives about 31 dB, which passes the
        row.
      - Temperature (model rule for zero or negative handover current)
-     - Not built yet. The model does not exist (``unbuilt:model:pixel``).
+     - Built in the model. The case ``hot_handover_85c`` of
+       ``tests/test_model.tcl`` gives 0 dB, a failing value, and a substitute
+       of 28.28 dB under ``handover_snr_substitute_db``. At a dark charge of
+       1.01 times the well the substitute is 30.94 dB.
      - Rule for the model. When q_ef / t_int - i_d is zero or negative,
        ``params.handover_snr_db`` is a failing value, and the substitute SNR
-       is printed under another name that no row uses. Pending key
-       ``unbuilt:case:hot_handover``.
+       is printed under another name that no row uses.
 
 Keeping the table current
 -------------------------

@@ -1,0 +1,3 @@
+# Pixel model package index
+
+package ifneeded pixelmodel 1.0 [list source [file join $dir pixelmodel.tcl]]

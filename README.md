@@ -2,7 +2,7 @@
 
 TowPixel Layout Kit is a Magic primitive library in Tcl for SKY130, and the high-dynamic-range pixel tile that will be built from it. The pixel is a time-to-saturation (TS) pixel that works from 1.62 V to 1.98 V. Every layout is drawn from Tcl source by Magic, and the `signoff` command judges what is built against the locked specification in `signoff/pixel.limits.toml`.
 
-This release has the primitive library. It has nfet and pfet current mirrors, common-centroid differential pairs, res_xhigh_po resistor arrays, cap_mim_m3_1 capacitor arrays, substrate and n-well guard rings, and a geometry check for pairs and rings. The pixel, its comparator, the column bias and the 2x2 tile are not built yet. `signoff/pending` lists everything that is not built or not met.
+This release has the primitive library and the pixel model. The library has nfet and pfet current mirrors, common-centroid differential pairs, res_xhigh_po resistor arrays, cap_mim_m3_1 capacitor arrays, substrate and n-well guard rings, and a geometry check for pairs and rings. The pixel model computes the dynamic range and handover SNR of the pixel from its parameters, and a budget script prints the plan budget from it. The pixel, its comparator, the column bias and the 2x2 tile are not built yet. `signoff/pending` lists everything that is not built or not met.
 
 ## Set-up
 
@@ -263,6 +263,31 @@ Each planted fault is a deliberate-bug patch in `tests/faults/`, which signoff a
 | `resistor_spacing` | moves the last res_xhigh_po segment of every array 0.01 um towards its neighbour, 0.20 um against the 0.21 um rule | drc of `res_bias` |
 | `open_guard_ring` | leaves out the right side of every ring that `prim::draw_ring` draws | the geometry check on `nmirror_min` |
 
+## Pixel model
+
+The pixel model in `model/` is the image-sensor model of the reference thesis (High-dynamic-range CMOS image sensors, sections 2.1 to 2.2.4). You run it on a file of `name = number` parameters, in electrons, amperes, seconds, volts, farads and kelvin.
+
+```sh
+tclsh model/pixel.tcl --params tests/cases/model/plan_tt.params
+```
+
+It prints `dynamic_range_db`, `handover_snr_db` and every intermediate figure in signoff's `name = number` form, and exits non-zero on a missing, unknown or garbled parameter. The params bench will run it as its post script. At the edges of the range, where the pixel trips in the dark, there is no handover or the dark current is negative, it prints finite figures with a flag. `model/README.md` lists the parameters, the figures and the edges.
+
+The budget script prints the plan budget of the architecture, one column for each parameter file, and names the worst column.
+
+```sh
+tclsh model/budget.tcl model/budget/plan_tt.params model/budget/plan_ff.params
+```
+
+| Figure, from the budget script on the plan's inputs | tt, 27 °C | ff (low C), 27 °C |
+|---|---|---|
+| DR | 101.58 dB | 100.97 dB |
+| Handover SNR | 31.28 dB | 30.88 dB |
+| Handover SNR with CHOLD halved | 28.91 dB | 28.46 dB |
+| DR1 + 20 log(ΔV2 / σ_V2) | 133.00 dB | 131.99 dB |
+
+These figures come from the plan's estimates, not from a simulation of the pixel. `doc/plan_budget.rst` gives the whole table and where it differs from the plan. `tests/test_model.tcl` reproduces the thesis's reference sensor (73.0 dB) and Vout2 noise (740 µV), and the other cases in `tests/cases/model/`.
+
 ## Layout of the repository
 
 | Folder | What it holds |
@@ -272,7 +297,7 @@ Each planted fault is a deliberate-bug patch in `tests/faults/`, which signoff a
 | `layout/cells/` | pixel cells, not built yet |
 | `xschem/` | schematics, not built yet |
 | `benches/` | testbenches for signoff |
-| `model/` | the pixel model, not built yet |
+| `model/` | the pixel model, the budget script and the plan's budget inputs |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | Tcl tests, with `cases/` for inputs of the project, `fixtures/` for files from elsewhere and `faults/` for deliberate-bug patches |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the plan budget |
