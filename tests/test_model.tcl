@@ -329,23 +329,20 @@ check budget_sum_above_rows [expr {$gap > 0 && $gap < 0.3}] "sum minus SNR_h and
 step "printing the plan budget"
 set tt [budget::column model/budget/plan_tt.params]
 set ff [budget::column model/budget/plan_ff.params]
-foreach {name column figure expected tolerance} {
-    tt_dr1 tt dr1_db 65.3 0.05
-    tt_dr tt dynamic_range_db 101.6 0.05
-    tt_snr tt handover_snr_db 31.3 0.05
-    tt_sigma tt sigma_v2_v 248e-6 0.5%
-    tt_imax tt i_max_a 29.6e-12 0.5%
-    tt_floor tt dark_floor_e 46 0.5
-    ff_dr1 ff dr1_db 64.7 0.05
-    ff_dr ff dynamic_range_db 101.0 0.05
-    ff_snr ff handover_snr_db 30.9 0.05
-    ff_sigma ff sigma_v2_v 259e-6 0.5%
-    ff_imax ff i_max_a 26.6e-12 0.5%
-    ff_half_hold ff handover_snr_half_hold_db 28.5 0.05
-    ff_sum ff budget_sum_db 132 0.05
+# Plan figures at tt and ff, within the plan's last digit
+foreach {figure plan_tt plan_ff tolerance} {
+    dr1_db 65.3 64.7 0.05
+    dynamic_range_db 101.6 101.0 0.05
+    handover_snr_db 31.3 30.9 0.05
+    sigma_v2_v 248e-6 259e-6 0.5%
+    i_max_a 29.6e-12 26.6e-12 0.5%
+    dark_floor_e 46 45 0.5
 } {
-    check_near budget_$name [dict get [set $column] $figure] $expected $tolerance
+    check_near budget_tt_$figure [dict get $tt $figure] $plan_tt $tolerance
+    check_near budget_ff_$figure [dict get $ff $figure] $plan_ff $tolerance
 }
+check_near budget_ff_half_hold [dict get $ff handover_snr_half_hold_db] 28.5 0.05
+check_near budget_ff_sum [dict get $ff budget_sum_db] 132 0.05
 check_near budget_ff_half_hold_cost \
     [expr {[dict get $ff handover_snr_db] - [dict get $ff handover_snr_half_hold_db]}] 2.4 0.05
 
