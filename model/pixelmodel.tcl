@@ -91,6 +91,15 @@ proc pixelmodel::require {parameters args} {
     }
 }
 
+# Count of the names given
+proc pixelmodel::given {parameters names} {
+    set count 0
+    foreach name $names {
+        incr count [dict exists $parameters $name]
+    }
+    return $count
+}
+
 # Decibels of an amplitude ratio
 proc pixelmodel::db {ratio} {
     return [expr {20.0 * log10($ratio)}]
@@ -264,7 +273,7 @@ proc pixelmodel::resolve {parameters} {
 
     # well from q_ef or from the trip
     set trip {c_pd v_reset v_trip}
-    set given_trip [llength [lmap name $trip {expr {[dict exists $parameters $name] ? $name : [continue]}}]]
+    set given_trip [given $parameters $trip]
     if {[dict exists $parameters q_ef]} {
         if {$given_trip > 0} {
             fail q_ef "give either q_ef or c_pd, v_reset and v_trip, not both"
@@ -305,7 +314,7 @@ proc pixelmodel::resolve {parameters} {
 
     # held noise from sigma_v2 or from CHOLD
     set hold {c_hold gain_sf2 sigma_sf2 temperature}
-    set given_hold [llength [lmap name $hold {expr {[dict exists $parameters $name] ? $name : [continue]}}]]
+    set given_hold [given $parameters $hold]
     if {[dict exists $parameters sigma_v2]} {
         if {$given_hold > 0} {
             fail sigma_v2 "give either sigma_v2 or c_hold, gain_sf2, sigma_sf2 and temperature, not both"
@@ -396,21 +405,17 @@ proc pixelmodel::evaluate {parameters {shape linear}} {
 
     # handover, with a failing stand-in where there is none
     set i_h [dict get $result i_handover_a]
-    if {$i_h > 0} {
-        set snr_h [snr_ts $parameters $i_h $shape]
-    } else {
+    set handover [expr {$i_h > 0 && !$outside}]
+    if {$i_h <= 0} {
         set substitute [expr {$well_charge / $t_int}]
         dict set result handover_snr_substitute_db [snr_ts $parameters $substitute $shape]
-        set snr_h 0.0
     }
-    if {$outside} {
-        set snr_h 0.0
-    }
+    set snr_h [expr {$handover ? [snr_ts $parameters $i_h $shape] : 0.0}]
     dict set result handover_snr_db $snr_h
-    dict set result handover_below_floor [expr {$i_h > 0 && $snr_h < 0}]
+    dict set result handover_below_floor [expr {$handover && $snr_h < 0}]
 
     # handover with CHOLD halved
-    if {[info exists c_hold] && $i_h > 0} {
+    if {[info exists c_hold] && $handover} {
         set half $parameters
         dict set half sigma_v2 [vout2_noise $gain_sf2 [expr {$c_hold / 2.0}] $temperature $sigma_sf2]
         dict set result handover_snr_half_hold_db [snr_ts $half $i_h $shape]

@@ -62,7 +62,7 @@ Give exactly one of `q_ef` and the trip triple, one of `t_min` and `i_max`, and 
 | `dr1_db` | dB | well over the dark floor, equation (11) |
 | `dynamic_range_db` | dB | `i_photo_max_a` over `i_low_a`, equation (25) |
 | `handover_snr_db` | dB | equation (23) at the handover, t_sat = t_int |
-| `handover_snr_half_hold_db` | dB | the same with CHOLD halved, when `c_hold` is given |
+| `handover_snr_half_hold_db` | dB | the same with CHOLD halved, when `c_hold` is given and the pixel hands over |
 | `handover_snr_substitute_db` | dB | printed only when there is no handover, see below |
 | `budget_sum_db` | dB | DR1 + 20 log(ΔV2 / σ_V2) |
 | `dark_saturated`, `handover_below_floor`, `negative_dark_current`, `trip_outside_swing`, `no_readable_range` | 0 or 1 | flags at the edges of the range |
