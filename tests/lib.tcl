@@ -100,11 +100,16 @@ proc run_cases {top cases} {
     }
 }
 
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Read a bench, with more values to print before its .endc
 proc read_bench {path {prints {}}} {
-    set channel [open $path]
-    set bench [read $channel]
-    close $channel
+    set bench [read_text $path]
     if {[llength $prints]} {
         set bench [string map [list "\n.endc" "\nprint [join $prints]\n.endc"] $bench]
     }

@@ -48,9 +48,7 @@ set path [file join $top mim_dummies_ring case_cell.spice]
 if {![file exists $path]} {
     check mim_netlist_units 0 "no netlist at $path"
 } else {
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $path] \n]
     set units [llength [lsearch -all -glob $lines "X* TOP BOT $model W=2 L=2"]]
     check mim_netlist_units [expr {$units == 6}] "found $units units, not 6"
 }
@@ -82,9 +80,7 @@ foreach {cell hand} $cells {
         check ${cell}_extracted_units 0 "no $path"
         continue
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set active 0
     set dummy 0
     set other 0

@@ -70,9 +70,7 @@ set cases [lsort [glob tests/cases/model/*.params]]
 check model_cases_found [expr {[llength $cases] >= 20}] "found [llength $cases] cases"
 foreach path $cases {
     set case [file rootname [file tail $path]]
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $path] \n]
     set expectations {}
     set options {}
     foreach line $lines {

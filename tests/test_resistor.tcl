@@ -64,9 +64,7 @@ foreach case $cases {
         check ${name}_netlist 0 "no netlist at $path"
         continue
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set model sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f [dict get $options -w]]]
     set dummies [expr {[dict exists $options -dummies] ? [dict get $options -dummies] : 1}]
     set active 0
@@ -121,9 +119,7 @@ foreach {cell hand} $hands {
         check ${cell}_extracted_segments 0 "no $path"
         continue
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set active 0
     foreach line [split $text \n] {
         if {[string match X* $line] && [string match *res_xhigh_po* $line]
