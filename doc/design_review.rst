@@ -9,24 +9,25 @@ tells you, for each fault, what the plan changed and which test or signoff row
 will show the fix in a run.
 
 The table was written from the architecture plan, the design review of the plan
-and the four cases of the second review. Nothing named here was run to write
-it. The design review's figures come from its probe circuits on the PDK's
-models. The second review's figures are hand calculations, and nothing was
-simulated for them.
+and the four cases of the second review. The design review's figures come from
+its probe circuits on the PDK's models. The second review's figures are hand
+calculations, and nothing was simulated for them. The figures given for
+findings 2, 4, 5 and 6 come from ``signoff run signoff/pixel.toml`` and the
+runs named in ``doc/pixel_schematic.rst``, on the pixel's schematic. No layout
+exists yet.
 
-Almost none of the tests exist yet. Today the primitive library has nfet and
+The primitive library has nfet and
 pfet current mirrors, common-centroid pairs, res_xhigh_po and cap_mim_m3_1
 arrays, and substrate and n-well guard rings (``layout/prims/``), with the
 geometry check for pairs and rings (``layout/checks/geometry.tcl``). The
 pixel model of the reference thesis and the plan budget script are in
 ``model/``, tested by ``tests/test_model.tcl``, and ``doc/plan_budget.rst``
-gives the budget they print. The pixel cells and the pixel testbenches do not
-exist. The pair and mirror procs
-take nfet_01v8_lvt and pfet_01v8_lvt, which findings 5 and 6 ask of the
-comparator, and the pair bench gives the offset spread of the sizes in the
-primitive sweep, but no comparator size is chosen yet.
-``signoff/pixel.toml`` lists the cells and benches with no layout and no decks
-yet, and every row of the specification stands on ``signoff/pending``. A key
+gives the budget they print. The comparator, pixel, column bias and 2x2 tile
+are drawn in xschem (``xschem/``), and the cpd, integration, comparator and
+trip testbenches are in ``benches/``. ``signoff/pixel.toml`` runs the swing,
+inl, comparator_offset_sigma, mc_trip_error and mc_swing rows on the
+schematic. Each row stands on ``signoff/pending`` until the layout exists, and
+the noise and params testbenches are not built yet. A key
 such as ``unbuilt:bench:params`` is the pending row of a part that is not built
 yet. A key such as ``pixel:spec:swing`` is signoff's row of the specification.
 
@@ -75,12 +76,15 @@ Findings of the design review
        small device, a bootstrapped input or a buffered copy of PD). The
        comparator stays biased through reset. C_pd is measured in the
        integration state with the comparator attached.
-     - Not built yet. The C_pd bench with a known current into PD and the
-       comparator attached, at reset and at the trip, with the
-       reset-then-enable transient (``unbuilt:bench:cpd``, on
-       ``unbuilt:cell:comparator``). The noise bench on the extracted C_pd at
-       tt, ss and ff (``unbuilt:bench:noise``), for
-       ``pixel:spec:read_noise``.
+     - The cpd testbench on the schematic. With the PD-side device of
+       W 2 µm, L 1 µm on the diode side of the load, C_pd is 27.25 fF at
+       reset and 28.76 fF at the trip at tt, -40 °C, 1.62 V, against
+       24.54 fF and 24.92 fF with no device on PD. The review's arrangement
+       gives 38.60 fF and 50.08 fF and a PD step of -203.8 mV on enable, the
+       chosen one -56.0 mV. Over the sign-off run C_pd is 22.8 fF to
+       31.4 fF at reset (``doc/pixel_schematic.rst``). Not built yet. The
+       noise testbench on the extracted C_pd at tt, ss and ff
+       (``unbuilt:bench:noise``), for ``pixel:spec:read_noise``.
    * - 3
      - Read noise is above 50 e at ss, 85 °C
      - .noise of the OUT1 chain with MS1 at W 1 µm, L 0.5 µm, a 1 µA sink
@@ -101,12 +105,14 @@ Findings of the design review
      - Both reset devices are fed from VRST = VDD - 0.15 V and stay
        complementary, and VCOMP = VRST - 0.55 V. The probe then gave 0.24 %
        to 0.54 %.
-     - Not built yet. The integration bench as a transient with real RST,
-       RST_B and SEL edges and the sinks on, at ss, -40 °C and 85 °C,
-       1.62 V and 1.98 V (``unbuilt:bench:integration``), for
-       ``pixel:spec:swing`` and ``pixel:spec:inl``. The delete_pfet_reset
-       fault, which must fail ``pixel:spec:swing``
-       (``unbuilt:fault:delete_pfet_reset``).
+     - The integration testbench, a transient with real RST, RST_B and SEL
+       edges and the sinks on, at every corner, -40 °C and 85 °C, 1.62 V and
+       1.98 V. On the schematic the worst swing is 0.5829 V and the worst
+       INL 1.2274 %, both at ff, -40 °C, 1.62 V, and the worst of 40 samples
+       is 0.5646 V. The drain-side select of the plan gave 12 % INL, because
+       the idle column couples into PD through MS1, so the selects sit on
+       the source side (``doc/pixel_schematic.rst``). The delete_pfet_reset
+       fault fails ``pixel:spec:swing`` in the sign-off run.
    * - 5
      - The comparator pair is in triode at the trip on cold corners
      - A pfet_01v8 diode load sits near 0.55 V at -40 °C and leaves the pair
@@ -115,10 +121,11 @@ Findings of the design review
      - serious
      - A pfet_01v8_lvt mirror load of at least 8 µm² per device, and a
        headroom of at least 0.15 V at ss and ff, -40 °C, 1.62 V.
-     - Not built yet. The trip bench at ss and ff, -40 °C, 1.62 V, nominal
-       and 40 samples (``unbuilt:bench:trip``), for
-       ``pixel:spec:mc_trip_error``. The comparator DC bench printing the
-       first-stage output at balance (``unbuilt:bench:comparator``).
+     - The trip testbench with a pfet_01v8_lvt load of 16 µm² per device.
+       The worst trip error of 40 samples is -17.702 mV at ss, -40 °C,
+       1.62 V, and the nominal sample gives -0.62 mV at ff, -40 °C, 1.62 V.
+       The comparator testbench prints the first-stage output at balance and
+       the headroom, 0.585 V at ss and 0.696 V at ff, -40 °C, 1.62 V.
    * - 6
      - The comparator cannot drive the gate at 1.98 V
      - The pair's low output equals its tail, 0.82 V to 0.95 V at 1.98 V. A
@@ -128,9 +135,10 @@ Findings of the design review
      - A pfet common-source stage loaded by a sink from VBN, then an
        inverter. The probe gave rail-to-rail outputs at six corners, about
        0.3 µA per pixel and a trip error under 1.4 mV.
-     - Not built yet. The trip bench at ff, 85 °C and tt, 27 °C, 1.98 V,
-       printing the trip error and the pixel's supply current during
-       integration (``unbuilt:bench:trip``).
+     - The trip testbench at 1.98 V gives 0.47 mV at ff, 85 °C and 0.41 mV
+       at tt, 27 °C, with CMP and CMP_B within 4 mV of the rails. The
+       comparator draws 0.18 µA to 0.41 µA during integration over the
+       sign-off run, 0.41 µA at ff, 85 °C, 1.98 V.
    * - 7
      - ngspice's default gmin swamps the dark current
      - With the default gmin of 1e-12 S a PD node reads 2.3 pA of dark
@@ -215,7 +223,9 @@ pending list under its own key.
        HOLD follows VTS. If the ramp has returned to Vmax, OUT2 reads about
        60 times too bright. No row catches it.
      - Pixel circuit, and Operation (Trip, Readout)
-     - Not built yet. The pixel does not exist (``unbuilt:cell:pixel``).
+     - Not built yet. The pixel's schematic exists, but no control forces
+       the transmission gate open and no testbench reads OUT2 after a late
+       trip.
      - Rule for the pixel. A global control forces every transmission gate
        open from t_int, before any SEL edge, until the next reset. A bench
        reads OUT2 for trips just before t_int. Pending key
@@ -229,8 +239,8 @@ pending list under its own key.
        30 % spread.
      - Operation (Readout), Plan budget (σ_V2, handover SNR), Benches and
        figures
-     - Not built yet. The pixel, the model and the params bench do not
-       exist.
+     - Not built yet. The pixel's schematic and the model exist, but no
+       OUT2 reference and no params testbench.
      - Rule for the readout. Each pixel gets an OUT2 reference read with HOLD
        floating at known VTS levels, and the reference is subtracted from
        OUT2. Its noise enters σ_V2. A gated figure gives the corrected OUT2
@@ -247,8 +257,9 @@ pending list under its own key.
      - Model part built. The model takes q_ef from the trip and fails the
        handover when the given swing does not cover it (cases
        ``trip_past_swing`` and ``trip_at_swing`` of ``tests/test_model.tcl``).
-       Not built yet. The integration and params benches that measure the
-       trip and the swing.
+       The integration testbench gives a swing of at least 0.5829 V in the
+       sign-off run, past the trip at 0.55 V below VRST. Not built yet. The
+       params testbench that measures the charge at the trip.
      - Rule for the model and the benches. q_ef is the charge collected from
        reset release to the actual comparator trip. One VCOMP rule holds for
        all corners, and the linear swing must cover the trip point. Pending

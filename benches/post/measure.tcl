@@ -1,0 +1,382 @@
+# Bench measurements
+
+namespace eval measure {
+    # Least output span that can be judged, V
+    variable least_span 1e-6
+}
+
+proc measure::fail {reason} {
+    error "measure: $reason"
+}
+
+proc measure::is_number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs(double($text)) < Inf}]
+}
+
+proc measure::numbers {what values} {
+    foreach value $values {
+        if {![is_number $value]} {
+            fail "$what holds '$value', not a finite number"
+        }
+    }
+}
+
+proc measure::same_length {what args} {
+    set lengths [lmap values $args {llength $values}]
+    if {[llength [lsort -unique $lengths]] > 1} {
+        fail "$what: lists of unequal length ([join $lengths {, }])"
+    }
+}
+
+proc measure::span {values} {
+    set sorted [lsort -real $values]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
+# Figure with four decimals and no negative zero
+proc measure::figure {value} {
+    set text [format %.4f $value]
+    if {$text == 0} {
+        set text [format %.4f 0]
+    }
+    return $text
+}
+
+# Read a wrdata file into a dict of columns
+proc measure::read_table {path {names {}}} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "$path: no such readable file"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # drop blank lines at the end
+    while {[llength $lines] && [string trim [lindex $lines end]] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    if {[llength $lines] == 0} {
+        fail "$path: empty"
+    }
+
+    # read the header
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $header] == 0} {
+        fail "$path line 1: blank where the header line should be"
+    }
+    foreach name $header {
+        if {[is_number $name]} {
+            fail "$path line 1: '$name' is a number, so the header line is missing"
+        }
+    }
+
+    # read the rows
+    set columns [lrepeat [llength $header] {}]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] == 0} {
+            fail "$path line $number: blank line between rows"
+        }
+        if {[llength $row] != [llength $header]} {
+            fail "$path line $number: [llength $row] values under [llength $header] names"
+        }
+        set position 0
+        foreach value $row name $header {
+            if {![is_number $value]} {
+                fail "$path line $number: '$value' in column $name is not a finite number"
+            }
+            lset columns $position end+1 $value
+            incr position
+        }
+    }
+    set rows [expr {$number - 1}]
+    if {$rows < 2} {
+        fail "$path: $rows rows, at least 2 needed"
+    }
+
+    # Accept a repeated name only with equal columns, since a deck that writes its scale by name repeats it.
+    set table [dict create]
+    foreach name $header column $columns {
+        if {[dict exists $table $name] && [dict get $table $name] ne $column} {
+            fail "$path: column $name appears twice with different values"
+        }
+        dict set table $name $column
+    }
+    if {[llength $names] == 0} {
+        return $table
+    }
+    set chosen [dict create]
+    foreach name $names {
+        if {![dict exists $table $name]} {
+            fail "$path: no column $name in the header '[join $header]'"
+        }
+        dict set chosen $name [dict get $table $name]
+    }
+    return $chosen
+}
+
+# Least-squares straight line as {slope intercept}
+proc measure::line_fit {xs ys} {
+    numbers "line fit x" $xs
+    numbers "line fit y" $ys
+    same_length "line fit" $xs $ys
+    set count [llength $xs]
+    if {$count < 3} {
+        fail "line fit: $count points, at least 3 needed"
+    }
+    if {[span $xs] == 0} {
+        fail "line fit: every x is [lindex $xs 0]"
+    }
+
+    # fit about the means
+    set mean_x 0.0
+    set mean_y 0.0
+    foreach x $xs y $ys {
+        set mean_x [expr {$mean_x + $x / double($count)}]
+        set mean_y [expr {$mean_y + $y / double($count)}]
+    }
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) * ($x - $mean_x)}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$mean_y - $slope * $mean_x}]]
+}
+
+# Largest residual from the least-squares line, in percent of the output span
+proc measure::inl_pct {xs ys} {
+    variable least_span
+    lassign [line_fit $xs $ys] slope intercept
+    set span [span $ys]
+    if {$span < $least_span} {
+        fail "INL: the output spans $span V, below $least_span V, so it never moved"
+    }
+    set worst 0.0
+    foreach x $xs y $ys {
+        set residual [expr {abs($y - ($slope * $x + $intercept))}]
+        if {$residual > $worst} {
+            set worst $residual
+        }
+    }
+    return [expr {100.0 * $worst / $span}]
+}
+
+# Sort a transfer by charge and check it
+proc measure::transfer {charges swings outputs} {
+    numbers charges $charges
+    numbers swings $swings
+    numbers outputs $outputs
+    same_length transfer $charges $swings $outputs
+    if {[llength $charges] < 3} {
+        fail "transfer: [llength $charges] points, at least 3 needed"
+    }
+
+    set order [lsort -real -indices $charges]
+    set sorted_charges [lmap position $order {lindex $charges $position}]
+    set sorted_swings [lmap position $order {lindex $swings $position}]
+    set sorted_outputs [lmap position $order {lindex $outputs $position}]
+
+    # refuse a repeated charge and a swing that does not grow
+    for {set position 1} {$position < [llength $order]} {incr position} {
+        set charge [lindex $sorted_charges $position]
+        set before [lindex $sorted_charges $position-1]
+        if {$charge == $before} {
+            fail "transfer: the charge $charge C appears twice"
+        }
+        set swing [lindex $sorted_swings $position]
+        set previous [lindex $sorted_swings $position-1]
+        if {$swing <= $previous} {
+            fail "transfer: the PD swing does not increase with charge, $previous V at $before C then $swing V at $charge C"
+        }
+    }
+    return [list $sorted_charges $sorted_swings $sorted_outputs]
+}
+
+# Largest PD swing whose transfer up to it stays within the INL limit, V
+proc measure::swing {charges swings outputs limit_pct} {
+    variable least_span
+    if {![is_number $limit_pct] || $limit_pct <= 0} {
+        fail "swing: the INL limit '$limit_pct' is not a positive number"
+    }
+    lassign [transfer $charges $swings $outputs] charges swings outputs
+    if {[span $outputs] < $least_span} {
+        fail "swing: the output spans [span $outputs] V, below $least_span V, so it never moved"
+    }
+
+    set best 0.0
+    for {set last 2} {$last < [llength $charges]} {incr last} {
+        set xs [lrange $charges 0 $last]
+        set ys [lrange $outputs 0 $last]
+
+        # Pass over a first stretch where the output has not moved yet, since it cannot be judged.
+        if {[span $ys] < $least_span} {
+            continue
+        }
+        if {[inl_pct $xs $ys] <= $limit_pct} {
+            set best [lindex $swings $last]
+        }
+    }
+    return $best
+}
+
+# INL from the least charge to the first point whose PD swing reaches the range, percent
+proc measure::inl_over {charges swings outputs range} {
+    if {![is_number $range] || $range <= 0} {
+        fail "INL over range: the range '$range' is not a positive number"
+    }
+    lassign [transfer $charges $swings $outputs] charges swings outputs
+    set last -1
+    set position 0
+    foreach swing $swings {
+        if {$swing >= $range} {
+            set last $position
+            break
+        }
+        incr position
+    }
+    if {$last < 0} {
+        fail "INL over range: no point reaches a PD swing of $range V, the largest is [lindex $swings end] V"
+    }
+    if {$last < 2} {
+        fail "INL over range: [expr {$last + 1}] points up to a PD swing of $range V, at least 3 needed"
+    }
+    return [inl_pct [lrange $charges 0 $last] [lrange $outputs 0 $last]]
+}
+
+# Allow repeated times, since wrdata prints nine digits and a fast edge takes smaller steps.
+proc measure::waveform {what times values} {
+    numbers "$what times" $times
+    numbers "$what values" $values
+    same_length $what $times $values
+    if {[llength $times] < 2} {
+        fail "$what: [llength $times] points, at least 2 needed"
+    }
+    for {set position 1} {$position < [llength $times]} {incr position} {
+        if {[lindex $times $position] < [lindex $times $position-1]} {
+            fail "$what: the time goes back from [lindex $times $position-1] to [lindex $times $position]"
+        }
+    }
+    if {[lindex $times end] <= [lindex $times 0]} {
+        fail "$what: every time is [lindex $times 0]"
+    }
+}
+
+# Time at which the values first cross the level in the direction
+proc measure::crossing {times values level direction} {
+    switch $direction {
+        falling {set sense 1.0; set verb fall}
+        rising {set sense -1.0; set verb rise}
+        default {fail "crossing: unknown direction '$direction', use falling or rising"}
+    }
+    numbers "crossing level" [list $level]
+    waveform crossing $times $values
+
+    # Scale each side by the sense so that both directions look for a fall.
+    for {set position 1} {$position < [llength $times]} {incr position} {
+        set before [expr {$sense * ([lindex $values $position-1] - $level)}]
+        set after [expr {$sense * ([lindex $values $position] - $level)}]
+        if {$before > 0 && $after <= 0} {
+            set start [lindex $times $position-1]
+            set end [lindex $times $position]
+            return [expr {$start + ($end - $start) * $before / ($before - $after)}]
+        }
+    }
+    fail "crossing: the values never $verb through $level"
+}
+
+# Value at a time by linear interpolation
+proc measure::value_at {times values time} {
+    numbers "value at time" [list $time]
+    waveform "value at" $times $values
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        fail "value at: $time lies outside [lindex $times 0] to [lindex $times end]"
+    }
+    for {set position 1} {$position < [llength $times]} {incr position} {
+        set end [lindex $times $position]
+        if {$time <= $end} {
+            set start [lindex $times $position-1]
+            set first [lindex $values $position-1]
+            if {$end == $start} {
+                return $first
+            }
+            set last [lindex $values $position]
+            return [expr {$first + ($last - $first) * ($time - $start) / ($end - $start)}]
+        }
+    }
+}
+
+# PD minus VCOMP where the comparator output first falls through the level, V
+proc measure::trip_error {times pd vcomp cmp level} {
+    same_length "trip error" $times $pd $vcomp $cmp
+    numbers "trip level" [list $level]
+    numbers "comparator output" $cmp
+    if {[lindex $cmp 0] <= $level} {
+        fail "trip error: the comparator output starts at [lindex $cmp 0] V, not above $level V, so it had tripped already"
+    }
+    set time [crossing $times $cmp $level falling]
+    return [expr {[value_at $times $pd $time] - [value_at $times $vcomp $time]}]
+}
+
+# Input minus reference where the output of a slow sweep crosses the level, V
+proc measure::offset {inputs reference output level} {
+    numbers "offset inputs" $inputs
+    numbers "offset reference" $reference
+    numbers "offset output" $output
+    numbers "offset level" [list $level]
+    same_length offset $inputs $reference $output
+    if {[llength $inputs] < 2} {
+        fail "offset: [llength $inputs] points, at least 2 needed"
+    }
+
+    # refuse a sweep that is not monotonic
+    set rising [expr {[lindex $inputs 1] > [lindex $inputs 0]}]
+    for {set position 1} {$position < [llength $inputs]} {incr position} {
+        set step [expr {[lindex $inputs $position] - [lindex $inputs $position-1]}]
+        if {($rising && $step <= 0) || (!$rising && $step >= 0)} {
+            fail "offset: the input sweep is not monotonic at [lindex $inputs $position] V"
+        }
+    }
+
+    # find each change of side, passing over samples on the level
+    set crossings {}
+    set side 0
+    set previous -1
+    set position 0
+    foreach value $output {
+        set here [expr {$value > $level ? 1 : ($value < $level ? -1 : 0)}]
+        if {$here != 0} {
+            if {$side != 0 && $here != $side} {
+                lappend crossings [list $previous $position]
+            }
+            set side $here
+            set previous $position
+        }
+        incr position
+    }
+    if {[llength $crossings] == 0} {
+        fail "offset: the output never crosses $level V"
+    }
+    if {[llength $crossings] > 1} {
+        fail "offset: the output crosses $level V [llength $crossings] times, so the result is undecided"
+    }
+
+    # interpolate between the two sides, or take the first sample on the level
+    lassign [lindex $crossings 0] before after
+    if {$after - $before > 1} {
+        set at [expr {$before + 1}]
+        return [expr {[lindex $inputs $at] - [lindex $reference $at]}]
+    }
+    set first [lindex $output $before]
+    set second [lindex $output $after]
+    set fraction [expr {($level - $first) / ($second - $first)}]
+    set input [expr {[lindex $inputs $before] + $fraction * ([lindex $inputs $after] - [lindex $inputs $before])}]
+    set reference_there [expr {[lindex $reference $before] + $fraction * ([lindex $reference $after] - [lindex $reference $before])}]
+    return [expr {$input - $reference_there}]
+}

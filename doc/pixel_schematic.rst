@@ -1,0 +1,355 @@
+Pixel schematic
+===============
+
+The time-to-saturation pixel, its comparator, the column bias and the 2x2 tile
+are drawn in xschem (``xschem/``) with the PDK's devices only. ``make`` writes
+their netlists into ``build/xschem/``, and ``signoff/pixel.toml`` judges the
+rows of the specification on them with the testbenches in ``benches/``. No
+layout exists yet, so every row is met on the schematic only.
+
+Every figure below comes from one of three runs on the commit that added this
+page. The *sign-off run* is ``signoff run signoff/pixel.toml``. The *crossing
+runs* are ``signoff sim`` of each testbench at the nominal sample on a
+configuration of extra corners (see Crossings). The *candidate runs* are the cpd
+and comparator testbenches on copies of the netlists with one change each (see
+Choices made by measurement).
+
+The circuit
+-----------
+
+The pixel integrates photocurrent on PD from the reset rail VRST. The
+comparator watches PD against VCOMP. While PD is above VCOMP, CMP is high and
+the transmission gate lets HOLD follow the ramp VTS. When PD falls through
+VCOMP, CMP falls and HOLD keeps the ramp's value. Each source follower drives
+its column line through a row select on its source side.
+
+.. list-table:: Pixel
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - W / L (µm), fingers
+     - Role
+   * - D1
+     - diode_pw2nd_05v5
+     - 1 x 1
+     - photodiode, cathode PD
+   * - CPD
+     - cap_mim_m3_1
+     - 3 x 3
+     - linear capacitance on PD
+   * - MRN
+     - nfet_01v8
+     - 0.42 / 0.5
+     - reset from VRST, gate RST
+   * - MRP
+     - pfet_01v8
+     - 0.42 / 1
+     - reset from VRST, gate RST_B
+   * - MS1, MS2
+     - nfet_01v8
+     - 2 / 1
+     - source followers of PD and HOLD, drains at VDD
+   * - MR1, MR2
+     - nfet_01v8_lvt
+     - 1 / 0.15
+     - row selects between each follower and its column line, gate SEL
+   * - MTN, MTP
+     - nfet_01v8, pfet_01v8
+     - 0.42 / 0.15, 0.42 / 0.5
+     - transmission gate from VTS to HOLD, gates CMP and CMP_B
+   * - CHOLD
+     - cap_mim_m3_1
+     - 6.7 x 6.7
+     - hold capacitor
+   * - XCMP
+     - comparator
+     - below
+     - compares PD with VCOMP
+
+.. list-table:: Comparator
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - W / L (µm), fingers
+     - Role
+   * - MINP, MINN
+     - nfet_01v8_lvt
+     - 2 / 1, 4 fingers
+     - input pair, MINP on PD and on the diode side of the load
+   * - MLOADD, MLOADO
+     - pfet_01v8_lvt
+     - 4 / 4, 2 fingers
+     - mirror load, 16 µm² each
+   * - MTAIL
+     - nfet_01v8
+     - 0.84 / 2, 2 fingers
+     - tail from VBN, about 0.2 µA
+   * - MCS
+     - pfet_01v8_lvt
+     - 1 / 2
+     - common-source stage, drain CMP_B
+   * - MCSLOAD
+     - nfet_01v8
+     - 0.42 / 4
+     - sink from VBN for the common-source stage, a quarter of the tail
+   * - MINVP, MINVN
+     - pfet_01v8, nfet_01v8
+     - 0.42 / 0.15
+     - inverter from CMP_B to CMP
+
+The column bias sets VBN with eight res_xhigh_po_0p35 segments of L 17.5 µm
+in series from VDD into a diode-connected nfet_01v8 (W 4 µm in two fingers,
+L 2 µm). Four sinks of the same size pull about 1 µA each from the column lines.
+The tile holds four pixels in two rows and two columns, and the column bias.
+
+Every matched group is one that the primitive procs draw. The input pair is
+``prim::pair -device nfet_01v8_lvt -w 0.5 -l 1 -fingers 4``, the load is
+``prim::mirror -device pfet_01v8_lvt -w 2 -l 4 -fingers 2 -ratios {1}``, the
+column bias is ``prim::res_array -w 0.35 -l 17.5 -segments 8`` with
+``prim::mirror -device nfet_01v8 -w 2 -l 2 -fingers 2 -ratios {1 1 1 1}``, and
+the capacitors are ``prim::mim_array`` units of 3 x 3 and 6.7 x 6.7 µm.
+
+Choices made by measurement
+---------------------------
+
+Comparator input on PD
+~~~~~~~~~~~~~~~~~~~~~~
+
+The plan leaves open how the comparator's PD side keeps C_pd small. The
+candidate runs measured C_pd with the cpd testbench at tt, -40 °C, 1.62 V, and
+the offset with the comparator testbench on 40 samples at tt, 27 °C, 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PD side of the comparator
+     - C_pd at reset (fF)
+     - C_pd at the trip (fF)
+     - PD step on enable (mV)
+     - Offset sigma (mV)
+   * - no input device on PD
+     - 24.54
+     - 24.92
+     - 0.0
+     - 
+   * - W 2, L 1 on the output side of the load, as in the design review's probe
+     - 38.60
+     - 50.08
+     - -203.8
+     - 
+   * - small device, W 0.5, L 1 on the output side
+     - 28.07
+     - 31.82
+     - -75.4
+     - 12.9
+   * - W 2, L 1 on the diode side of the load (chosen)
+     - 27.25
+     - 28.76
+     - -56.0
+     - 6.72
+
+The chosen arrangement puts MINP on the diode-connected side of the load.
+While PD is above VCOMP, MINP carries the whole tail with its drain held by
+the load's diode, so it stays saturated, and its source follows PD through the
+tail. Its gate therefore adds 2.7 fF at the reset level and 4.2 fF at the trip,
+against 14 fF and 25 fF on the output side. The small device misses the
+offset row, so it is not used. The comparator's output then comes from the
+VCOMP side, and the common-source stage and the inverter give CMP high while
+PD is above VCOMP.
+
+The common-source stage is a pfet_01v8_lvt with the load's L, and its sink
+takes a quarter of the tail current. At balance the stage then carries its
+sink's current with its gate at the load's diode voltage, so the comparator's
+systematic offset stays under 0.3 mV at every corner of the sign-off run.
+
+Row select on the source side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan puts the row selects on the drain side of the followers. That was
+drawn first and fails the swing and INL rows on the schematic. A draft of the
+integration testbench on that pixel, with CPD at 2.5 x 2.5 µm, gave these
+figures. While SEL is
+low, the column sink holds the column line at 0 V, so MS1 is strongly inverted
+with its channel tied to the column. When SEL rises, the column rises by about
+0.9 V, and the channel couples that rise into PD. The integration testbench
+measured a PD lift of 0.37 V at the SEL edge at tt, 27 °C, 1.62 V. MS1 then
+sits in triode in both samples, and INL over the first 0.5 V was 12 % at tt and
+12.3 % to 13.6 % at ss, -40 °C and 85 °C and ff, 85 °C, with no swing that
+meets 2 %. With the selects on the source side, an idle follower is cut off
+from its column line and the same testbench gives the swing and INL figures
+below. The lvt select W 1 µm, L 0.15 µm drops a few millivolts at 1 µA, so
+the plan's concern about a source-side select does not arise at the reset
+level of VDD - 0.15 V.
+
+Photodiode capacitance
+~~~~~~~~~~~~~~~~~~~~~~
+
+CPD is 3 x 3 µm. The sign-off run measured C_pd from 22.8 fF (ff, low C) to
+31.4 fF (ss, high C, -40 °C) at the reset level, and 24.7 fF to 32.6 fF at
+the trip. The plan budgets 25 fF at tt. The read noise and dynamic range rows
+that depend on it are built in the noise and params testbenches.
+
+Testbenches
+-----------
+
+Each testbench is a schematic in ``benches/`` whose control block runs the
+analysis and writes its data with ``wrdata``. A post script in
+``benches/post/`` reads the data and prints the figures of the rows. VRST is
+VDD - 0.15 V and VCOMP is VRST - 0.55 V in every testbench, and each column
+line carries 2 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Holds
+     - What it does
+     - Figures
+   * - ``cpd``
+     - pixel, column bias
+     - 0.5 nA into PD after reset, with the comparator biased through reset.
+       A second run enables the comparator 2 µs after reset.
+     - ``cpd_reset_ff``, ``cpd_trip_ff``, ``release_step_mv``,
+       ``enable_step_mv``
+   * - ``integration``
+     - tile
+     - Ten photocurrents, each with its own reset, reset sample, 10 µs of
+       integration and signal sample. The current is 3000 times that of
+       30 ms, so the charge is the same.
+     - ``swing_v``, ``inl_pct``, ``reset_level_v``
+   * - ``comparator``
+     - comparator, column bias
+     - DC sweep of PD around VCOMP in 2 mV steps, then in 0.05 mV steps
+       around the trip
+     - ``offset_mv``, ``first_stage_v``, ``inverter_threshold_v``,
+       ``headroom_v``, ``supply_integration_ua``, ``supply_tripped_ua``
+   * - ``trip``
+     - tile
+     - 0.5 nA for 20 µs after reset, then 38 pA, so that PD falls through
+       VCOMP at 1.1 mV/µs to 1.6 mV/µs, at least the imax rate of
+       0.55 V in 465 µs
+     - ``trip_error_mv``, ``slew_mv_per_us``, ``cmp_high_v``, ``cmp_low_v``,
+       ``cmp_b_high_v``, ``cmp_b_low_v``, ``tile_supply_ua``
+
+The swing is the largest PD swing from the reset level, measured before each
+SEL edge, up to which the CDS output against the collected charge has INL of
+2 % or less. INL is the largest residual from the least-squares line in percent
+of the output span. The trip error is PD minus VCOMP where CMP first falls
+through half the supply. The headroom is the load's diode voltage minus the
+tail voltage at balance, the plan's VDD - VSG(load) - (VCOMP - VGS(input)).
+
+The pixel draws no current through its followers during integration, so the
+pixel's supply current then is its comparator's, ``supply_integration_ua``
+of the comparator testbench. The trip testbench prints the tile's current,
+which adds the column bias reference.
+
+Results of the sign-off run
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Where
+   * - swing
+     - at least 0.5 V
+     - 0.5829 V
+     - ff, -40 °C, 1.62 V
+   * - inl
+     - at most 2 %
+     - 1.2274 %
+     - ff, -40 °C, 1.62 V
+   * - comparator_offset_sigma
+     - at most 12 mV
+     - 6.8106 mV
+     - ss, 85 °C, 1.62 V
+   * - mc_trip_error
+     - within ±50 mV
+     - -17.702 mV
+     - ss, -40 °C, 1.62 V, sample 39
+   * - mc_swing
+     - at least 0.4 V
+     - 0.5646 V
+     - tt, -40 °C, 1.62 V, sample 15
+   * - cpd_reset, stretch
+     - at most 30 fF
+     - 31.433 fF, missed
+     - ss, -40 °C, 1.62 V
+   * - cpd_trip, stretch
+     - at most 30 fF
+     - 32.559 fF, missed
+     - ss, -40 °C, 1.62 V
+   * - comparator_supply, stretch
+     - at most 0.3 µA
+     - 0.40911 µA, missed
+     - ff, 85 °C, 1.98 V
+
+The three stretch rows gate nothing. Their bounds are the plan's 25 fF with
+20 % added and the plan's 0.3 µA per pixel. The comparator's current follows
+the column bias reference, which rises with the supply.
+
+The fault delete_pfet_reset removes MRP from the pixel schematic, and the
+sign-off run counts it as caught by the swing row. On a copy of the netlists
+without MRP, the integration testbench at tt gave reset levels of 0.93 V to
+1.36 V and swings of 0 V to 0.52 V over -40 °C and 85 °C, 1.62 V and 1.98 V.
+
+Crossings
+---------
+
+The crossing runs took the nominal sample of each testbench at the crossings
+of process, passives, temperature and supply below. ss and ff name the
+transistors, and the passives are named beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - C_pd reset / trip (fF)
+     - swing (V)
+     - INL (%)
+     - Offset (mV)
+     - Headroom (V)
+     - Trip error (mV)
+   * - ss, high passives, -40 °C, 1.62 V
+     - 31.43 / 32.56
+     - 0.6056
+     - 0.91
+     - 0.13
+     - 0.585
+     - 0.02
+   * - ff, low passives, 85 °C, 1.62 V
+     - 23.20 / 25.42
+     - 0.6477
+     - 1.12
+     - 0.21
+     - 0.831
+     - 0.60
+   * - ss, low passives, 27 °C, 1.62 V
+     - 24.22 / 25.69
+     - 0.5718
+     - 1.16
+     - 0.08
+     - 0.654
+     - -0.10
+   * - ff, high passives, 27 °C, 1.62 V
+     - 30.44 / 32.26
+     - 0.6145
+     - 0.84
+     - 0.12
+     - 0.778
+     - -0.11
+   * - ff, low passives, -40 °C, 1.62 V
+     - 
+     - 
+     - 
+     - 0.08
+     - 0.696
+     - -0.62
+
+Every part worked at every crossing, and no row was missed there. The trip
+testbench at 1.98 V gave a trip error of 0.47 mV at ff, 85 °C and 0.41 mV at
+tt, 27 °C, with CMP and CMP_B within 4 mV of the rails.

@@ -2,15 +2,15 @@
 
 TowPixel Layout Kit is a Magic primitive library in Tcl for SKY130, and the high-dynamic-range pixel tile that will be built from it. The pixel is a time-to-saturation (TS) pixel that works from 1.62 V to 1.98 V. Every layout is drawn from Tcl source by Magic, and the `signoff` command judges what is built against the locked specification in `signoff/pixel.limits.toml`.
 
-This release has the primitive library and the pixel model. The library has nfet and pfet current mirrors, common-centroid differential pairs, res_xhigh_po resistor arrays, cap_mim_m3_1 capacitor arrays, substrate and n-well guard rings, and a geometry check for pairs and rings. The pixel model computes the dynamic range and handover SNR of the pixel from its parameters, and a budget script prints the plan budget from it. The pixel, its comparator, the column bias and the 2x2 tile are not built yet. `signoff/pending` lists everything that is not built or not met.
+This release has the primitive library, the pixel model and the pixel's schematic. The library has nfet and pfet current mirrors, common-centroid differential pairs, res_xhigh_po resistor arrays, cap_mim_m3_1 capacitor arrays, substrate and n-well guard rings, and a geometry check for pairs and rings. The pixel model computes the dynamic range and handover SNR of the pixel from its parameters, and a budget script prints the plan budget from it. The pixel, its comparator, the column bias and the 2x2 tile are drawn in xschem, and four testbenches measure the swing, INL, comparator offset, trip error and photodiode capacitance on the schematic. Their layouts are not built yet. `signoff/pending` lists everything that is not built or not met.
 
 ## Set-up
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic, netgen, ngspice, KLayout, tclsh and make, and the `signoff` command.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic, netgen, ngspice, KLayout, xschem, tclsh and make, and the `signoff` command.
 
 | Command | What it does |
 |---|---|
-| `make` | Draws every swept primitive into `build/layout/`, one `.mag` and one `.spice` for each cell |
+| `make` | Draws every swept primitive into `build/layout/`, one `.mag` and one `.spice` for each cell, and has xschem write the netlists of the pixel cells into `build/xschem/` and of the testbenches into `build/benches/` |
 | `make test` | Runs the Tcl tests, then `signoff run` on `signoff/primitives.toml` and `signoff/pixel.toml` |
 
 `signoff` is a required tool. Its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which is not signed off either. `make test` fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`. The test runner ends with the line `N passed, N failed`.
@@ -262,6 +262,7 @@ Each planted fault is a deliberate-bug patch in `tests/faults/`, which signoff a
 |---|---|---|
 | `resistor_spacing` | moves the last res_xhigh_po segment of every array 0.01 um towards its neighbour, 0.20 um against the 0.21 um rule | drc of `res_bias` |
 | `open_guard_ring` | leaves out the right side of every ring that `prim::draw_ring` draws | the geometry check on `nmirror_min` |
+| `delete_pfet_reset` | removes the reset pfet MRP from the pixel schematic | `spec:swing` of `signoff/pixel.toml` |
 
 ## Pixel model
 
@@ -288,16 +289,46 @@ tclsh model/budget.tcl model/budget/plan_tt.params model/budget/plan_ff.params
 
 These figures come from the plan's estimates, not from a simulation of the pixel. `doc/plan_budget.rst` gives the whole table and where it differs from the plan. `tests/test_model.tcl` reproduces the thesis's reference sensor (73.0 dB) and Vout2 noise (740 µV), and the other cases in `tests/cases/model/`.
 
+## Pixel schematic
+
+The pixel follows the architecture plan with two changes that measurement forced. The comparator's PD-side device sits on the diode side of its load, and the row selects sit on the source side of the followers. `doc/pixel_schematic.rst` gives every device, the candidates that were measured and the figures of each run. `xschem/README.md` gives the ports of each cell.
+
+| Cell | What it is |
+|---|---|
+| `comparator` | lvt input pair with a 16 um² lvt pfet mirror load, a pfet common-source stage loaded from VBN, and an inverter giving CMP and CMP_B |
+| `pixel` | photodiode with CPD, complementary reset from VRST, two source followers with row selects, the comparator, and the transmission gate onto CHOLD |
+| `column_bias` | res_xhigh_po reference into a diode-connected nfet, giving VBN, and four long-L column sinks |
+| `tile2x2` | four pixels in two rows and two columns, and the column bias |
+
+Each testbench is an xschem schematic in `benches/`. After each run, signoff starts the testbench's post script, which reads the data that the control block wrote with `wrdata` and prints its figures. The measurements live in `benches/post/measure.tcl`, and a script that cannot measure prints one line on stderr and exits 1.
+
+| Testbench | Post script | Rows of `signoff/pixel.toml` |
+|---|---|---|
+| `integration` | `benches/post/integration.tcl` | swing, inl, mc_swing |
+| `comparator` | `benches/post/comparator.tcl` | comparator_offset_sigma, comparator_supply |
+| `trip` | `benches/post/trip.tcl` | mc_trip_error |
+| `cpd` | none | cpd_reset, cpd_trip |
+
+| Row | Limit | Worst on the schematic, from `signoff run signoff/pixel.toml` |
+|---|---|---|
+| swing | at least 0.5 V | 0.5829 V at ff, -40 °C, 1.62 V |
+| inl | at most 2 % | 1.2274 % at ff, -40 °C, 1.62 V |
+| comparator_offset_sigma | at most 12 mV | 6.8106 mV at ss, 85 °C, 1.62 V |
+| mc_trip_error | within ±50 mV | -17.702 mV at ss, -40 °C, 1.62 V |
+| mc_swing | at least 0.4 V | 0.5646 V at tt, -40 °C, 1.62 V |
+
+`tests/test_measure.tcl` checks the measurements on synthetic data, `tests/test_cpd_hand.tcl` compares the capacitance of the diode and CPD with the PDK's junction and MiM figures, and `tests/test_offset_hand.tcl` compares the offset spread with the PDK's mismatch constants. `tests/test_xschem.tcl` checks that `make` stops on a broken schematic.
+
 ## Layout of the repository
 
 | Folder | What it holds |
 |---|---|
 | `layout/prims/` | primitive procs |
 | `layout/checks/` | the project's own layout checks |
-| `layout/cells/` | pixel cells, not built yet |
-| `xschem/` | schematics, not built yet |
-| `benches/` | testbenches for signoff |
+| `layout/cells/` | pixel cell layouts, not built yet |
+| `xschem/` | schematics and symbols of the pixel cells |
+| `benches/` | testbenches for signoff, with their post scripts in `benches/post/` |
 | `model/` | the pixel model, the budget script and the plan's budget inputs |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `tests/` | Tcl tests, with `cases/` for inputs of the project, `fixtures/` for files from elsewhere and `faults/` for deliberate-bug patches |
-| `doc/` | the design review table and the plan budget |
+| `doc/` | the design review table, the plan budget and the pixel schematic's choices and figures |

@@ -1,3 +1,7 @@
 # Test cases
 
 Inputs that the project writes for its own tests go here.
+
+`measure/` holds small wrdata tables for `tests/test_measure.tcl`. `measure/tables/` has one table for each reading case, and each other folder stands for one run folder of a post script, holding the file that script reads.
+
+`cpd/` holds the deck of `tests/test_cpd_hand.tcl`, the pixel's diode and CPD alone, discharged as in the cpd testbench.
