@@ -76,7 +76,8 @@ C {lab_pin.sym} 840 220 0 1 {name=l27 lab=cmp_b}
 C {lab_pin.sym} 560 220 0 0 {name=l28 lab=vbn}
 C {lab_pin.sym} 700 120 1 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 700 280 3 0 {name=l30 lab=0}
-C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".option gmin=1e-18
+.control
 set wr_singlescale
 set wr_vecnames
 op

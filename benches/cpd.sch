@@ -104,7 +104,8 @@ C {lab_pin.sym} 560 240 0 0 {name=l39 lab=vts}
 C {lab_pin.sym} 560 260 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 840 180 0 1 {name=l41 lab=out1}
 C {lab_pin.sym} 840 220 0 1 {name=l42 lab=out2}
-C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value="iphoto xdut.pd 0 pwl(0 0 1.5u 0 1.51u 0.5n)
+C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".option gmin=1e-18
+iphoto xdut.pd 0 pwl(0 0 1.5u 0 1.51u 0.5n)
 .control
 tran 10n 50u
 let reset_level = v(vrst)[0]

@@ -93,7 +93,8 @@ C {lab_pin.sym} 2320 -150 3 0 {name=l35 lab=0}
 C {capa.sym} 2480 -200 0 0 {name=cout2_1 value=2p}
 C {lab_pin.sym} 2480 -250 1 0 {name=l36 lab=out2_1}
 C {lab_pin.sym} 2480 -150 3 0 {name=l37 lab=0}
-C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value="iphoto xdut.xpix00.pd 0 0
+C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".option gmin=1e-18
+iphoto xdut.xpix00.pd 0 0
 .control
 set wr_singlescale
 set wr_vecnames

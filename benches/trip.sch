@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Trip bench} 0 -520 0 0 0.5 0.5 {}
+T {A second column bias, xreference, draws the reference current alone, so the pixel's share of the tile's current is the difference over four.} 0 -400 0 0 0.3 0.3 {}
 T {A photocurrent of 0.5 nA brings PD to within about 0.25 V of VCOMP in 20 us. Then 38 pA makes PD fall at 1.17 mV/us or faster on every corner, at least the imax rate of 0.55 V in t_min = 465 us.} 0 -460 0 0 0.3 0.3 {}
 N 0 -250 0 -230 {lab=vdd}
 N 0 -170 0 -150 {lab=0}
@@ -43,6 +44,15 @@ N 300 170 340 170 {lab=out1_0}
 N 300 190 340 190 {lab=out2_0}
 N 300 210 340 210 {lab=out1_1}
 N 300 230 340 230 {lab=out2_1}
+N 2140 -250 2140 -230 {lab=reference_dd}
+N 2140 -170 2140 -150 {lab=0}
+N 800 100 800 120 {lab=reference_dd}
+N 800 280 800 300 {lab=0}
+N 900 200 940 200 {lab=reference_vbn}
+N 660 170 700 170 {lab=0}
+N 660 190 700 190 {lab=0}
+N 660 210 700 210 {lab=0}
+N 660 230 700 230 {lab=0}
 C {vsource.sym} 0 -200 0 0 {name=vsupply value=\{vdd\}}
 C {lab_pin.sym} 0 -250 1 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -150 3 0 {name=l2 lab=0}
@@ -93,7 +103,19 @@ C {lab_pin.sym} 1820 -150 3 0 {name=l35 lab=0}
 C {capa.sym} 1980 -200 0 0 {name=cout2_1 value=2p}
 C {lab_pin.sym} 1980 -250 1 0 {name=l36 lab=out2_1}
 C {lab_pin.sym} 1980 -150 3 0 {name=l37 lab=0}
-C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value="iphoto xdut.xpix00.pd 0 pwl(0 0.5n 21u 0.5n 21.01u 38p)
+C {vsource.sym} 2140 -200 0 0 {name=vreference_supply value=\{vdd\}}
+C {lab_pin.sym} 2140 -250 1 0 {name=l38 lab=reference_dd}
+C {lab_pin.sym} 2140 -150 3 0 {name=l39 lab=0}
+C {column_bias.sym} 800 200 0 0 {name=xreference}
+C {lab_pin.sym} 800 100 1 0 {name=l40 lab=reference_dd}
+C {lab_pin.sym} 800 300 3 0 {name=l41 lab=0}
+C {lab_pin.sym} 940 200 0 1 {name=l42 lab=reference_vbn}
+C {lab_pin.sym} 660 170 0 0 {name=l43 lab=0}
+C {lab_pin.sym} 660 190 0 0 {name=l44 lab=0}
+C {lab_pin.sym} 660 210 0 0 {name=l45 lab=0}
+C {lab_pin.sym} 660 230 0 0 {name=l46 lab=0}
+C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".option gmin=1e-18
+iphoto xdut.xpix00.pd 0 pwl(0 0.5n 21u 0.5n 21.01u 38p)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -108,8 +130,11 @@ meas tran cmp_b_low_v find v(xdut.xpix00.cmp_b) at=30u
 meas tran cmp_low_v find v(xdut.xpix00.cmp) at=395u
 meas tran cmp_b_high_v find v(xdut.xpix00.cmp_b) at=395u
 meas tran tile_supply_a avg i(vsupply) from=30u to=100u
+meas tran reference_supply_a avg i(vreference_supply) from=30u to=100u
 let tile_supply_ua = -tile_supply_a * 1e6
+let pixel_supply_ua = (reference_supply_a - tile_supply_a) * 1e6 / 4
 echo \\"tile_supply_ua = $&tile_supply_ua\\"
+echo \\"pixel_supply_ua = $&pixel_supply_ua\\"
 let upper = v(vcomp)[0] + 0.03
 let lower = v(vcomp)[0] + 0.01
 set upper_level = \\"$&upper\\"

@@ -136,9 +136,10 @@ Findings of the design review
        inverter. The probe gave rail-to-rail outputs at six corners, about
        0.3 µA per pixel and a trip error under 1.4 mV.
      - The trip testbench at 1.98 V gives 0.47 mV at ff, 85 °C and 0.41 mV
-       at tt, 27 °C, with CMP and CMP_B within 4 mV of the rails. The
-       comparator draws 0.18 µA to 0.41 µA during integration over the
-       sign-off run, 0.41 µA at ff, 85 °C, 1.98 V.
+       at tt, 27 °C, with CMP and CMP_B within 4 mV of the rails, and a
+       pixel supply current during integration of 0.429 µA and 0.343 µA.
+       The comparator alone draws 0.18 µA to 0.41 µA over the sign-off run,
+       0.41 µA at ff, 85 °C, 1.98 V.
    * - 7
      - ngspice's default gmin swamps the dark current
      - With the default gmin of 1e-12 S a PD node reads 2.3 pA of dark

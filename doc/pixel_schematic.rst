@@ -153,16 +153,18 @@ the offset with the comparator testbench on 40 samples at tt, 27 °C, 1.62 V.
 The chosen arrangement puts MINP on the diode-connected side of the load.
 While PD is above VCOMP, MINP carries the whole tail with its drain held by
 the load's diode, so it stays saturated, and its source follows PD through the
-tail. Its gate therefore adds 2.7 fF at the reset level and 4.2 fF at the trip,
-against 14 fF and 25 fF on the output side. The small device misses the
-offset row, so it is not used. The comparator's output then comes from the
+tail. Its gate therefore adds 2.7 fF at the reset level and 3.8 fF at the trip,
+against 14.1 fF and 25.2 fF on the output side. The small device misses the
+offset row, so it is not used. A buffered copy of PD was not tried, because
+the chosen arrangement meets the offset row with 5 mV to spare. The comparator's output then comes from the
 VCOMP side, and the common-source stage and the inverter give CMP high while
 PD is above VCOMP.
 
 The common-source stage is a pfet_01v8_lvt with the load's L, and its sink
 takes a quarter of the tail current. At balance the stage then carries its
-sink's current with its gate at the load's diode voltage, so the comparator's
-systematic offset stays under 0.3 mV at every corner of the sign-off run.
+sink's current with its gate at the load's diode voltage. The nominal
+sample's offset was 0.17 mV at tt, ss and ff, 27 °C, 1.8 V, and 0.08 mV to
+0.21 mV in the crossing runs.
 
 Row select on the source side
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -226,12 +228,13 @@ line carries 2 pF.
      - ``offset_mv``, ``first_stage_v``, ``inverter_threshold_v``,
        ``headroom_v``, ``supply_integration_ua``, ``supply_tripped_ua``
    * - ``trip``
-     - tile
+     - tile, column bias
      - 0.5 nA for 20 µs after reset, then 38 pA, so that PD falls through
        VCOMP at 1.1 mV/µs to 1.6 mV/µs, at least the imax rate of
        0.55 V in 465 µs
      - ``trip_error_mv``, ``slew_mv_per_us``, ``cmp_high_v``, ``cmp_low_v``,
-       ``cmp_b_high_v``, ``cmp_b_low_v``, ``tile_supply_ua``
+       ``cmp_b_high_v``, ``cmp_b_low_v``, ``tile_supply_ua``,
+       ``pixel_supply_ua``
 
 The swing is the largest PD swing from the reset level, measured before each
 SEL edge, up to which the CDS output against the collected charge has INL of
@@ -240,10 +243,12 @@ of the output span. The trip error is PD minus VCOMP where CMP first falls
 through half the supply. The headroom is the load's diode voltage minus the
 tail voltage at balance, the plan's VDD - VSG(load) - (VCOMP - VGS(input)).
 
-The pixel draws no current through its followers during integration, so the
-pixel's supply current then is its comparator's, ``supply_integration_ua``
-of the comparator testbench. The trip testbench prints the tile's current,
-which adds the column bias reference.
+The trip testbench holds a second column bias, ``xreference``, on a supply of
+its own with its sinks grounded, as the tile's sinks are during integration.
+The pixel's supply current during integration, ``pixel_supply_ua``, is the
+tile's current less that reference current, over four. The comparator
+testbench gives the current of one comparator alone, ``supply_integration_ua``,
+about 10 % below the pixel's figure at the same corner.
 
 Results of the sign-off run
 ---------------------------
@@ -351,5 +356,28 @@ transistors, and the passives are named beside them.
      - -0.62
 
 Every part worked at every crossing, and no row was missed there. The trip
-testbench at 1.98 V gave a trip error of 0.47 mV at ff, 85 °C and 0.41 mV at
-tt, 27 °C, with CMP and CMP_B within 4 mV of the rails.
+testbench's nominal sample gave these figures at both supplies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip error (mV)
+     - Pixel supply during integration (µA)
+     - CMP and CMP_B from the rails
+   * - ss, high passives, -40 °C, 1.62 V
+     - 0.02
+     - 0.203
+     - within 2 mV
+   * - ff, low passives, 85 °C, 1.62 V
+     - 0.60
+     - 0.315
+     - within 3 mV
+   * - ff, low passives, 85 °C, 1.98 V
+     - 0.47
+     - 0.429
+     - within 4 mV
+   * - tt, 27 °C, 1.98 V
+     - 0.41
+     - 0.343
+     - within 3 mV

@@ -76,7 +76,7 @@ check_refused table_blank_between {measure::read_table $cases/tables/blank_betwe
 check_refused table_repeated_differs {measure::read_table $cases/tables/repeated_differs.txt} "measure: *twice*"
 check_refused table_unknown_name {measure::read_table $cases/tables/good.txt {charge out2}} "measure: *out2*"
 
-step "fitting a line by hand"
+step "fitting a line through four points of known slope and intercept"
 lassign [measure::line_fit {1e-15 2e-15 3e-15 4e-15} {0.13 0.21 0.29 0.37}] slope intercept
 check_near line_fit_slope $slope 8e13 1e-6%
 check_near line_fit_intercept $intercept 0.05 1e-9

@@ -380,3 +380,34 @@ proc measure::offset {inputs reference output level} {
     set reference_there [expr {[lindex $reference $before] + $fraction * ([lindex $reference $after] - [lindex $reference $before])}]
     return [expr {$input - $reference_there}]
 }
+
+# Run a post script's measurement and print its figures, or stop with exit 1
+proc measure::post {script body} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
+        puts stderr "$script post: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    if {[catch {uplevel 1 $body} figures]} {
+        puts stderr "$script post: [string map {\n { }} $figures]"
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts "$name = [figure $value]"
+    }
+}
+
+# Table that the deck wrote in the run folder
+proc measure::run_table {file names} {
+    global env
+    return [read_table [file join $env(SIGNOFF_DIR) $file] $names]
+}
+
+# Half the supply of a table's first row, the level at which a logic output switches
+proc measure::half_supply {table} {
+    set supply [lindex [dict get $table supply] 0]
+    if {$supply <= 0} {
+        fail "the supply starts at $supply V"
+    }
+    return [expr {$supply / 2.0}]
+}
