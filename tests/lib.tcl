@@ -18,6 +18,18 @@ proc check {name condition {detail ""}} {
     flush stdout
 }
 
+# Whether a value lies within an absolute tolerance, or a relative one given as "N%"
+proc near {value expected tolerance} {
+    if {[string index $tolerance end] eq "%"} {
+        set tolerance [expr {abs($expected) * [string range $tolerance 0 end-1] / 100.0}]
+    }
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+proc check_near {name value expected tolerance} {
+    check $name [near $value $expected $tolerance] "got $value, expected $expected within $tolerance"
+}
+
 # Print a known weakness as a listed miss instead of a failure
 proc check_known {name condition detail} {
     if {$condition} {

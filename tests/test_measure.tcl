@@ -6,17 +6,6 @@ source benches/post/measure.tcl
 set cases [file normalize tests/cases/measure]
 set output [fresh_folder measure]
 
-proc near {value expected tolerance} {
-    if {[string index $tolerance end] eq "%"} {
-        set tolerance [expr {abs($expected) * [string range $tolerance 0 end-1] / 100.0}]
-    }
-    return [expr {abs($value - $expected) <= $tolerance}]
-}
-
-proc check_near {name value expected tolerance} {
-    check $name [near $value $expected $tolerance] "got $value, expected $expected within $tolerance"
-}
-
 # Check that a call fails with a measure message
 proc check_refused {name script {pattern "measure: *"}} {
     set failed [catch {uplevel 1 $script} message]

@@ -7,17 +7,6 @@ source model/budget.tcl
 
 set q 1.602176634e-19
 
-proc near {value expected tolerance} {
-    if {[string index $tolerance end] eq "%"} {
-        set tolerance [expr {abs($expected) * [string range $tolerance 0 end-1] / 100.0}]
-    }
-    return [expr {abs($value - $expected) <= $tolerance}]
-}
-
-proc check_near {name value expected tolerance} {
-    check $name [near $value $expected $tolerance] "got $value, expected $expected within $tolerance"
-}
-
 # Run the command on a file and return its exit status, figures and message
 proc run_model {path args} {
     set status [catch {exec tclsh model/pixel.tcl --params $path {*}$args 2>@1} output]
