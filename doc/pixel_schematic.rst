@@ -238,8 +238,10 @@ line carries 2 pF.
 
 The swing is the largest PD swing from the reset level, measured before each
 SEL edge, up to which the CDS output against the collected charge has INL of
-2 % or less. INL is the largest residual from the least-squares line in percent
-of the output span. The trip error is PD minus VCOMP where CMP first falls
+2 % or less. It is always one of the ten points, which lie about 0.06 V apart
+near 0.5 V, so it reads low by up to one step. INL is the largest residual from
+the least-squares line in percent of the output span, taken from the least
+charge up to the first point whose swing reaches 0.5 V. The trip error is PD minus VCOMP where CMP first falls
 through half the supply. The headroom is the load's diode voltage minus the
 tail voltage at balance, the plan's VDD - VSG(load) - (VCOMP - VGS(input)).
 
