@@ -122,7 +122,7 @@ Findings of the design review
      - A pfet_01v8_lvt mirror load of at least 8 µm² per device, and a
        headroom of at least 0.15 V at ss and ff, -40 °C, 1.62 V.
      - The trip testbench with a pfet_01v8_lvt load of 16 µm² per device.
-       The worst trip error of 40 samples is -17.702 mV at ss, -40 °C,
+       The worst trip error of 40 samples is -17.729 mV at ss, -40 °C,
        1.62 V, and the nominal sample gives -0.62 mV at ff, -40 °C, 1.62 V.
        The comparator testbench prints the first-stage output at balance and
        the headroom, 0.585 V at ss and 0.696 V at ff, -40 °C, 1.62 V.

@@ -7,8 +7,9 @@ their netlists into ``build/xschem/``, and ``signoff/pixel.toml`` judges the
 rows of the specification on them with the testbenches in ``benches/``. No
 layout exists yet, so every row is met on the schematic only.
 
-Every figure below comes from one of three runs on the commit that added this
-page. The *sign-off run* is ``signoff run signoff/pixel.toml``. The *crossing
+Every figure below comes from one of three runs. The *sign-off run* is
+``signoff run signoff/pixel.toml`` as ``.ci/run`` ran it on a clean clone of
+the commit that last changed a testbench or a cell. The *crossing
 runs* are ``signoff sim`` of each testbench at the nominal sample on a
 configuration of extra corners (see Crossings). The *candidate runs* are the cpd
 and comparator testbenches on copies of the netlists with one change each (see
@@ -276,7 +277,7 @@ Results of the sign-off run
      - ss, 85 °C, 1.62 V
    * - mc_trip_error
      - within ±50 mV
-     - -17.702 mV
+     - -17.729 mV
      - ss, -40 °C, 1.62 V, sample 39
    * - mc_swing
      - at least 0.4 V

@@ -314,7 +314,7 @@ Each testbench is an xschem schematic in `benches/`. After each run, signoff sta
 | swing | at least 0.5 V | 0.5829 V at ff, -40 °C, 1.62 V |
 | inl | at most 2 % | 1.2274 % at ff, -40 °C, 1.62 V |
 | comparator_offset_sigma | at most 12 mV | 6.8106 mV at ss, 85 °C, 1.62 V |
-| mc_trip_error | within ±50 mV | -17.702 mV at ss, -40 °C, 1.62 V |
+| mc_trip_error | within ±50 mV | -17.729 mV at ss, -40 °C, 1.62 V |
 | mc_swing | at least 0.4 V | 0.5646 V at tt, -40 °C, 1.62 V |
 
 `tests/test_measure.tcl` checks the measurements on synthetic data, `tests/test_cpd_hand.tcl` compares the capacitance of the diode and CPD with the PDK's junction and MiM figures, and `tests/test_offset_hand.tcl` compares the offset spread with the PDK's mismatch constants. `tests/test_xschem.tcl` checks that `make` stops on a broken schematic.
