@@ -153,13 +153,13 @@ foreach {name cell file edit cause} $faults {
     check ${name}_cause_named [expr {[string first $cause $output] >= 0}] "no '$cause' in: [string range $output end-300 end]"
 }
 
-# The netlisting rules let an opening brace with no closing one through into the netlist.
+# xschem writes an unmatched opening brace into the netlist, so the cell rule greps for braces.
 step "planting an unmatched opening brace in pixel.sch"
 set folder [copy_project open_brace]
 if {[catch {plant $folder pixel.sch [list string map [list "name=MRN\nW=0.42\nL=0.5\n" "name=MRN\nW=0.42\nL=\{0.5\n"]]} message]} {
     check open_brace_planted 0 $message
 } else {
     lassign [run_make $folder pixel] status output
-    check_known open_brace_make_fails [expr {$status != 0 && ![file exists [netlist $folder pixel]]}] \
-        "make passes and writes L=\{0.5 into the pixel netlist"
+    check open_brace_make_fails [expr {$status != 0 && ![file exists [netlist $folder pixel]]}] \
+        "make passed or left a netlist: [string range $output end-300 end]"
 }
