@@ -160,8 +160,8 @@ C {lab_pin.sym} 1520 60 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 1520 90 0 1 {name=l35 lab=HOLD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -160 0 0 {name=CHOLD
 model=cap_mim_m3_1
-W=6.7
-L=6.7
+W=10
+L=10
 MF=1
 spiceprefix=X
 }

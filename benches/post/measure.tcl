@@ -411,3 +411,105 @@ proc measure::half_supply {table} {
     }
     return [expr {$supply / 2.0}]
 }
+
+# Values of a file of name = value lines, as ngspice's print writes them
+proc measure::read_values {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "$path: no such readable file"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set values [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            fail "$path line $number: '$line' is not of the form name = value"
+        }
+        foreach part [split $value ,] {
+            if {![is_number $part]} {
+                fail "$path line $number: '$value' of $name is not a finite number"
+            }
+        }
+        if {[llength [split $value ,]] > 2} {
+            fail "$path line $number: '$value' of $name has more than two parts"
+        }
+        if {[dict exists $values $name] && [dict get $values $name] ne $value} {
+            fail "$path line $number: $name appears twice with different values"
+        }
+        dict set values $name $value
+    }
+    if {[dict size $values] == 0} {
+        fail "$path: no values"
+    }
+    return $values
+}
+
+# Value of a name, or its magnitude where ngspice printed it as real,imaginary
+proc measure::value {values name} {
+    if {![dict exists $values $name]} {
+        fail "no value of $name among [dict size $values] values"
+    }
+    set parts [split [dict get $values $name] ,]
+    if {[llength $parts] == 1} {
+        return [expr {double([lindex $parts 0])}]
+    }
+    lassign $parts real imaginary
+    return [expr {hypot($real, $imaginary)}]
+}
+
+# Output noise of a readout chain without the shot noise of the diodes, V rms
+# The diodes are left out because their shot noise is the dark current's, which the model counts apart.
+proc measure::chain_noise {values} {
+    set total [value $values onoise_total]
+    set diodes 0.0
+    set count 0
+    dict for {name text} $values {
+        if {[regexp {^onoise_total_d\.} $name] && [dict exists $values ${name}_id]} {
+            set diode [value $values $name]
+            set diodes [expr {$diodes + $diode * $diode}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        fail "chain noise: no diode among the noise contributions, so the photodiode is missing"
+    }
+    set rest [expr {$total * $total - $diodes}]
+    if {$rest < 0} {
+        fail "chain noise: the diodes give more noise than the total of $total V"
+    }
+    return [expr {sqrt($rest)}]
+}
+
+# Integral of a waveform between two times, by trapezoids
+proc measure::integral {times values from to} {
+    numbers "integral limits" [list $from $to]
+    waveform integral $times $values
+    if {$from >= $to} {
+        fail "integral: the window $from to $to is empty"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        fail "integral: the window $from to $to lies outside [lindex $times 0] to [lindex $times end]"
+    }
+
+    # Sum the trapezoids inside the window, with its ends interpolated
+    set points [list [list $from [value_at $times $values $from]]]
+    foreach time $times value $values {
+        if {$time > $from && $time < $to} {
+            lappend points [list $time $value]
+        }
+    }
+    lappend points [list $to [value_at $times $values $to]]
+    set sum 0.0
+    for {set position 1} {$position < [llength $points]} {incr position} {
+        lassign [lindex $points $position-1] start first
+        lassign [lindex $points $position] end last
+        set sum [expr {$sum + 0.5 * ($first + $last) * ($end - $start)}]
+    }
+    return $sum
+}

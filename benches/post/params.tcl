@@ -1,0 +1,50 @@
+# Params bench figures
+
+source [file join [file dirname [file normalize [info script]]] readout.tcl]
+
+# Run the pixel model on the measured parameters
+proc model_figures {folder figures} {
+    dict with figures {}
+    set path [file join $folder pixel.params]
+    set channel [open $path w]
+    puts $channel "# Parameters measured by the params bench, written by benches/post/params.tcl"
+    foreach {name value} [list t_int $t_int temperature [expr {[readout::temperature] + 273.15}] \
+        q_ef $well_e i_d $dark_current read_noise $read_noise_e \
+        t_min $t_min v_min $v_min dv2 $dv2 \
+        c_hold $c_hold gain_sf2 1 sigma_sf2 $sigma_sf2] {
+        puts $channel "$name = [format %.12g $value]"
+    }
+    close $channel
+
+    set model [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] model pixel.tcl]
+    if {[catch {exec tclsh $model --params $path 2>@1} output]} {
+        measure::fail "the pixel model stopped: [string map {\n { }} $output]"
+    }
+    set result {}
+    foreach line [split $output \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![measure::is_number $value]} {
+            measure::fail "the pixel model printed '$line'"
+        }
+        lappend result $name $value
+    }
+    if {![dict exists $result dynamic_range_db] || ![dict exists $result handover_snr_db]} {
+        measure::fail "the pixel model printed no dynamic range or handover SNR"
+    }
+    return $result
+}
+
+measure::post params {
+    set figures [readout::figures $env(SIGNOFF_DIR)]
+    set model [model_figures $env(SIGNOFF_DIR) $figures]
+    dict with figures {}
+    concat [list well_e $well_e \
+        trip_swing_v $trip_swing_v \
+        dark_current_fa [expr {1e15 * $dark_current}] \
+        dark_current_hand_fa [expr {1e15 * $dark_current_hand}] \
+        dark_current_ratio $dark_current_ratio \
+        read_noise_e $read_noise_e \
+        hold_ff [expr {1e15 * $c_hold}] \
+        sigma_v2_uv [expr {1e6 * $sigma_v2}] \
+        dv2_v $dv2 \
+        out2_inl_pct $out2_inl_pct] $model
+}
