@@ -1,6 +1,7 @@
 * kT/C of 1 Megohm into 100 fF
 * The resistor is noiseless in transient, so the trnoise source stands for its thermal noise there, and .noise sees the resistor's own noise.
 .option gmin=1e-18
+* ngspice-45 takes this seed but still gives a new trnoise sequence on each run.
 .option seed=5
 .temp 27
 vthermal in 0 dc 0 ac 1 THERMAL_SOURCE

@@ -1,6 +1,7 @@
 * Shot noise integrated on 1 fF
 * The source carries noise only, because the mean current adds nothing to the variance of the window charges.
 .option gmin=1e-18
+* ngspice-45 takes this seed but still gives a new trnoise sequence on each run.
 .option seed=11
 ishot 0 pd dc 0 SHOT_SOURCE
 cpd pd 0 1f
