@@ -33,9 +33,22 @@ proc model_figures {folder figures} {
     return $result
 }
 
+# Model figures in the bench's units, and the figures that the bench prints already left out
+proc model_printed {model} {
+    set printed {}
+    foreach {name value} $model {
+        switch -regexp -matchvar parts -- $name {
+            {^(well_e|read_noise_e|t_min_s|sigma_v2_v)$} {}
+            {^i_(\w+)_a$} {lappend printed i_[lindex $parts 1]_fa [expr {1e15 * $value}]}
+            default {lappend printed $name $value}
+        }
+    }
+    return $printed
+}
+
 measure::post params {
     set figures [readout::figures $env(SIGNOFF_DIR)]
-    set model [model_figures $env(SIGNOFF_DIR) $figures]
+    set model [model_printed [model_figures $env(SIGNOFF_DIR) $figures]]
     dict with figures {}
     concat [list well_e $well_e \
         trip_swing_v $trip_swing_v \
