@@ -12,9 +12,9 @@ The table was written from the architecture plan, the design review of the plan
 and the four cases of the second review. The design review's figures come from
 its probe circuits on the PDK's models. The second review's figures are hand
 calculations, and nothing was simulated for them. The figures given for
-findings 2, 4, 5 and 6 come from ``signoff run signoff/pixel.toml`` and the
-runs named in ``doc/pixel_schematic.rst``, on the pixel's schematic. No layout
-exists yet.
+findings 1 to 9 come from ``signoff run signoff/pixel.toml`` and the runs
+named in ``doc/pixel_schematic.rst`` and ``doc/pixel_budget.rst``, on the
+pixel's schematic. No layout exists yet.
 
 The primitive library has nfet and
 pfet current mirrors, common-centroid pairs, res_xhigh_po and cap_mim_m3_1
@@ -23,11 +23,11 @@ geometry check for pairs and rings (``layout/checks/geometry.tcl``). The
 pixel model of the reference thesis and the plan budget script are in
 ``model/``, tested by ``tests/test_model.tcl``, and ``doc/plan_budget.rst``
 gives the budget they print. The comparator, pixel, column bias and 2x2 tile
-are drawn in xschem (``xschem/``), and the cpd, integration, comparator and
-trip testbenches are in ``benches/``. ``signoff/pixel.toml`` runs the swing,
-inl, comparator_offset_sigma, mc_trip_error and mc_swing rows on the
-schematic. Each row stands on ``signoff/pending`` until the layout exists, and
-the noise and params testbenches are not built yet. A key
+are drawn in xschem (``xschem/``), and the cpd, integration, comparator, trip
+and params testbenches are in ``benches/``. ``signoff/pixel.toml`` runs every
+row of the specification on the schematic but the pitch and fill factor
+rows, which need the layout. Each row stands on ``signoff/pending`` until the
+layout exists. A key
 such as ``unbuilt:bench:params`` is the pending row of a part that is not built
 yet. A key such as ``pixel:spec:swing`` is signoff's row of the specification.
 
@@ -61,10 +61,14 @@ Findings of the design review
        (``tests/cases/model/first_plan.params``) and gets 29.48 dB, which
        reads as 29.5 dB at one decimal. It runs the plan budget at tt and ff
        and gets the plan's figures, with a sum of 131.99 dB at ff
-       (``doc/plan_budget.rst``). Not built yet. The params bench with the
-       model at tt, ss and ff, -40 °C and 27 °C, 1.62 V, printing DR, SNR_h
-       and their sum (``unbuilt:bench:params``), for
-       ``pixel:spec:dynamic_range`` and ``pixel:spec:handover_snr``.
+       (``doc/plan_budget.rst``). The params testbench with the model as its
+       post script prints DR, SNR_h and their sum at tt, ss and ff, -40 °C
+       and 27 °C, 1.62 V and 1.98 V. With CHOLD at 6.7 x 6.7 µm the sum was
+       129.51 dB at ff, 27 °C, 1.98 V, so CHOLD is 10 x 10 µm and t_min
+       415 µs. The worst binding point is then ff, 27 °C, 1.98 V with DR
+       100.31 dB, SNR_h 31.06 dB and a sum of 131.51 dB
+       (``doc/pixel_budget.rst``). ``pixel:spec:dynamic_range`` and
+       ``pixel:spec:handover_snr`` are met on the schematic.
    * - 2
      - The comparator's input device loads PD
      - The PD-side lvt device (W 2 µm, L 1 µm) sits in triode while PD is
@@ -82,9 +86,9 @@ Findings of the design review
        24.54 fF and 24.92 fF with no device on PD. The review's arrangement
        gives 38.60 fF and 50.08 fF and a PD step of -203.8 mV on enable, the
        chosen one -56.0 mV. Over the sign-off run C_pd is 22.8 fF to
-       31.4 fF at reset (``doc/pixel_schematic.rst``). Not built yet. The
-       noise testbench on the extracted C_pd at tt, ss and ff
-       (``unbuilt:bench:noise``), for ``pixel:spec:read_noise``.
+       31.4 fF at reset (``doc/pixel_schematic.rst``). The noise bench refers
+       the read noise to PD with this C_pd at tt, ss and ff, and it misses
+       50 e at ss (``pixel:spec:read_noise``, finding 3).
    * - 3
      - Read noise is above 50 e at ss, 85 °C
      - .noise of the OUT1 chain with MS1 at W 1 µm, L 0.5 µm, a 1 µA sink
@@ -93,9 +97,12 @@ Findings of the design review
      - serious
      - MS1 and MS2 at W 2 µm, L 1 µm (105 µV to 111 µV in the probe) and a
        long-L column sink.
-     - Not built yet. The noise bench at ss, 85 °C, 1.62 V with the column
-       mirror as drawn (``unbuilt:bench:noise``, on
-       ``unbuilt:cell:column_bias``), for ``pixel:spec:read_noise``.
+     - The noise bench (the params testbench with PD floating) with the
+       column bias as drawn, at every corner, -40 °C and 85 °C, 1.62 V and
+       1.98 V. With MS1 at W 2 µm, L 1 µm the OUT1 chain gives 153 µV to
+       189 µV, and the read noise is 56.67 e at ss, 85 °C, 1.62 V and
+       57.13 e at 1.98 V. The row misses 50 e at every ss point and at tt,
+       85 °C (``pixel:spec:read_noise``, ``doc/pixel_budget.rst``).
    * - 4
      - PD is read above VDD in the reset sample
      - Reset release lifts PD by 20 mV to 40 mV and the SEL edge by 80 mV
@@ -108,7 +115,7 @@ Findings of the design review
      - The integration testbench, a transient with real RST, RST_B and SEL
        edges and the sinks on, at every corner, -40 °C and 85 °C, 1.62 V and
        1.98 V. On the schematic the worst swing is 0.5829 V and the worst
-       INL 1.2274 %, both at ff, -40 °C, 1.62 V, and the worst of 40 samples
+       INL 1.2272 %, both at ff, -40 °C, 1.62 V, and the worst of 40 samples
        is 0.5646 V. The drain-side select of the plan gave 12 % INL, because
        the idle column couples into PD through MS1, so the selects sit on
        the source side (``doc/pixel_schematic.rst``). The delete_pfet_reset
@@ -150,12 +157,15 @@ Findings of the design review
      - Every configuration and every deck sets gmin to 1e-18 or lower. A
        bench figure compares the DC dark current of the extracted PD net at
        27 °C with js · A + jsw · P within 10 %.
-     - The option exists. ``signoff/primitives.toml`` and
-       ``signoff/pixel.toml`` set ``[spice] options = "gmin=1e-18"``.
-       Not built yet. The dark-current figure of the params bench
-       (``unbuilt:bench:params``), and the trnoise check at 10 fA against
-       .noise and 3.2e-33 A²/Hz in the full-length benches outside CI
-       (``unbuilt:bench:trnoise``).
+     - ``signoff/primitives.toml`` and ``signoff/pixel.toml`` set
+       ``[spice] options = "gmin=1e-18"``. The row dark_current_check of
+       ``signoff/pixel.toml`` compares the DC current of the PD net at 27 °C
+       with js · A + jsw · P and gets 1.0286 at every corner. With gmin
+       1e-12 S a copy of the deck gave 785 times the figure.
+       ``tests/test_trnoise.tcl`` sizes a trnoise source for 10 fA and
+       checks its density against 3.2e-33 A²/Hz, and a kT/C source against
+       .noise. The full-length benches that will use them are not built yet
+       (``unbuilt:bench:photocurrent``, ``unbuilt:bench:handover``).
    * - 8
      - Dark current was understated, and the hot rows fail from about 30 °C
      - The plan scaled the diode by area and left out the sidewall term. The
@@ -172,11 +182,13 @@ Findings of the design review
      - ``tests/test_model.tcl`` runs model cases at i_d · t_int of 0.99 and
        1.01 times q_ef, at i_d = 3.4 pA, at 2.0 pA and 85 °C, and at
        -0.2 fA. Each prints finite figures with its flag, and at 1.01 times
-       q_ef and above the low end of DR comes from OUT2. Not built yet. The
-       params bench at
-       40 °C, 55 °C and 85 °C printing finite figures
-       (``unbuilt:bench:params``), for ``pixel:spec:dynamic_range_hot`` and
-       ``pixel:spec:handover_snr_hot``.
+       q_ef and above the low end of DR comes from OUT2. The params testbench
+       at 40 °C, 55 °C and 85 °C prints finite figures. i_d is 17.5 fA at
+       40 °C and 2.05 pA at 85 °C, DR falls to 96.22 dB at 40 °C and
+       65.18 dB at 85 °C, where the pixel is ``dark_saturated``
+       (``doc/pixel_budget.rst``). ``pixel:spec:dynamic_range_hot`` and
+       ``pixel:spec:handover_snr_hot`` are missed on the schematic and stay
+       pending.
    * - 9
      - The half_hold_cap fault is caught only inside a narrow margin
      - Halving CHOLD costs about 2.4 dB of handover SNR in the fixed budget.
@@ -192,19 +204,19 @@ Findings of the design review
      - ``tests/test_model.tcl`` computes the cost of halving CHOLD in the
        plan budget, 2.37 dB at tt and 2.42 dB at ff (``doc/plan_budget.rst``).
        With shot noise the logarithmic ramp gives 45.3 dB at ff, about 15 dB
-       of margin, not 30 dB. Not built yet. The params bench printing SNR_h
-       with full and half CHOLD at ff, 27 °C (``unbuilt:bench:params``),
-       which the model prints as ``handover_snr_half_hold_db``. The
-       half_hold_cap fault,
-       which must fail ``pixel:spec:handover_snr``
-       (``unbuilt:fault:half_hold_cap``).
+       of margin, not 30 dB. The params testbench prints SNR_h with full and
+       half CHOLD (``handover_snr_half_hold_db``). CHOLD of 10 x 10 µm leaves
+       1.06 dB of margin at ff, 27 °C, 1.98 V, and halving the MiM costs
+       1.56 dB there, so the half_hold_cap fault fails
+       ``pixel:spec:handover_snr`` and the sign-off run counts it as caught
+       (``doc/pixel_budget.rst``).
 
 Cases of the second review
 --------------------------
 
-Each case concerns a part that does not exist yet. The rule it asks for is
-written below into the description of that part, and the case stands on the
-pending list under its own key.
+Each case concerned a part that did not exist when the review was made. The
+rule it asks for is written below into the description of that part, and a
+case whose part is not built yet stands on the pending list under its own key.
 
 .. list-table::
    :header-rows: 1
@@ -240,8 +252,8 @@ pending list under its own key.
        30 % spread.
      - Operation (Readout), Plan budget (σ_V2, handover SNR), Benches and
        figures
-     - Not built yet. The pixel's schematic and the model exist, but no
-       OUT2 reference and no params testbench.
+     - Not built yet. The pixel's schematic, the model and the params
+       testbench exist, but the pixel has no OUT2 reference.
      - Rule for the readout. Each pixel gets an OUT2 reference read with HOLD
        floating at known VTS levels, and the reference is subtracted from
        OUT2. Its noise enters σ_V2. A gated figure gives the corrected OUT2
@@ -255,16 +267,17 @@ pending list under its own key.
        adds 1.5 dB, more than the 1.0 dB margin.
      - Operation (VCOMP, imax), Plan budget (q_ef), Benches and figures
        (swing, params)
-     - Model part built. The model takes q_ef from the trip and fails the
+     - Built. The model takes q_ef from the trip and fails the
        handover when the given swing does not cover it (cases
        ``trip_past_swing`` and ``trip_at_swing`` of ``tests/test_model.tcl``).
        The integration testbench gives a swing of at least 0.5829 V in the
-       sign-off run, past the trip at 0.55 V below VRST. Not built yet. The
-       params testbench that measures the charge at the trip.
+       sign-off run, past the trip at 0.55 V below VRST. The params testbench
+       counts q_ef as the photocharge from the reset release to the trip,
+       with VCOMP = VDD - 0.70 V at every corner, and the trip lies 0.5499 V
+       to 0.5505 V below VRST.
      - Rule for the model and the benches. q_ef is the charge collected from
        reset release to the actual comparator trip. One VCOMP rule holds for
-       all corners, and the linear swing must cover the trip point. Pending
-       key ``unbuilt:case:trip_charge``.
+       all corners, and the linear swing must cover the trip point.
    * - 4
      - The hot handover row can pass at 85 °C, where the pixel has no
        handover. At 85 °C i_d is 2.0 pA and q_ef / t_int is 0.46 pA. The

@@ -61,8 +61,8 @@ its column line through a row select on its source side.
      - transmission gate from VTS to HOLD, gates CMP and CMP_B
    * - CHOLD
      - cap_mim_m3_1
-     - 6.7 x 6.7
-     - hold capacitor
+     - 10 x 10
+     - hold capacitor, sized in ``doc/pixel_budget.rst``
    * - XCMP
      - comparator
      - below
@@ -110,7 +110,7 @@ Every matched group is one that the primitive procs draw. The input pair is
 ``prim::mirror -device pfet_01v8_lvt -w 2 -l 4 -fingers 2 -ratios {1}``, the
 column bias is ``prim::res_array -w 0.35 -l 17.5 -segments 8`` with
 ``prim::mirror -device nfet_01v8 -w 2 -l 2 -fingers 2 -ratios {1 1 1 1}``, and
-the capacitors are ``prim::mim_array`` units of 3 x 3 and 6.7 x 6.7 µm.
+the capacitors are ``prim::mim_array`` units of 3 x 3 and 10 x 10 µm.
 
 Choices made by measurement
 ---------------------------
@@ -192,7 +192,8 @@ Photodiode capacitance
 CPD is 3 x 3 µm. The sign-off run measured C_pd from 22.8 fF (ff, low C) to
 31.4 fF (ss, high C, -40 °C) at the reset level, and 24.7 fF to 32.6 fF at
 the trip. The plan budgets 25 fF at tt. The read noise and dynamic range rows
-that depend on it are built in the noise and params testbenches.
+that depend on it are judged by the noise and params benches, and
+``doc/pixel_budget.rst`` gives their figures.
 
 Testbenches
 -----------
@@ -236,6 +237,15 @@ line carries 2 pF.
      - ``trip_error_mv``, ``slew_mv_per_us``, ``cmp_high_v``, ``cmp_low_v``,
        ``cmp_b_high_v``, ``cmp_b_low_v``, ``tile_supply_ua``,
        ``pixel_supply_ua``
+   * - ``params``
+     - pixel, column bias
+     - A transient for C_pd and the well from the reset release to the trip,
+       then the dark current at DC, and AC and .noise of both readout chains
+       with PD and HOLD floating. signoff runs it as the ``noise`` and
+       ``params`` benches (``doc/pixel_budget.rst``).
+     - ``read_noise_e``, ``sigma_v2_uv``, ``well_e``,
+       ``dark_current_ratio``, ``dynamic_range_db``, ``handover_snr_db``,
+       ``budget_sum_db``, ``handover_snr_half_hold_db``
 
 The swing is the largest PD swing from the reset level, measured before each
 SEL edge, up to which the CDS output against the collected charge has INL of
@@ -269,7 +279,7 @@ Results of the sign-off run
      - ff, -40 °C, 1.62 V
    * - inl
      - at most 2 %
-     - 1.2274 %
+     - 1.2272 %
      - ff, -40 °C, 1.62 V
    * - comparator_offset_sigma
      - at most 12 mV
@@ -283,6 +293,30 @@ Results of the sign-off run
      - at least 0.4 V
      - 0.5646 V
      - tt, -40 °C, 1.62 V, sample 15
+   * - read_noise
+     - at most 50 e
+     - 57.126 e, missed
+     - ss, 85 °C, 1.98 V
+   * - dynamic_range
+     - at least 100 dB
+     - 100.305 dB
+     - ff, 27 °C, 1.98 V
+   * - handover_snr
+     - at least 30 dB
+     - 31.062 dB
+     - ff, 27 °C, 1.98 V
+   * - dynamic_range_hot
+     - at least 100 dB
+     - 65.177 dB, missed
+     - ff, 85 °C, 1.98 V
+   * - handover_snr_hot
+     - at least 30 dB
+     - 0 dB, missed
+     - every corner at 85 °C
+   * - dark_current_check
+     - 0.9 to 1.1
+     - 1.0286
+     - every corner at 27 °C
    * - cpd_reset, stretch
      - at most 30 fF
      - 31.433 fF, missed
@@ -301,7 +335,9 @@ The three stretch rows gate nothing. Their bounds are the plan's 25 fF with
 the column bias reference, which rises with the supply.
 
 The fault delete_pfet_reset removes MRP from the pixel schematic, and the
-sign-off run counts it as caught by the swing row. On a copy of the netlists
+sign-off run counts it as caught by the swing row. The fault half_hold_cap
+halves CHOLD, and the sign-off run counts it as caught by the handover_snr
+row (``doc/pixel_budget.rst``). On a copy of the netlists
 without MRP, the integration testbench at tt gave reset levels of 0.93 V to
 1.36 V and swings of 0 V to 0.52 V over -40 °C and 85 °C, 1.62 V and 1.98 V.
 
@@ -358,7 +394,9 @@ transistors, and the passives are named beside them.
      - 0.696
      - -0.62
 
-Every part worked at every crossing, and no row was missed there. The trip
+The crossing runs and the candidate runs were made with CHOLD at
+6.7 x 6.7 µm, before it was resized. Every part worked at every crossing, and
+no row was missed there. The trip
 testbench's nominal sample gave these figures at both supplies.
 
 .. list-table::

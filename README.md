@@ -2,7 +2,7 @@
 
 TowPixel Layout Kit is a Magic primitive library in Tcl for SKY130, and the high-dynamic-range pixel tile that will be built from it. The pixel is a time-to-saturation (TS) pixel that works from 1.62 V to 1.98 V. Every layout is drawn from Tcl source by Magic, and the `signoff` command judges what is built against the locked specification in `signoff/pixel.limits.toml`.
 
-This release has the primitive library, the pixel model and the pixel's schematic. The library has nfet and pfet current mirrors, common-centroid differential pairs, res_xhigh_po resistor arrays, cap_mim_m3_1 capacitor arrays, substrate and n-well guard rings, and a geometry check for pairs and rings. The pixel model computes the dynamic range and handover SNR of the pixel from its parameters, and a budget script prints the plan budget from it. The pixel, its comparator, the column bias and the 2x2 tile are drawn in xschem, and four testbenches measure the swing, INL, comparator offset, trip error and photodiode capacitance on the schematic. Their layouts are not built yet. `signoff/pending` lists everything that is not built or not met.
+This release has the primitive library, the pixel model and the pixel's schematic. The library has nfet and pfet current mirrors, common-centroid differential pairs, res_xhigh_po resistor arrays, cap_mim_m3_1 capacitor arrays, substrate and n-well guard rings, and a geometry check for pairs and rings. The pixel model computes the dynamic range and handover SNR of the pixel from its parameters, and a budget script prints the plan budget from it. The pixel, its comparator, the column bias and the 2x2 tile are drawn in xschem. Five testbenches measure the swing, INL, comparator offset, trip error, photodiode capacitance, read noise, dark current and the parameters of the pixel model on the schematic, and the model turns those parameters into the dynamic range and handover SNR. Their layouts are not built yet. `signoff/pending` lists everything that is not built or not met.
 
 ## Set-up
 
@@ -263,6 +263,7 @@ Each planted fault is a deliberate-bug patch in `tests/faults/`, which signoff a
 | `resistor_spacing` | moves the last res_xhigh_po segment of every array 0.01 um towards its neighbour, 0.20 um against the 0.21 um rule | drc of `res_bias` |
 | `open_guard_ring` | leaves out the right side of every ring that `prim::draw_ring` draws | the geometry check on `nmirror_min` |
 | `delete_pfet_reset` | removes the reset pfet MRP from the pixel schematic | `spec:swing` of `signoff/pixel.toml` |
+| `half_hold_cap` | halves the area of the hold capacitor CHOLD in the pixel schematic | `spec:handover_snr` of `signoff/pixel.toml` |
 
 ## Pixel model
 
@@ -272,7 +273,7 @@ The pixel model in `model/` is the image-sensor model of the reference thesis (H
 tclsh model/pixel.tcl --params tests/cases/model/plan_tt.params
 ```
 
-It prints `dynamic_range_db`, `handover_snr_db` and every intermediate figure in signoff's `name = number` form, and exits non-zero on a missing, unknown or garbled parameter. The params bench will run it as its post script. At the edges of the range, where the pixel trips in the dark, there is no handover or the dark current is negative, it prints finite figures with a flag. `model/README.md` lists the parameters, the figures and the edges.
+It prints `dynamic_range_db`, `handover_snr_db` and every intermediate figure in signoff's `name = number` form, and exits non-zero on a missing, unknown or garbled parameter. The params bench runs it on the parameters that it measures. At the edges of the range, where the pixel trips in the dark, there is no handover or the dark current is negative, it prints finite figures with a flag. `model/README.md` lists the parameters, the figures and the edges.
 
 The budget script prints the plan budget of the architecture, one column for each parameter file, and names the worst column.
 
@@ -308,16 +309,26 @@ Each testbench is an xschem schematic in `benches/`. After each run, signoff sta
 | `comparator` | `benches/post/comparator.tcl` | comparator_offset_sigma, comparator_supply |
 | `trip` | `benches/post/trip.tcl` | mc_trip_error |
 | `cpd` | none | cpd_reset, cpd_trip |
+| `params`, run as the `noise` bench | `benches/post/noise.tcl` | read_noise |
+| `params`, run as the `params` bench | `benches/post/params.tcl` | dynamic_range, handover_snr, their hot rows, dark_current_check |
 
 | Row | Limit | Worst on the schematic, from `signoff run signoff/pixel.toml` |
 |---|---|---|
 | swing | at least 0.5 V | 0.5829 V at ff, -40 °C, 1.62 V |
-| inl | at most 2 % | 1.2274 % at ff, -40 °C, 1.62 V |
+| inl | at most 2 % | 1.2272 % at ff, -40 °C, 1.62 V |
 | comparator_offset_sigma | at most 12 mV | 6.8106 mV at ss, 85 °C, 1.62 V |
 | mc_trip_error | within ±50 mV | -17.729 mV at ss, -40 °C, 1.62 V |
 | mc_swing | at least 0.4 V | 0.5646 V at tt, -40 °C, 1.62 V |
+| read_noise | at most 50 e | 57.126 e at ss, 85 °C, 1.98 V, missed |
+| dynamic_range | at least 100 dB | 100.305 dB at ff, 27 °C, 1.98 V |
+| handover_snr | at least 30 dB | 31.062 dB at ff, 27 °C, 1.98 V |
+| dynamic_range_hot | at least 100 dB | 65.177 dB at ff, 85 °C, 1.98 V, missed |
+| handover_snr_hot | at least 30 dB | 0 dB at 85 °C, missed |
+| dark_current_check | 0.9 to 1.1 | 1.0286 at every corner, 27 °C |
 
-`tests/test_measure.tcl` checks the measurements on synthetic data, `tests/test_cpd_hand.tcl` compares the capacitance of the diode and CPD with the PDK's junction and MiM figures, and `tests/test_offset_hand.tcl` compares the offset spread with the PDK's mismatch constants. `tests/test_xschem.tcl` checks that `make` stops on a broken schematic.
+The params testbench measures C_pd, the well from the reset release to the trip, the dark current at DC, and the noise of both readout chains with PD and HOLD floating, and `benches/post/params.tcl` feeds them to the pixel model with one ramp for every corner (Vmin 1.0 V, ΔV2 0.6 V, t_min 415 µs). CHOLD is 10 x 10 µm, the smallest MiM tried that keeps about 1 dB of handover SNR margin at the worst binding corner. `doc/pixel_budget.rst` gives the method, the sizing runs, the figures at every corner and the cost of the half_hold_cap fault. The read noise misses 50 e at every ss point and at tt, 85 °C, and the hot rows miss from 40 °C up, so these rows stay on `signoff/pending`.
+
+`tests/test_measure.tcl` and `tests/test_readout.tcl` check the measurements on synthetic data, `tests/test_params_hand.tcl` compares the params testbench's figures at tt, 27 °C with hand figures, `tests/test_trnoise.tcl` checks the trnoise sources that `benches/post/trnoise.tcl` sizes for the full-length testbenches, `tests/test_cpd_hand.tcl` compares the capacitance of the diode and CPD with the PDK's junction and MiM figures, and `tests/test_offset_hand.tcl` compares the offset spread with the PDK's mismatch constants. `tests/test_xschem.tcl` checks that `make` stops on a broken schematic.
 
 ## Layout of the repository
 

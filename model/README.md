@@ -1,6 +1,6 @@
 # Pixel model
 
-The pixel model is the image-sensor model of the reference thesis (High-dynamic-range CMOS image sensors, sections 2.1, 2.2.1 and 2.2.4, with the parameter extraction of sections 3.3.1 and 4.2.1) in the Tcl package `pixelmodel`. It turns the parameters of the pixel into its dynamic range and handover SNR. The params bench will run it as its post script, so the figures of the `dynamic_range` and `handover_snr` rows come from here.
+The pixel model is the image-sensor model of the reference thesis (High-dynamic-range CMOS image sensors, sections 2.1, 2.2.1 and 2.2.4, with the parameter extraction of sections 3.3.1 and 4.2.1) in the Tcl package `pixelmodel`. It turns the parameters of the pixel into its dynamic range and handover SNR. The params bench's post script `benches/post/params.tcl` runs it on the parameters that the params testbench measures, so the figures of the `dynamic_range` and `handover_snr` rows come from here.
 
 ## Running the model
 
@@ -119,5 +119,5 @@ These rules of the second review of the plan concern the model and the params be
 
 | Rule | Why | Where it stands |
 |---|---|---|
-| q_ef is the charge collected from reset release to the actual comparator trip, with one VCOMP rule for every corner, and the linear swing must cover the trip point. | The linear swing can be larger than VRST minus VCOMP, which overstates imax and the dynamic range. | The model takes the well from the trip (`c_pd`, `v_reset`, `v_trip`) and fails the handover when `swing` does not cover it, shown by the cases `trip_past_swing` and `trip_at_swing`. The params bench that measures the trip is not built yet, so `unbuilt:case:trip_charge` stays on the pending list. |
+| q_ef is the charge collected from reset release to the actual comparator trip, with one VCOMP rule for every corner, and the linear swing must cover the trip point. | The linear swing can be larger than VRST minus VCOMP, which overstates imax and the dynamic range. | The model takes the well from the trip (`c_pd`, `v_reset`, `v_trip`) and fails the handover when `swing` does not cover it, shown by the cases `trip_past_swing` and `trip_at_swing`. The params testbench gives the model `q_ef` directly, as the photocharge from the reset release to the measured trip, with VCOMP = VDD - 0.70 V at every corner (`doc/pixel_budget.rst`). |
 | When q_ef / t_int minus i_d is zero or negative, `handover_snr_db` is a failing value, and the substitute SNR is printed under a name that no row uses. | The substitute photocurrent gives about 31 dB at 85 °C, where the pixel has no handover. | Built. The case `hot_handover_85c` shows it, and the case `dark_charge_1p01` shows a substitute of 30.9 dB that would pass the row. |

@@ -5,3 +5,7 @@ Inputs that the project writes for its own tests go here.
 `measure/` holds small wrdata tables for `tests/test_measure.tcl`. `measure/tables/` has one table for each reading case, and each other folder stands for one run folder of a post script, holding the file that script reads.
 
 `cpd/` holds the deck of `tests/test_cpd_hand.tcl`, the pixel's diode and CPD alone, discharged as in the cpd testbench.
+
+`trnoise/` holds the decks of `tests/test_trnoise.tcl`, a shot-noise current source integrating on a capacitor and a resistor's thermal noise on a capacitor. The test fills in each trnoise source.
+
+`readout/` holds run folders of the params testbench for `tests/test_readout.tcl`, each with the files that `benches/post/readout.tcl` reads.
