@@ -124,3 +124,6 @@ the plan gives it. These figures of the plan's text and of the reviews do not.
      - The brightest photocurrent is the ramp current less the dark current,
        as in equation (9) of the thesis. At 27 °C this moves DR by less than
        0.01 dB.
+
+The budget measured on the pixel's schematic, with the params testbench and
+the resized CHOLD, is in ``doc/pixel_budget.rst``.

@@ -80,8 +80,51 @@ proc check_printed {label pairs expected} {
     set names [lmap {name value} $pairs {set name}]
     set wanted [lmap {name value} $expected {set name}]
     check ${label}_names [expr {[lrange $names 0 [llength $wanted]-1] eq $wanted}] "printed [join $names]"
-    foreach {name value} [lrange $pairs 0 [llength $expected]-1] {wanted hand} $expected {
-        check_near ${label}_$name $value $hand 0.0001
+    foreach {name hand} $expected {printed_name printed} [lrange $pairs 0 [llength $expected]-1] {
+        if {![measure::is_number $printed]} {
+            check ${label}_$name 0 "$name was not printed"
+        } else {
+            check_near ${label}_$name $printed $hand 0.0001
+        }
+    }
+}
+
+# Names that a list of name and value pairs holds more than once
+proc repeated_names {pairs} {
+    set names [lmap {name value} $pairs {set name}]
+    set repeated {}
+    foreach name [lsort -unique $names] {
+        if {[llength [lsearch -all -exact $names $name]] > 1} {
+            lappend repeated $name
+        }
+    }
+    return $repeated
+}
+
+# Check a call's result against a hand value, failing where the call stops
+proc check_result {name script expected tolerance} {
+    if {[catch {uplevel 1 $script} value]} {
+        check $name 0 "stopped: $value"
+    } else {
+        check_near $name $value $expected $tolerance
+    }
+}
+
+# Figures of a case folder, or none after a failed check
+proc measured {name} {
+    if {[catch {readout::figures [run_folder $name]} figures]} {
+        check ${name}_measured 0 $figures
+        return {}
+    }
+    return $figures
+}
+
+# Check one figure against a hand value
+proc check_figure {label figures name expected tolerance} {
+    if {![dict exists $figures $name]} {
+        check $label 0 "readout::figures gave no $name"
+    } else {
+        check_near $label [dict get $figures $name] $expected $tolerance
     }
 }
 
@@ -105,13 +148,16 @@ proc kit_diode {} {
 }
 
 step "reading name = value files"
-set values [measure::read_values $cases/values/good.txt]
+if {[catch {measure::read_values $cases/values/good.txt} values]} {
+    check values_good 0 $values
+    set values {}
+}
 check values_names [expr {[lsort [dict keys $values]] eq [lsort {frequency v(out1) dark_current gain}]}] \
     "names [dict keys $values]"
-check_near values_real [measure::value $values dark_current] 3.660822530638e-15 1e-9%
-check_near values_no_spaces [measure::value $values gain] 0.5 1e-12
-check_near values_complex_magnitude [measure::value $values v(out1)] [expr {hypot(0.3, -0.4)}] 1e-12
-check_near values_frequency [measure::value $values frequency] 10.0 1e-12
+check_result values_real {measure::value $values dark_current} 3.660822530638e-15 1e-9%
+check_result values_no_spaces {measure::value $values gain} 0.5 1e-12
+check_result values_complex_magnitude {measure::value $values v(out1)} [expr {hypot(0.3, -0.4)}] 1e-12
+check_result values_frequency {measure::value $values frequency} 10.0 1e-12
 check_refused values_garbled_line {measure::read_values $cases/values/garbled.txt} \
     "measure: *line 2: 'print dark_current' is not of the form name = value"
 check_refused values_missing_file {measure::read_values $cases/values/nowhere.txt} "measure: *no such readable file"
@@ -122,23 +168,22 @@ check_refused values_nan {measure::read_values $cases/values/nan.txt} "measure: 
 check_refused values_three_parts {measure::read_values $cases/values/three_parts.txt} "measure: *more than two parts"
 check_refused values_repeated_differs {measure::read_values $cases/values/repeated_differs.txt} \
     "measure: *line 3: dark_current appears twice*"
-set repeated [measure::read_values $cases/values/repeated_same.txt]
-check_near values_repeated_same [measure::value $repeated dark_current] 3.66e-15 1e-9%
+check_result values_repeated_same {measure::value [measure::read_values $cases/values/repeated_same.txt] dark_current} 3.66e-15 1e-9%
 check_refused value_unknown_name {measure::value $values v(out2)} "measure: no value of v(out2)*"
 
-# Noise prints name the diode's total with its parts after it, and the MOS parts with dots
+# A noise print names a diode's parts with suffixes of its total, and a MOS part after a dot
 step "taking the diodes out of the chain noise"
 set diode onoise_total_d.xdut.xd1.dsky130_fd_pr__diode_pw2nd_05v5
 set other onoise_total_d.xdut.xd2.dsky130_fd_pr__diode_pw2nd_05v5
 set mos onoise_total.m.xdut.xms1.msky130_fd_pr__nfet_01v8
 set one [dict create onoise_total 5e-4 $mos 4e-4 $mos.id 3e-4 $diode 3e-4 ${diode}_id 3e-4 ${diode}_rs 1e-14 ${diode}_1overf 0]
-check_near chain_one_diode [measure::chain_noise $one] [expr {sqrt(5e-4 * 5e-4 - 3e-4 * 3e-4)}] 1e-9%
+check_result chain_one_diode {measure::chain_noise $one} [expr {sqrt(5e-4 * 5e-4 - 3e-4 * 3e-4)}] 1e-9%
 set forward [dict create onoise_total 5e-4 $mos 3e-4 $diode 3e-4 ${diode}_id 3e-4 $other 2e-4 ${other}_id 2e-4]
 set backward [dict create $other 2e-4 ${other}_id 2e-4 $mos 3e-4 $diode 3e-4 ${diode}_id 3e-4 onoise_total 5e-4]
 set hand [expr {sqrt(5e-4 * 5e-4 - 3e-4 * 3e-4 - 2e-4 * 2e-4)}]
-check_near chain_two_diodes [measure::chain_noise $forward] $hand 1e-9%
-check chain_two_diodes_either_order [expr {[measure::chain_noise $forward] == [measure::chain_noise $backward]}] \
-    "[measure::chain_noise $forward] against [measure::chain_noise $backward]"
+check_result chain_two_diodes {measure::chain_noise $forward} $hand 1e-9%
+set failed [catch {list [measure::chain_noise $forward] [measure::chain_noise $backward]} both]
+check chain_two_diodes_either_order [expr {!$failed && [lindex $both 0] == [lindex $both 1]}] $both
 check_refused chain_no_diode {measure::chain_noise [dict create onoise_total 5e-4 $mos 4e-4 $mos.id 3e-4]} \
     "measure: *no diode*"
 check_refused chain_diode_above_total {measure::chain_noise [dict create onoise_total 3e-4 $diode 3.1e-4 ${diode}_id 3.1e-4]} \
@@ -150,9 +195,9 @@ step "integrating by trapezoids"
 set times {0 1 2 4}
 set samples {0 2 2 6}
 set hand [expr {0.5 * (1 + 2) * 0.5 + 0.5 * (2 + 2) * 1 + 0.5 * (2 + 4) * 1}]
-check_near integral_ends_between_samples [measure::integral $times $samples 0.5 3] $hand 1e-12
-check_near integral_ends_on_samples [measure::integral $times $samples 1 4] [expr {2 + 0.5 * (2 + 6) * 2}] 1e-12
-check_near integral_step_at_repeated_time [measure::integral {0 1 1 2} {0 0 1 1} 0.5 1.5] 0.5 1e-12
+check_result integral_ends_between_samples {measure::integral $times $samples 0.5 3} $hand 1e-12
+check_result integral_ends_on_samples {measure::integral $times $samples 1 4} [expr {2 + 0.5 * (2 + 6) * 2}] 1e-12
+check_result integral_step_at_repeated_time {measure::integral {0 1 1 2} {0 0 1 1} 0.5 1.5} 0.5 1e-12
 check_refused integral_starts_before {measure::integral $times $samples -0.1 3} "measure: *outside*"
 check_refused integral_ends_after {measure::integral $times $samples 0.5 4.1} "measure: *outside*"
 check_refused integral_wholly_outside {measure::integral $times $samples 5 6} "measure: *outside*"
@@ -161,9 +206,10 @@ check_refused integral_reversed {measure::integral $times $samples 3 1} "measure
 check_refused integral_time_back {measure::integral {0 2 1 4} $samples 0.5 3} "measure: *goes back*"
 
 step "reading the photodiodes from the netlist"
-check diodes_good [expr {[readout::diodes $cases/good/cells.spice] eq {{1 4}}}] [readout::diodes $cases/good/cells.spice]
-check diodes_two_with_continuation [expr {[readout::diodes $cases/two_diodes/cells.spice] eq {{1 4} {2 6}}}] \
-    [readout::diodes $cases/two_diodes/cells.spice]
+foreach {name folder expected} {diodes_good good {{1 4}} diodes_two_with_continuation two_diodes {{1 4} {2 6}}} {
+    set failed [catch {readout::diodes $cases/$folder/cells.spice} sizes]
+    check $name [expr {!$failed && $sizes eq $expected}] $sizes
+}
 check_refused diodes_none {readout::diodes $cases/no_diode/cells.spice} "measure: *no sky130_fd_pr__diode_pw2nd_05v5*"
 check_refused diodes_without_perim {readout::diodes $cases/diode_without_perim/cells.spice} "measure: *without area and perim*"
 check_refused diodes_missing {readout::diodes $cases/good/nowhere.spice} "measure: *no such netlist"
@@ -193,11 +239,11 @@ proc hand_diode_current {kit sizes celsius} {
     return $current
 }
 set hand_dark [hand_diode_current $kit {{1 4}} 27]
-check_near diode_current_27 [readout::diode_current {{1 4}} 27] $hand_dark 1e-9%
-check_near diode_current_at_tref [readout::diode_current {{1 4}} [dict get $kit tref]] \
+check_result diode_current_27 {readout::diode_current {{1 4}} 27} $hand_dark 1e-9%
+check_result diode_current_at_tref {readout::diode_current {{1 4}} [dict get $kit tref]} \
     [expr {[dict get $kit js] * 1 + [dict get $kit jsw] * 4}] 1e-9%
-check_near diode_current_two [readout::diode_current {{1 4} {2 6}} 27] [hand_diode_current $kit {{1 4} {2 6}} 27] 1e-9%
-check_near diode_current_85 [readout::diode_current {{1 4}} 85] [hand_diode_current $kit {{1 4}} 85] 1e-9%
+check_result diode_current_two {readout::diode_current {{1 4} {2 6}} 27} [hand_diode_current $kit {{1 4} {2 6}} 27] 1e-9%
+check_result diode_current_85 {readout::diode_current {{1 4}} 85} [hand_diode_current $kit {{1 4}} 85] 1e-9%
 
 step "simulating the lone diode at 27 C and 85 C"
 set folder [file join $output diode]
@@ -216,21 +262,22 @@ foreach celsius {27 85} {
     set ran [expr {[string is double -strict $leakage] && [string match "*TEMP = $celsius.000000*" $simulated]}]
     check diode_simulation_${celsius}_ran $ran "ngspice gave no leakage at $celsius C: [string range $simulated end-300 end]"
     if {$ran} {
-        set figure [readout::diode_current {{1 4}} $celsius]
-        puts "note diode at $celsius C: ngspice [format %.4g $leakage] A, readout [format %.4g $figure] A"
-        check_near diode_simulation_$celsius $figure $leakage 3%
+        puts "note diode at $celsius C: ngspice [format %.4g $leakage] A, the temperature law\
+            [format %.4g [hand_diode_current $kit {{1 4}} $celsius]] A"
+        check_result diode_simulation_$celsius {readout::diode_current {{1 4}} $celsius} $leakage 3%
     }
 }
 
 # Good folder: RST falls through 0.8 V at 1.5 us while the photocurrent climbs from 0 at 1 us to 2 nA
-# at 2 us, PD falls 25 mV/us from 1.5 V after 2 us and the comparator falls through 0.8 V at 30.5 us.
+# at 2 us, PD falls 25 mV/us from 1.5 V after 2 us and 20 mV/us from 1.45 V after 4 us, and the
+# comparator falls through 0.8 V at 30.5 us.
 step "measuring the good folder"
 set env(SIGNOFF_TEMP) 27
-set figures [readout::figures [run_folder good]]
+set figures [measured good]
 set hand [dict create]
-dict set hand c_pd [expr {2e-9 * ((2e-6 + 0.12 / 0.025e6) - (2e-6 + 0.02 / 0.025e6)) / (0.12 - 0.02)}]
+dict set hand c_pd [expr {2e-9 * ((4e-6 + (0.12 - 0.05) / 0.02e6) - (2e-6 + 0.02 / 0.025e6)) / (0.12 - 0.02)}]
 dict set hand well_e [expr {(0.5 * (1e-9 + 2e-9) * (2e-6 - 1.5e-6) + 2e-9 * (30.5e-6 - 2e-6)) / $q}]
-dict set hand trip_swing_v [expr {0.025e6 * (30.5e-6 - 2e-6)}]
+dict set hand trip_swing_v [expr {0.05 + 0.02e6 * (30.5e-6 - 4e-6)}]
 dict set hand dark_current 4e-15
 dict set hand dark_current_ratio [expr {4e-15 / $hand_dark}]
 dict set hand gain_sf1 [expr {hypot(3.6e11, 2.7e11) / hypot(3e11, 4e11)}]
@@ -249,37 +296,34 @@ dict set hand sigma_v2 [expr {sqrt([dict get $hand ktc] ** 2 + [dict get $hand s
 set c 0.05
 dict set hand out2_inl_pct [expr {100 * 5 * $c / (6 + 36 * $c)}]
 dict set hand out2_span_v [expr {0.08 * (6 + 36 * $c)}]
-puts "note good folder by hand: c_pd [format %.4g [dict get $hand c_pd]] F, well [format %.6g [dict get $hand well_e]] e,\
+puts "note good folder from arithmetic: c_pd [format %.4g [dict get $hand c_pd]] F, well [format %.6g [dict get $hand well_e]] e,\
     read noise [format %.4g [dict get $hand read_noise_e]] e, c_hold [format %.4g [dict get $hand c_hold]] F"
 dict for {name value} $hand {
-    if {![dict exists $figures $name]} {
-        check figure_$name 0 "readout::figures gave no $name"
-    } else {
-        check_near figure_$name [dict get $figures $name] $value 1e-7%
-    }
+    check_figure figure_$name $figures $name $value 1e-7%
 }
-check_near figure_dark_current_hand [dict get $figures dark_current_hand] $hand_dark 1e-9%
-check_near figure_trip_level [dict get $figures trip_level_v] [expr {1.5 - [dict get $hand trip_swing_v]}] 1e-9
+check_figure figure_dark_current_hand $figures dark_current_hand $hand_dark 1e-9%
+check_figure figure_trip_level $figures trip_level_v [expr {1.5 - [dict get $hand trip_swing_v]}] 1e-9
 
 step "refusing run folders past a limit"
 check_refused figures_starts_tripped {readout::figures [run_folder starts_tripped]} "measure: *tripped already"
-set just_high [readout::figures [run_folder starts_just_high]]
-check_near figures_starts_just_high [dict get $just_high well_e] [dict get $hand well_e] 1e-7%
+check_figure figures_starts_just_high [measured starts_just_high] well_e [dict get $hand well_e] 1e-7%
 check_refused figures_trip_at_release {readout::figures [run_folder trip_at_release]} "measure: *before the reset release*"
 
 # The comparator falls from 1.6 V at 1 us to 0.4 V at 2 us, so it passes 0.8 V at 5/3 us.
-set after [readout::figures [run_folder trip_after_release]]
+set after [measured trip_after_release]
 set trip_time [expr {1e-6 + 1e-6 * 0.8 / 1.2}]
 set current_at_trip [expr {2e-9 * ($trip_time - 1e-6) / 1e-6}]
-check_near figures_trip_after_release [dict get $after well_e] \
+check_figure figures_trip_after_release $after well_e \
     [expr {0.5 * (1e-9 + $current_at_trip) * ($trip_time - 1.5e-6) / $q}] 1e-7%
-check_near figures_trip_after_release_swing [dict get $after trip_swing_v] 0.0 1e-12
+check_figure figures_trip_after_release_swing $after trip_swing_v 0.0 1e-12
 check_refused figures_wrong_way {readout::figures [run_folder wrong_way]} "measure: *wrong way"
+check_refused figures_no_photocurrent {readout::figures [run_folder no_photocurrent]} "measure: *carries 0.0 C*"
+check_figure figures_other_frequency [measured other_frequency] c_hold [dict get $hand c_hold] 1e-7%
 check_refused figures_zero_hold {readout::figures [run_folder zero_hold]} "measure: node capacitance of v(xdut.hold)*"
 check_refused figures_no_diode {readout::figures [run_folder no_diode]} "measure: *no sky130_fd_pr__diode_pw2nd_05v5*"
 
 step "refusing garbled and missing files"
-check_refused figures_garbled_well {readout::figures [run_folder garbled_well]} "measure: *well.txt line 7: '1.425O00000000e+00'*"
+check_refused figures_garbled_well {readout::figures [run_folder garbled_well]} "measure: *well.txt line 7: '1.43O000000000e+00'*"
 check_refused figures_garbled_ac {readout::figures [run_folder garbled_ac]} "measure: *out1_ac.txt line 2: *not of the form*"
 foreach file $run_files {
     check_refused figures_without_$file {readout::figures [run_folder without_$file $file]} "measure: *$file: no such *"
@@ -306,6 +350,8 @@ check_printed noise_post $pairs [list read_noise_e [dict get $hand read_noise_e]
     ktc_uv [expr {1e6 * [dict get $hand ktc]}] \
     sigma_v2_uv [expr {1e6 * [dict get $hand sigma_v2]}]]
 check noise_post_count [expr {[llength $pairs] / 2 == 11}] "[expr {[llength $pairs] / 2}] figures printed"
+check noise_post_names_once [expr {[llength [repeated_names $pairs]] == 0}] \
+    "noise.tcl prints [join [repeated_names $pairs] { and }] more than once"
 
 step "running params.tcl on a copy of the good folder"
 set folder [run_folder params_good]
@@ -339,15 +385,8 @@ foreach name {dynamic_range_db handover_snr_db} {
         check_near params_post_$name [dict get $printed $name] [dict get $model $name] 0.001
     }
 }
-set names [lmap {name value} $pairs {set name}]
-set repeated {}
-foreach name [lsort -unique $names] {
-    if {[llength [lsearch -all -exact $names $name]] > 1} {
-        lappend repeated $name
-    }
-}
-check_known params_post_names_once [expr {[llength $repeated] == 0}] \
-    "params.tcl prints [join $repeated { and }] twice, once from readout and once from the pixel model's six digits"
+check params_post_names_once [expr {[llength [repeated_names $pairs]] == 0}] \
+    "params.tcl prints [join [repeated_names $pairs] { and }] more than once"
 
 step "stopping the post scripts on a missing file and without SIGNOFF_TEMP"
 foreach script {noise params} {
