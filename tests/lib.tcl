@@ -139,6 +139,42 @@ proc edit_copies {folder edits} {
     return [run_magic $folder $script]
 }
 
+# Write a deck beside the kit's spinit, run ngspice on one thread, and return its status and output
+proc run_kit_deck {folder deck} {
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $deck
+    close $channel
+    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $folder .spiceinit]
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
+    set status [catch {exec sh -c "cd $folder && ngspice -b deck.sp" 2>@1} output]
+    return [list $status $output]
+}
+
+# Run a post script on a run folder and return its exit status, stdout and stderr
+# An empty folder or temperature leaves SIGNOFF_DIR or SIGNOFF_TEMP unset.
+proc run_post {script folder {temperature ""}} {
+    foreach {name value} [list SIGNOFF_DIR $folder SIGNOFF_TEMP $temperature] {
+        if {$value eq ""} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
+    }
+    set output [file normalize [file join build tests post]]
+    file mkdir $output
+    set printed [file join $output $script.stdout]
+    set errors [file join $output $script.stderr]
+    set failed [catch {exec tclsh benches/post/$script.tcl > $printed 2> $errors} message options]
+    set status 0
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    return [list $status [string trimright [read_text $printed]] [string trimright [read_text $errors]]]
+}
+
 # Run a bench on extracted netlists at tt, 27 C, 1.8 V and return its printed figures
 proc run_extracted_bench {folder bench cells} {
     set title [string trimleft [lindex [split $bench \n] 0] "* "]
@@ -149,15 +185,7 @@ proc run_extracted_bench {folder bench cells} {
         append deck ".include [file normalize build/extracted/$cell.spice]\n"
     }
     append deck [join [lrange [split $bench \n] 1 end] \n]
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $deck
-    close $channel
-    file copy -force $::env(PDK_ROOT)/sky130A/libs.tech/combined/spinit [file join $folder .spiceinit]
-
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
+    lassign [run_kit_deck $folder $deck] status output
     set values {}
     foreach line [split $output \n] {
         if {[regexp {^(\S+) = (\S+)$} [string trim $line] -> name value] && [string is double -strict $value]} {

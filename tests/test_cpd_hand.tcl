@@ -26,15 +26,7 @@ proc hand_capacitance_ff {reverse_v} {
 
 step "running the discharge of the diode and CPD alone"
 set folder [fresh_folder cpd_hand]
-set deck [string map [list PDK_ROOT $env(PDK_ROOT)] [read_text tests/cases/cpd/diode_mim.sp]]
-set channel [open [file join $folder deck.sp] w]
-puts $channel $deck
-close $channel
-file copy -force [file join $env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $folder .spiceinit]
-set channel [open [file join $folder .spiceinit] a]
-puts $channel "set num_threads=1"
-close $channel
-set status [catch {exec sh -c "cd $folder && ngspice -b deck.sp" 2>@1} output]
+lassign [run_kit_deck $folder [string map [list PDK_ROOT $env(PDK_ROOT)] [read_text tests/cases/cpd/diode_mim.sp]]] status output
 set measured ""
 regexp -line {^capacitance_ff = (\S+)} $output -> measured
 check cpd_hand_ran [string is double -strict $measured] "ngspice gave no capacitance: [string range $output end-300 end]"

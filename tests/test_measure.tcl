@@ -22,24 +22,6 @@ proc reorder {order args} {
     return $lists
 }
 
-# Run a post script on a folder and return its exit status, stdout and stderr
-proc run_post {script folder} {
-    global output
-    if {$folder eq ""} {
-        unset -nocomplain ::env(SIGNOFF_DIR)
-    } else {
-        set ::env(SIGNOFF_DIR) $folder
-    }
-    set printed [file join $output $script.stdout]
-    set errors [file join $output $script.stderr]
-    set failed [catch {exec tclsh benches/post/$script.tcl > $printed 2> $errors} message options]
-    set status 0
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    return [list $status [string trimright [read_text $printed]] [string trimright [read_text $errors]]]
-}
 
 step "reading wrdata tables"
 set table [measure::read_table $cases/tables/good.txt]

@@ -45,16 +45,10 @@ set body [join [lrange [split [read_text $bench] \n] 1 end] \n]
 set deck "* Params testbench at tt, 27 C, 1.62 V\n"
 append deck ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
 append deck ".temp 27\n.param vdd=1.62\n$body"
-foreach file {deck.sp cells.spice} {
-    set channel [open [file join $folder $file] w]
-    puts $channel $deck
-    close $channel
-}
-file copy -force [file join $env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $folder .spiceinit]
-set channel [open [file join $folder .spiceinit] a]
-puts $channel "set num_threads=1"
+set channel [open [file join $folder cells.spice] w]
+puts $channel $deck
 close $channel
-set status [catch {exec sh -c "cd $folder && ngspice -b deck.sp" 2>@1} simulated]
+lassign [run_kit_deck $folder $deck] status simulated
 set missing {}
 foreach file $outputs {
     if {![file isfile [file join $folder $file]]} {

@@ -40,26 +40,6 @@ proc run_folder {name {removed {}}} {
     return $folder
 }
 
-# Run a post script on a folder and return its exit status, stdout and stderr
-# An empty temperature leaves SIGNOFF_TEMP unset.
-proc run_post {script folder temperature} {
-    global output
-    set ::env(SIGNOFF_DIR) $folder
-    if {$temperature eq ""} {
-        unset -nocomplain ::env(SIGNOFF_TEMP)
-    } else {
-        set ::env(SIGNOFF_TEMP) $temperature
-    }
-    set printed [file join $output $script.stdout]
-    set errors [file join $output $script.stderr]
-    set failed [catch {exec tclsh benches/post/$script.tcl > $printed 2> $errors} message options]
-    set status 0
-    if {$failed} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    return [list $status [string trimright [read_text $printed]] [string trimright [read_text $errors]]]
-}
 
 # Name and value pairs of name = number lines, with every other line kept apart
 proc printed_figures {text} {
@@ -248,14 +228,7 @@ check_result diode_current_85 {readout::diode_current {{1 4}} 85} [hand_diode_cu
 step "simulating the lone diode at 27 C and 85 C"
 set folder [file join $output diode]
 file mkdir $folder
-set channel [open [file join $folder deck.sp] w]
-puts $channel [string map [list PDK_ROOT $env(PDK_ROOT)] [read_text $cases/diode.sp]]
-close $channel
-file copy -force [file join $env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $folder .spiceinit]
-set channel [open [file join $folder .spiceinit] a]
-puts $channel "set num_threads=1"
-close $channel
-set status [catch {exec sh -c "cd $folder && ngspice -b deck.sp" 2>@1} simulated]
+lassign [run_kit_deck $folder [string map [list PDK_ROOT $env(PDK_ROOT)] [read_text $cases/diode.sp]]] status simulated
 foreach celsius {27 85} {
     set leakage ""
     regexp -line "^leakage_$celsius = (\\S+)\$" $simulated -> leakage
