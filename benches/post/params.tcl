@@ -3,6 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] readout.tcl]
 
 # Run the pixel model on the measured parameters
+# The held noise is referred to HOLD, where the ramp's span is dv2, so the model gets a gain of 1 for SF2.
 proc model_figures {folder figures} {
     dict with figures {}
     set path [file join $folder pixel.params]
