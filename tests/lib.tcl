@@ -30,6 +30,13 @@ proc check_near {name value expected tolerance} {
     check $name [near $value $expected $tolerance] "got $value, expected $expected within $tolerance"
 }
 
+# Check that a call fails with a message that matches the pattern
+proc check_refused {name script {pattern "measure: *"}} {
+    set failed [catch {uplevel 1 $script} message]
+    check $name [expr {$failed && [string match $pattern $message]}] \
+        [expr {$failed ? "wrong message '$message'" : "not refused, returned '$message'"}]
+}
+
 # Print a known weakness as a listed miss instead of a failure
 proc check_known {name condition detail} {
     if {$condition} {

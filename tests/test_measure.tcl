@@ -6,13 +6,6 @@ source benches/post/measure.tcl
 set cases [file normalize tests/cases/measure]
 set output [fresh_folder measure]
 
-# Check that a call fails with a measure message
-proc check_refused {name script {pattern "measure: *"}} {
-    set failed [catch {uplevel 1 $script} message]
-    check $name [expr {$failed && [string match $pattern $message]}] \
-        [expr {$failed ? "wrong message '$message'" : "not refused, returned '$message'"}]
-}
-
 # Put the points of a transfer in another order
 proc reorder {order args} {
     set lists {}

@@ -13,13 +13,6 @@ set pi [expr {acos(-1.0)}]
 set run_files {ramp.txt well.txt dark.txt out1_ac.txt out1_noise.txt hold_sample_ac.txt
     out2_ac.txt out2_noise.txt out2_dc.txt cells.spice}
 
-# Check that a call fails with a measure message
-proc check_refused {name script {pattern "measure: *"}} {
-    set failed [catch {uplevel 1 $script} message]
-    check $name [expr {$failed && [string match $pattern $message]}] \
-        [expr {$failed ? "wrong message '$message'" : "not refused, returned '$message'"}]
-}
-
 # Copy the good folder, lay a case's files over it and drop the files named
 proc run_folder {name {removed {}}} {
     global cases output

@@ -25,31 +25,14 @@ set thermal_step 2e-9
 set band_spreads 5
 set least_count 400
 
-# Check that a call fails with a trnoise message
-proc check_refused {name script} {
-    set failed [catch {uplevel 1 $script} message]
-    check $name [expr {$failed && [string match "trnoise: *" $message]}] \
-        [expr {$failed ? "wrong message '$message'" : "not refused, returned '$message'"}]
-}
-
 # Run a deck with its placeholders replaced in a folder of its own and return the folder
 proc run_deck {name deck replacements} {
     global cases output
     set folder [file join $output $name]
     file mkdir $folder
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel [string map $replacements [read_text [file join $cases $deck]]]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    close $channel
-
-    set here [pwd]
-    cd $folder
     set start [clock milliseconds]
-    set status [catch {exec ngspice -b deck.sp 2>@1} log]
+    lassign [run_kit_deck $folder [string map $replacements [read_text [file join $cases $deck]]]] status log
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    cd $here
     set errors [lsearch -all -inline -regexp [split $log \n] {^\s*Error}]
     if {$status || [llength $errors]} {
         set detail [expr {[llength $errors] ? [join $errors "; "] : [string range $log end-300 end]}]
@@ -93,27 +76,6 @@ proc window_charges {table} {
     return [list $window $collected]
 }
 
-# Read a one-row wrdata file into a dict
-proc read_row {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    if {[llength $lines] != 2} {
-        error "$path: [llength $lines] lines, a header and one row expected"
-    }
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set values [regexp -all -inline {\S+} [lindex $lines 1]]
-    if {[llength $names] == 0 || [llength $names] != [llength $values]} {
-        error "$path: [llength $values] values under [llength $names] names"
-    }
-    set row [dict create]
-    foreach name $names value $values {
-        if {![measure::is_number $value]} {
-            error "$path: '$value' in column $name is not a finite number"
-        }
-        dict set row $name $value
-    }
-    return $row
-}
-
 # Report each named check as failed when its run failed
 proc fail_all {names message} {
     foreach name $names {
@@ -137,25 +99,25 @@ check source_value_text [expr {$text eq "trnoise(4e-14 1e-06 0 0)"}] "got '$text
 
 step "refusing missing, garbled and negative inputs"
 foreach {label value} {missing "" garbled 1e-15x nan nan inf inf} {
-    check_refused shot_refuses_$label {trnoise::shot_density $value}
-    check_refused thermal_refuses_${label}_resistance {trnoise::thermal_density $value 300}
-    check_refused thermal_refuses_${label}_temperature {trnoise::thermal_density 1e6 $value}
-    check_refused amplitude_refuses_${label}_density {trnoise::amplitude $value 1e-6}
-    check_refused amplitude_refuses_${label}_step {trnoise::amplitude 3.2e-33 $value}
-    check_refused source_refuses_${label}_density {trnoise::source_value $value 1e-6}
-    check_refused source_refuses_${label}_step {trnoise::source_value 3.2e-33 $value}
+    check_refused shot_refuses_$label {trnoise::shot_density $value} "trnoise: *"
+    check_refused thermal_refuses_${label}_resistance {trnoise::thermal_density $value 300} "trnoise: *"
+    check_refused thermal_refuses_${label}_temperature {trnoise::thermal_density 1e6 $value} "trnoise: *"
+    check_refused amplitude_refuses_${label}_density {trnoise::amplitude $value 1e-6} "trnoise: *"
+    check_refused amplitude_refuses_${label}_step {trnoise::amplitude 3.2e-33 $value} "trnoise: *"
+    check_refused source_refuses_${label}_density {trnoise::source_value $value 1e-6} "trnoise: *"
+    check_refused source_refuses_${label}_step {trnoise::source_value 3.2e-33 $value} "trnoise: *"
 }
-check_refused shot_refuses_left_out {trnoise::shot_density}
-check_refused thermal_refuses_left_out {trnoise::thermal_density 1e6}
-check_refused amplitude_refuses_left_out {trnoise::amplitude 3.2e-33}
-check_refused source_refuses_left_out {trnoise::source_value 3.2e-33}
-check_refused thermal_refuses_negative_resistance {trnoise::thermal_density -1e6 300}
-check_refused thermal_refuses_negative_temperature {trnoise::thermal_density 1e6 -300}
-check_refused amplitude_refuses_negative_density {trnoise::amplitude -3.2e-33 1e-6}
-check_refused amplitude_refuses_negative_step {trnoise::amplitude 3.2e-33 -1e-6}
-check_refused amplitude_refuses_zero_step {trnoise::amplitude 3.2e-33 0}
-check_refused source_refuses_negative_density {trnoise::source_value -3.2e-33 1e-6}
-check_refused source_refuses_zero_step {trnoise::source_value 3.2e-33 0}
+check_refused shot_refuses_left_out {trnoise::shot_density} "trnoise: *"
+check_refused thermal_refuses_left_out {trnoise::thermal_density 1e6} "trnoise: *"
+check_refused amplitude_refuses_left_out {trnoise::amplitude 3.2e-33} "trnoise: *"
+check_refused source_refuses_left_out {trnoise::source_value 3.2e-33} "trnoise: *"
+check_refused thermal_refuses_negative_resistance {trnoise::thermal_density -1e6 300} "trnoise: *"
+check_refused thermal_refuses_negative_temperature {trnoise::thermal_density 1e6 -300} "trnoise: *"
+check_refused amplitude_refuses_negative_density {trnoise::amplitude -3.2e-33 1e-6} "trnoise: *"
+check_refused amplitude_refuses_negative_step {trnoise::amplitude 3.2e-33 -1e-6} "trnoise: *"
+check_refused amplitude_refuses_zero_step {trnoise::amplitude 3.2e-33 0} "trnoise: *"
+check_refused source_refuses_negative_density {trnoise::source_value -3.2e-33 1e-6} "trnoise: *"
+check_refused source_refuses_zero_step {trnoise::source_value 3.2e-33 0} "trnoise: *"
 
 # Report the transient variances as scores, not gates, because ngspice draws a new trnoise
 # sequence on every run despite the fixed seed, so each figure is a random draw.
@@ -224,10 +186,7 @@ if {[catch {
     set folder [run_deck ktc ktc.sp [list THERMAL_SOURCE $source]]
     set table [measure::read_table [file join $folder ktc_tran.txt] {time v(out)}]
     set quiet [measure::read_table [file join $folder ktc_quiet.txt] {time v(out)}]
-    set noise [read_row [file join $folder ktc_noise.txt]]
-    if {![dict exists $noise onoise_total]} {
-        error "ktc_noise.txt has no onoise_total"
-    }
+    set total [measure::value [measure::read_values [file join $folder ktc_noise.txt]] onoise_total]
 } message]} {
     fail_all $thermal_checks $message
 } else {
@@ -253,7 +212,6 @@ if {[catch {
     }
     check ktc_quiet [expr {$loudest == 0}] "the capacitor reached $loudest V with the source off"
 
-    set total [dict get $noise onoise_total]
     puts "note .noise total [format %.5g $total] V against sqrt(kT/C) [format %.5g [expr {sqrt($expected)}]] V,\
         ratio [format %.4f [expr {$total / sqrt($expected)}]]"
     check_near ktc_noise $total [expr {sqrt($expected)}] 2%

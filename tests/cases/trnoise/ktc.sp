@@ -24,6 +24,6 @@ wrdata ktc_quiet.txt v(out)
 
 * Integrate from 1 Hz to 100 GHz, past the 1.6 MHz corner
 noise v(out) vthermal dec 20 1 100g
-wrdata ktc_noise.txt onoise_total
+print onoise_total > ktc_noise.txt
 .endc
 .end
