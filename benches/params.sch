@@ -109,8 +109,8 @@ N 2200 -170 2200 -150 {lab=0}
 C {res.sym} 2200 -200 0 0 {name=rreference value=1k}
 C {lab_pin.sym} 2200 -250 1 0 {name=l43 lab=reference}
 C {lab_pin.sym} 2200 -150 3 0 {name=l44 lab=0}
-C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=1.0 dv2=0.6 t_min=415u t_int=30m
-.csparam v_min=\{v_min\} dv2=\{dv2\} t_min=\{t_min\} t_int=\{t_int\}
+C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=0.9 dv2=0.7 t_min=345u t_int=30m calibration_frames=16
+.csparam v_min=\{v_min\} dv2=\{dv2\} t_min=\{t_min\} t_int=\{t_int\} calibration_frames=\{calibration_frames\}
 .option gmin=1e-18
 vpd_level pd_level 0 \{vdd-0.15\}
 lpd pd_level xdut.pd 1e12
@@ -124,7 +124,7 @@ itest_hold xdut.hold 0 dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 set numdgt = 12
-print v_min dv2 t_min t_int > ramp.txt
+print v_min dv2 t_min t_int calibration_frames > ramp.txt
 
 * Time the well and C_pd
 tran 0.5u 400u
@@ -157,6 +157,10 @@ ac dec 1 10 10
 print frequency v(out1) v(xdut.pd) > out1_ac.txt
 noise v(out1) vreference dec 10 1m 10G 1
 print all > out1_noise.txt
+setplot noise1
+set filetype = ascii
+write out1_spectrum.raw all
+setplot noise2
 
 * Trip the pixel and hold HOLD at the handover level
 alter vpd_level dc = $tripped_level

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Trip bench} 0 -520 0 0 0.5 0.5 {}
 T {A second column bias, xreference, draws the reference current alone, so the pixel's share of the tile's current is the difference over four.} 0 -400 0 0 0.3 0.3 {}
-T {A photocurrent of 0.5 nA brings PD to within about 0.25 V of VCOMP in 20 us. Then 38 pA makes PD fall at 1.17 mV/us or faster on every corner, at least the imax rate of 0.55 V in t_min = 465 us.} 0 -460 0 0 0.3 0.3 {}
+T {A photocurrent of 0.5 nA brings PD to within about 0.25 V of VCOMP in 20 us. Then 55 pA makes PD fall at 1.87 mV/us or faster on every corner, at least the imax rate of 0.55 V in t_min = 345 us.} 0 -460 0 0 0.3 0.3 {}
 N 0 -250 0 -230 {lab=vdd}
 N 0 -170 0 -150 {lab=0}
 N 160 -250 160 -230 {lab=vrst}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 660 190 0 0 {name=l44 lab=0}
 C {lab_pin.sym} 660 210 0 0 {name=l45 lab=0}
 C {lab_pin.sym} 660 230 0 0 {name=l46 lab=0}
 C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".option gmin=1e-18
-iphoto xdut.xpix00.pd 0 pwl(0 0.5n 21u 0.5n 21.01u 38p)
+iphoto xdut.xpix00.pd 0 pwl(0 0.5n 21u 0.5n 21.01u 55p)
 .control
 set wr_singlescale
 set wr_vecnames

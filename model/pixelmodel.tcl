@@ -25,6 +25,7 @@ namespace eval pixelmodel {
         gain_sf2 1
         sigma_sf2 V
         temperature K
+        calibration_frames 1
     }
 
     # Guards on each parameter
@@ -46,6 +47,7 @@ namespace eval pixelmodel {
         gain_sf2 positive
         sigma_sf2 not_negative
         temperature positive
+        calibration_frames positive
     }
 
     # Bisection steps for the low end read on OUT2
@@ -327,7 +329,17 @@ proc pixelmodel::resolve {parameters} {
         dict with parameters {}
         dict set parameters sigma_v2 [vout2_noise $gain_sf2 $c_hold $temperature $sigma_sf2]
     }
+    dict set parameters sigma_v2 [calibrated $parameters [dict get $parameters sigma_v2]]
     return $parameters
+}
+
+# Held noise with the stored calibration's own noise, V
+# A calibration averaged over N frames adds sigma_v2 / sqrt(N) to every reading.
+proc pixelmodel::calibrated {parameters sigma} {
+    if {![dict exists $parameters calibration_frames]} {
+        return $sigma
+    }
+    return [expr {$sigma * sqrt(1.0 + 1.0 / [dict get $parameters calibration_frames])}]
 }
 
 # Lowest photocurrent that OUT2 reads at 0 dB, A, or 0 when none is readable
@@ -417,7 +429,7 @@ proc pixelmodel::evaluate {parameters {shape linear}} {
     # handover with CHOLD halved
     if {[info exists c_hold] && $handover} {
         set half $parameters
-        dict set half sigma_v2 [vout2_noise $gain_sf2 [expr {$c_hold / 2.0}] $temperature $sigma_sf2]
+        dict set half sigma_v2 [calibrated $parameters [vout2_noise $gain_sf2 [expr {$c_hold / 2.0}] $temperature $sigma_sf2]]
         dict set result handover_snr_half_hold_db [snr_ts $half $i_h $shape]
     }
 

@@ -259,6 +259,36 @@ guard_case hold_set_incomplete refused {} temperature
 guard_case swing_without_trip refused {q_ef 85800} {c_pd v_reset v_trip}
 guard_case unknown_name refused {kit 1}
 guard_case garbled_value refused {i_d 3.7fA}
+guard_case calibration_frames_zero refused {calibration_frames 0}
+guard_case calibration_frames_negative refused {calibration_frames -16}
+guard_case calibration_frames_small built {calibration_frames 0.001}
+guard_case calibration_frames_garbled refused {calibration_frames 16frames}
+
+# The stored calibration against its hand factor
+# Averaging over N frames adds sigma_v2 / sqrt(N), so sigma_v2 grows by sqrt(1 + 1 / N).
+step "checking the stored calibration's noise"
+set plain [pixelmodel::evaluate $base]
+foreach frames {1 4 16} {
+    set calibrated [pixelmodel::evaluate [dict merge $base [list calibration_frames $frames]]]
+    check_near calibration_sigma_$frames [dict get $calibrated sigma_v2_v] \
+        [expr {[dict get $plain sigma_v2_v] * sqrt(1.0 + 1.0 / $frames)}] 1e-12%
+    check_near calibration_sum_$frames [dict get $calibrated budget_sum_db] \
+        [expr {[dict get $plain budget_sum_db] - 10.0 * log10(1.0 + 1.0 / $frames)}] 1e-9
+    check calibration_half_hold_lower_$frames \
+        [expr {[dict get $calibrated handover_snr_half_hold_db] < [dict get $plain handover_snr_half_hold_db]}] \
+        "[dict get $calibrated handover_snr_half_hold_db] dB against [dict get $plain handover_snr_half_hold_db] dB"
+}
+set one [pixelmodel::evaluate [dict merge $base {calibration_frames 1}]]
+set sixteen [pixelmodel::evaluate [dict merge $base {calibration_frames 16}]]
+check calibration_more_frames_less_noise \
+    [expr {[dict get $sixteen sigma_v2_v] < [dict get $one sigma_v2_v]}] \
+    "[dict get $sixteen sigma_v2_v] V with 16 frames against [dict get $one sigma_v2_v] V with one"
+set doubled [pixelmodel::evaluate [dict merge [dict remove $base c_hold gain_sf2 sigma_sf2 temperature] \
+    [list sigma_v2 [expr {sqrt(2.0) * [dict get $plain sigma_v2_v]}]]]]
+check_near calibration_one_frame_as_doubled_power [dict get $one handover_snr_db] [dict get $doubled handover_snr_db] 1e-9
+set direct [pixelmodel::evaluate {t_int 0.03 q_ef 85800 i_d 3.7e-15 read_noise 27.26 t_min 465e-6 dv2 0.6
+    sigma_v2 250e-6 calibration_frames 4}]
+check_near calibration_given_sigma [dict get $direct sigma_v2_v] [expr {250e-6 * sqrt(1.25)}] 1e-12%
 
 # The two ramps against a Monte Carlo of the held output
 # Draw the charge noise and the held noise, invert the ramp and take the spread of the estimate.

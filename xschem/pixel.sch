@@ -71,8 +71,8 @@ C {lab_pin.sym} 580 -190 0 1 {name=l1 lab=PD}
 C {lab_pin.sym} 580 -130 0 1 {name=l2 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 540 60 0 0 {name=CPD
 model=cap_mim_m3_1
-W=3
-L=3
+W=2.8
+L=2.8
 MF=1
 spiceprefix=X
 }
@@ -102,12 +102,12 @@ C {lab_pin.sym} 360 30 0 1 {name=l9 lab=VRST}
 C {lab_pin.sym} 240 60 0 0 {name=l10 lab=RST_B}
 C {lab_pin.sym} 360 60 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 360 90 0 1 {name=l12 lab=PD}
-C {sky130_fd_pr/nfet_01v8.sym} 780 -160 0 0 {name=MS1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -160 0 0 {name=MS1
 W=2
 L=1
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 840 -190 0 1 {name=l13 lab=VDD}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 720 -160 0 0 {name=l14 lab=PD}
 C {lab_pin.sym} 840 -160 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 840 -130 0 1 {name=l16 lab=N1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 60 0 0 {name=MR1
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -160,16 +160,16 @@ C {lab_pin.sym} 1520 60 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} 1520 90 0 1 {name=l35 lab=HOLD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -160 0 0 {name=CHOLD
 model=cap_mim_m3_1
-W=10
-L=10
+W=8
+L=8
 MF=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1740 -190 0 1 {name=l36 lab=HOLD}
 C {lab_pin.sym} 1740 -130 0 1 {name=l37 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 -160 0 0 {name=MS2
-W=2
-L=1
+W=4
+L=2
 nf=1
 mult=1
 model=nfet_01v8
@@ -180,7 +180,7 @@ C {lab_pin.sym} 1880 -160 0 0 {name=l39 lab=HOLD}
 C {lab_pin.sym} 2000 -160 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} 2000 -130 0 1 {name=l41 lab=N2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1940 60 0 0 {name=MR2
-W=1
+W=2
 L=0.15
 nf=1
 mult=1

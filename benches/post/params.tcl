@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] readout.tcl]
 
 # Run the pixel model on the measured parameters
 # The held noise is referred to HOLD, where the ramp's span is dv2, so the model gets a gain of 1 for SF2.
-proc model_figures {folder figures} {
+proc model_figures {folder figures calibration_frames} {
     dict with figures {}
     set path [file join $folder pixel.params]
     set channel [open $path w]
@@ -12,7 +12,7 @@ proc model_figures {folder figures} {
     foreach {name value} [list t_int $t_int temperature [expr {[readout::temperature] + 273.15}] \
         q_ef $well_e i_d $dark_current read_noise $read_noise_e \
         t_min $t_min v_min $v_min dv2 $dv2 \
-        c_hold $c_hold gain_sf2 1 sigma_sf2 $sigma_sf2] {
+        c_hold $c_hold gain_sf2 1 sigma_sf2 $sigma_sf2 calibration_frames $calibration_frames] {
         puts $channel "$name = [format %.12g $value]"
     }
     close $channel
@@ -39,7 +39,8 @@ proc model_printed {model} {
     set printed {}
     foreach {name value} $model {
         switch -regexp -matchvar parts -- $name {
-            {^(well_e|read_noise_e|t_min_s|sigma_v2_v)$} {}
+            {^(well_e|read_noise_e|t_min_s)$} {}
+            {^sigma_v2_v$} {lappend printed sigma_v2_calibrated_uv [expr {1e6 * $value}]}
             {^i_(\w+)_a$} {lappend printed i_[lindex $parts 1]_fa [expr {1e15 * $value}]}
             default {lappend printed $name $value}
         }
@@ -49,7 +50,12 @@ proc model_printed {model} {
 
 measure::post params {
     set figures [readout::figures $env(SIGNOFF_DIR)]
-    set model [model_printed [model_figures $env(SIGNOFF_DIR) $figures]]
+    set ramp [measure::read_values [file join $env(SIGNOFF_DIR) ramp.txt]]
+    set calibration_frames [measure::value $ramp calibration_frames]
+    if {$calibration_frames < 1 || $calibration_frames != round($calibration_frames)} {
+        measure::fail "calibration_frames is $calibration_frames, not a whole count of frames"
+    }
+    set model [model_printed [model_figures $env(SIGNOFF_DIR) $figures $calibration_frames]]
     dict with figures {}
     concat [list well_e $well_e \
         trip_swing_v $trip_swing_v \
@@ -60,5 +66,6 @@ measure::post params {
         hold_ff [expr {1e15 * $c_hold}] \
         sigma_v2_uv [expr {1e6 * $sigma_v2}] \
         dv2_v $dv2 \
+        calibration_frames $calibration_frames \
         out2_inl_pct $out2_inl_pct] $model
 }
