@@ -204,3 +204,35 @@ proc run_extracted_bench {folder bench cells} {
     }
     return $values
 }
+
+# Run a deck with its log kept as ngspice.log, and raise an error when an output is missing
+proc run_deck {folder deck outputs} {
+    foreach file $outputs {
+        file delete [file join $folder $file]
+    }
+    lassign [run_kit_deck $folder $deck] status output
+    set channel [open [file join $folder ngspice.log] w]
+    puts $channel $output
+    close $channel
+    foreach file $outputs {
+        if {![file isfile [file join $folder $file]]} {
+            error "ngspice status $status wrote no $file in $folder: [string range $output end-300 end]"
+        }
+    }
+}
+
+# Run the params testbench at tt, 27 C, 1.62 V in a fresh folder, and return the folder, status and output
+# The deck is also the folder's cells.spice, because the post scripts read the diodes from there.
+proc run_params_at_tt {name bench} {
+    global env
+    set folder [fresh_folder $name]
+    set body [join [lrange [split [read_text $bench] \n] 1 end] \n]
+    set deck "* Params testbench at tt, 27 C, 1.62 V\n"
+    append deck ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+    append deck ".temp 27\n.param vdd=1.62\n$body"
+    set channel [open [file join $folder cells.spice] w]
+    puts $channel $deck
+    close $channel
+    lassign [run_kit_deck $folder $deck] status simulated
+    return [list $folder $status $simulated]
+}

@@ -40,15 +40,8 @@ check params_netlist_built [file isfile $bench] "no $bench, run make"
 if {![file isfile $bench]} {
     exit
 }
-set folder [fresh_folder params_hand]
-set body [join [lrange [split [read_text $bench] \n] 1 end] \n]
-set deck "* Params testbench at tt, 27 C, 1.62 V\n"
-append deck ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-append deck ".temp 27\n.param vdd=1.62\n$body"
-set channel [open [file join $folder cells.spice] w]
-puts $channel $deck
-close $channel
-lassign [run_kit_deck $folder $deck] status simulated
+lassign [run_params_at_tt params_hand $bench] folder status simulated
+set body [read_text [file join $folder cells.spice]]
 set missing {}
 foreach file $outputs {
     if {![file isfile [file join $folder $file]]} {

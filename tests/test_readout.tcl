@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] lib.tcl]
 source benches/post/readout.tcl
+source tests/cases/cds_noise/generate.tcl
 lappend auto_path [file join $root model]
 package require pixelmodel
 
@@ -33,6 +34,18 @@ proc run_folder {name {removed {}}} {
     return $folder
 }
 
+# Run folder of a post script, with the made-up OUT1 spectrum that noise.tcl reads, less the files named
+# The spectrum matches the good folder's noise2 totals.
+proc post_folder {script name {removed {}}} {
+    set folder [run_folder $name]
+    if {$script eq "noise"} {
+        file copy -force tests/cases/cds_noise/good/out1_spectrum.raw $folder
+    }
+    foreach file $removed {
+        file delete [file join $folder $file]
+    }
+    return $folder
+}
 
 # Name and value pairs of name = number lines, with every other line kept apart
 proc printed_figures {text} {
@@ -299,8 +312,11 @@ check_refused figures_no_temperature {readout::figures [run_folder good]} "measu
 set env(SIGNOFF_TEMP) hot
 check_refused figures_temperature_word {readout::figures [run_folder good]} "measure: SIGNOFF_TEMP is not set*"
 
+# The good folder's made-up spectrum is all K/f with K ln(f2/f1) = (4e-4 V)^2, and 36 % of it comes from 1/f parts.
+set cds_power [spectra::flicker_cds [expr {1.6e-7 / log(1e13)}] 1e-3 1e10 0.03]
+set hand_cds_e [expr {sqrt($cds_power) / [dict get $hand gain_sf1] * [dict get $hand c_pd] / $q}]
 step "running noise.tcl on a copy of the good folder"
-lassign [run_post noise [run_folder noise_good] 27] status text errors
+lassign [run_post noise [post_folder noise noise_good] 27] status text errors
 lassign [printed_figures $text] pairs unparsed
 check noise_post_ran [expr {$status == 0 && $errors eq "" && [llength $unparsed] == 0}] \
     "status $status, errors '$errors', unparsed '[join $unparsed |]'"
@@ -314,11 +330,14 @@ check_printed noise_post $pairs [list read_noise_e [dict get $hand read_noise_e]
     sigma_sf2_uv [expr {1e6 * [dict get $hand sigma_sf2]}] \
     hold_ff [expr {1e15 * [dict get $hand c_hold]}] \
     ktc_uv [expr {1e6 * [dict get $hand ktc]}] \
-    sigma_v2_uv [expr {1e6 * [dict get $hand sigma_v2]}]]
-check noise_post_count [expr {[llength $pairs] / 2 == 11}] "[expr {[llength $pairs] / 2}] figures printed"
+    sigma_v2_uv [expr {1e6 * [dict get $hand sigma_v2]}] \
+    read_noise_cds_e $hand_cds_e \
+    read_noise_flicker_share_pct 36.0]
+check noise_post_count [expr {[llength $pairs] / 2 == 13}] "[expr {[llength $pairs] / 2}] figures printed"
 check noise_post_names_once [expr {[llength [repeated_names $pairs]] == 0}] \
     "noise.tcl prints [join [repeated_names $pairs] { and }] more than once"
 
+# The good folder holds no OUT1 spectrum, since params.tcl does not read it.
 step "running params.tcl on a copy of the good folder"
 set folder [run_folder params_good]
 lassign [run_post params $folder 27] status text errors
@@ -335,12 +354,13 @@ check_printed params_post $pairs [list well_e [dict get $hand well_e] \
     hold_ff [expr {1e15 * [dict get $hand c_hold]}] \
     sigma_v2_uv [expr {1e6 * [dict get $hand sigma_v2]}] \
     dv2_v 0.6 \
+    calibration_frames 16 \
     out2_inl_pct [dict get $hand out2_inl_pct]]
 
 # The model prints six digits, so a figure near 100 dB carries up to 0.0005 dB of rounding.
 set parameters [dict create t_int 0.03 temperature 300.15 q_ef [dict get $hand well_e] i_d 4e-15 \
     read_noise [dict get $hand read_noise_e] t_min 4.15e-4 v_min 1.0 dv2 0.6 \
-    c_hold [dict get $hand c_hold] gain_sf2 1 sigma_sf2 [dict get $hand sigma_sf2]]
+    c_hold [dict get $hand c_hold] gain_sf2 1 sigma_sf2 [dict get $hand sigma_sf2] calibration_frames 16]
 set model [pixelmodel::evaluate $parameters]
 set printed [dict create {*}$pairs]
 foreach name {dynamic_range_db handover_snr_db} {
@@ -354,14 +374,23 @@ foreach name {dynamic_range_db handover_snr_db} {
 check params_post_names_once [expr {[llength [repeated_names $pairs]] == 0}] \
     "params.tcl prints [join [repeated_names $pairs] { and }] more than once"
 
+step "refusing a calibration that is not a whole count of frames"
+foreach name {frames_zero frames_fraction frames_missing} {
+    lassign [run_post params [run_folder $name] 27] status text errors
+    check params_post_$name [expr {$status == 1 && $text eq "" && [string match "params post: measure: *calibration_frames*" $errors]}] \
+        "status $status, output '$text', errors '$errors'"
+}
+lassign [run_post params [run_folder params_frames_one] 27] status text errors
+check params_post_frames_one_runs [expr {$status == 0 && $errors eq ""}] "status $status, errors '$errors'"
+
 step "stopping the post scripts on a missing file and without SIGNOFF_TEMP"
 foreach script {noise params} {
-    foreach file $run_files {
-        lassign [run_post $script [run_folder ${script}_without_$file $file] 27] status text errors
+    foreach file [concat $run_files [expr {$script eq "noise" ? "out1_spectrum.raw" : ""}]] {
+        lassign [run_post $script [post_folder $script ${script}_without_$file $file] 27] status text errors
         check ${script}_post_without_$file [expr {$status == 1 && $text eq "" && [llength [split $errors \n]] == 1
             && [string match "$script post: measure: *$file*" $errors]}] "status $status, output '$text', errors '$errors'"
     }
-    lassign [run_post $script [run_folder ${script}_no_temperature] ""] status text errors
+    lassign [run_post $script [post_folder $script ${script}_no_temperature] ""] status text errors
     check ${script}_post_no_temperature [expr {$status == 1 && $text eq "" && [llength [split $errors \n]] == 1
         && [string match "*SIGNOFF_TEMP*" $errors]}] "status $status, output '$text', errors '$errors'"
 }
