@@ -1,0 +1,6 @@
+* Pixel with a garbled CHOLD width
+.subckt pixel VDD VSS HOLD PD
+XD1 VSS PD sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+XCPD PD VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1 m=1
+XCHOLD HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=1O L=8 MF=1 m=1
+.ends

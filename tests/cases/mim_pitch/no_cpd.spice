@@ -1,0 +1,5 @@
+* Pixel without XCPD
+.subckt pixel VDD VSS HOLD PD
+XD1 VSS PD sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
+XCHOLD HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
+.ends
