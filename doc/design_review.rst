@@ -64,11 +64,15 @@ Findings of the design review
        (``doc/plan_budget.rst``). The params testbench with the model as its
        post script prints DR, SNR_h and their sum at tt, ss and ff, -40 °C
        and 27 °C, 1.62 V and 1.98 V. With CHOLD at 6.7 x 6.7 µm the sum was
-       129.51 dB at ff, 27 °C, 1.98 V, so CHOLD is 10 x 10 µm and t_min
-       415 µs. The worst binding point is then ff, 27 °C, 1.98 V with DR
-       100.31 dB, SNR_h 31.06 dB and a sum of 131.51 dB
-       (``doc/pixel_budget.rst``). ``pixel:spec:dynamic_range`` and
-       ``pixel:spec:handover_snr`` are met on the schematic.
+       129.51 dB at ff, 27 °C, 1.98 V. The read chain was then redrawn (an
+       lvt first follower, long column sinks on a filtered reference of their
+       own, a larger second follower) and the ramp widened to ΔV2 = 0.7 V.
+       With CHOLD at 8 x 8 µm, t_min 345 µs and the OUT2 calibration's noise
+       counted, the worst figures are DR 103.58 dB (ff, 27 °C, 1.98 V),
+       SNR_h 31.26 dB (ff, 27 °C, 1.62 V) and a sum of 135.00 dB, the
+       design's margins of 3 dB and 1 dB (``doc/pixel_budget.rst``).
+       ``pixel:spec:dynamic_range`` and ``pixel:spec:handover_snr`` are met
+       on the schematic.
    * - 2
      - The comparator's input device loads PD
      - The PD-side lvt device (W 2 µm, L 1 µm) sits in triode while PD is
@@ -85,10 +89,11 @@ Findings of the design review
        reset and 28.76 fF at the trip at tt, -40 °C, 1.62 V, against
        24.54 fF and 24.92 fF with no device on PD. The review's arrangement
        gives 38.60 fF and 50.08 fF and a PD step of -203.8 mV on enable, the
-       chosen one -56.0 mV. Over the sign-off run C_pd is 22.8 fF to
-       31.4 fF at reset (``doc/pixel_schematic.rst``). The noise bench refers
-       the read noise to PD with this C_pd at tt, ss and ff, and it misses
-       50 e at ss (``pixel:spec:read_noise``, finding 3).
+       chosen one -56.0 mV. With the lvt first follower and CPD at
+       2.8 x 2.8 µm, C_pd is 20.5 fF to 28.4 fF at reset and 22.4 fF to
+       29.4 fF at the trip over the sign-off run (``doc/pixel_schematic.rst``).
+       The noise bench refers the read noise to PD with this C_pd at tt, ss
+       and ff (``pixel:spec:read_noise``, finding 3).
    * - 3
      - Read noise is above 50 e at ss, 85 °C
      - .noise of the OUT1 chain with MS1 at W 1 µm, L 0.5 µm, a 1 µA sink
@@ -99,10 +104,14 @@ Findings of the design review
        long-L column sink.
      - The noise bench (the params testbench with PD floating) with the
        column bias as drawn, at every corner, -40 °C and 85 °C, 1.62 V and
-       1.98 V. With MS1 at W 2 µm, L 1 µm the OUT1 chain gives 153 µV to
-       189 µV, and the read noise is 56.67 e at ss, 85 °C, 1.62 V and
-       57.13 e at 1.98 V. The row misses 50 e at every ss point and at tt,
-       85 °C (``pixel:spec:read_noise``, ``doc/pixel_budget.rst``).
+       1.98 V. With MS1 as nfet_01v8 at W 2 µm, L 1 µm the OUT1 chain gave
+       153 µV to 189 µV and the read noise reached 57.13 e at ss, 85 °C,
+       1.98 V. With MS1 as nfet_01v8_lvt at W 2 µm, L 1 µm, long column sinks
+       of 1 / 8 µm and a filtered reference of their own, the chain is
+       98.7 µV at ff, 27 °C, 1.62 V and the worst read noise is 29.23 e at
+       ss, 85 °C, 1.62 V (``pixel:spec:read_noise``, met on the schematic,
+       ``doc/pixel_budget.rst``). ``tests/test_noise_hand.tcl`` compares the
+       OUT1 density with a hand calculation.
    * - 4
      - PD is read above VDD in the reset sample
      - Reset release lifts PD by 20 mV to 40 mV and the SEL edge by 80 mV
@@ -114,9 +123,9 @@ Findings of the design review
        to 0.54 %.
      - The integration testbench, a transient with real RST, RST_B and SEL
        edges and the sinks on, at every corner, -40 °C and 85 °C, 1.62 V and
-       1.98 V. On the schematic the worst swing is 0.5829 V and the worst
-       INL 1.2272 %, both at ff, -40 °C, 1.62 V, and the worst of 40 samples
-       is 0.5646 V. The drain-side select of the plan gave 12 % INL, because
+       1.98 V. On the schematic the worst swing is 0.6009 V at ss, 85 °C,
+       1.62 V, the worst INL 1.0838 % at tt, -40 °C, 1.62 V, and the worst of
+       40 samples is 0.5996 V. The drain-side select of the plan gave 12 % INL, because
        the idle column couples into PD through MS1, so the selects sit on
        the source side (``doc/pixel_schematic.rst``). The delete_pfet_reset
        fault fails ``pixel:spec:swing`` in the sign-off run.
@@ -129,8 +138,9 @@ Findings of the design review
      - A pfet_01v8_lvt mirror load of at least 8 µm² per device, and a
        headroom of at least 0.15 V at ss and ff, -40 °C, 1.62 V.
      - The trip testbench with a pfet_01v8_lvt load of 16 µm² per device.
-       The worst trip error of 40 samples is -17.729 mV at ss, -40 °C,
-       1.62 V, and the nominal sample gives -0.62 mV at ff, -40 °C, 1.62 V.
+       The worst trip error of 40 samples is 15.844 mV at ff, -40 °C,
+       1.62 V. Before the read chain changed, the nominal sample gave
+       -0.62 mV at ff, -40 °C, 1.62 V.
        The comparator testbench prints the first-stage output at balance and
        the headroom, 0.585 V at ss and 0.696 V at ff, -40 °C, 1.62 V.
    * - 6
@@ -184,8 +194,8 @@ Findings of the design review
        -0.2 fA. Each prints finite figures with its flag, and at 1.01 times
        q_ef and above the low end of DR comes from OUT2. The params testbench
        at 40 °C, 55 °C and 85 °C prints finite figures. i_d is 17.5 fA at
-       40 °C and 2.05 pA at 85 °C, DR falls to 96.22 dB at 40 °C and
-       65.18 dB at 85 °C, where the pixel is ``dark_saturated``
+       40 °C and 2.05 pA at 85 °C, DR falls to 97.75 dB at 40 °C and
+       66.33 dB at 85 °C, where the pixel is ``dark_saturated``
        (``doc/pixel_budget.rst``). ``pixel:spec:dynamic_range_hot`` and
        ``pixel:spec:handover_snr_hot`` are missed on the schematic and stay
        pending.
@@ -205,9 +215,9 @@ Findings of the design review
        plan budget, 2.37 dB at tt and 2.42 dB at ff (``doc/plan_budget.rst``).
        With shot noise the logarithmic ramp gives 45.3 dB at ff, about 15 dB
        of margin, not 30 dB. The params testbench prints SNR_h with full and
-       half CHOLD (``handover_snr_half_hold_db``). CHOLD of 10 x 10 µm leaves
-       1.06 dB of margin at ff, 27 °C, 1.98 V, and halving the MiM costs
-       1.56 dB there, so the half_hold_cap fault fails
+       half CHOLD (``handover_snr_half_hold_db``). CHOLD of 8 x 8 µm leaves
+       1.26 dB of margin at ff, 27 °C, 1.62 V, and halving the MiM costs
+       2.11 dB there, so the half_hold_cap fault fails
        ``pixel:spec:handover_snr`` and the sign-off run counts it as caught
        (``doc/pixel_budget.rst``).
 
@@ -270,10 +280,10 @@ case whose part is not built yet stands on the pending list under its own key.
      - Built. The model takes q_ef from the trip and fails the
        handover when the given swing does not cover it (cases
        ``trip_past_swing`` and ``trip_at_swing`` of ``tests/test_model.tcl``).
-       The integration testbench gives a swing of at least 0.5829 V in the
+       The integration testbench gives a swing of at least 0.6009 V in the
        sign-off run, past the trip at 0.55 V below VRST. The params testbench
        counts q_ef as the photocharge from the reset release to the trip,
-       with VCOMP = VDD - 0.70 V at every corner, and the trip lies 0.5499 V
+       with VCOMP = VDD - 0.70 V at every corner, and the trip lies 0.5497 V
        to 0.5505 V below VRST.
      - Rule for the model and the benches. q_ef is the charge collected from
        reset release to the actual comparator trip. One VCOMP rule holds for

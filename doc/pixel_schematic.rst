@@ -37,7 +37,7 @@ its column line through a row select on its source side.
      - photodiode, cathode PD
    * - CPD
      - cap_mim_m3_1
-     - 3 x 3
+     - 2.8 x 2.8
      - linear capacitance on PD
    * - MRN
      - nfet_01v8
@@ -47,13 +47,17 @@ its column line through a row select on its source side.
      - pfet_01v8
      - 0.42 / 1
      - reset from VRST, gate RST_B
-   * - MS1, MS2
-     - nfet_01v8
+   * - MS1
+     - nfet_01v8_lvt
      - 2 / 1
-     - source followers of PD and HOLD, drains at VDD
+     - source follower of PD, drain at VDD
+   * - MS2
+     - nfet_01v8
+     - 4 / 2
+     - source follower of HOLD, drain at VDD
    * - MR1, MR2
      - nfet_01v8_lvt
-     - 1 / 0.15
+     - 2 / 0.15
      - row selects between each follower and its column line, gate SEL
    * - MTN, MTP
      - nfet_01v8, pfet_01v8
@@ -61,7 +65,7 @@ its column line through a row select on its source side.
      - transmission gate from VTS to HOLD, gates CMP and CMP_B
    * - CHOLD
      - cap_mim_m3_1
-     - 10 x 10
+     - 8 x 8
      - hold capacitor, sized in ``doc/pixel_budget.rst``
    * - XCMP
      - comparator
@@ -100,17 +104,49 @@ its column line through a row select on its source side.
      - 0.42 / 0.15
      - inverter from CMP_B to CMP
 
-The column bias sets VBN with eight res_xhigh_po_0p35 segments of L 17.5 µm
-in series from VDD into a diode-connected nfet_01v8 (W 4 µm in two fingers,
-L 2 µm). Four sinks of the same size pull about 1 µA each from the column lines.
-The tile holds four pixels in two rows and two columns, and the column bias.
+The column bias has two references, each of eight res_xhigh_po_0p35 segments
+of L 17.5 µm in series from VDD into a diode-connected nfet_01v8.
+
+.. list-table:: Column bias
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - W / L (µm), fingers
+     - Role
+   * - R1 to R8, MREF
+     - res_xhigh_po_0p35, nfet_01v8
+     - L 17.5 each, 4 / 2 in 2 fingers
+     - comparator reference at VREF
+   * - RF1 to RF10, CF
+     - res_xhigh_po_0p35, cap_mim_m3_1
+     - L 17.5 each, 30 x 30
+     - low-pass from VREF to the output VBN
+   * - RS1 to RS8, MSREF
+     - res_xhigh_po_0p35, nfet_01v8
+     - L 17.5 each, 1 / 8 in 2 fingers
+     - sink reference at SREF
+   * - RG1 to RG10, CG
+     - res_xhigh_po_0p35, cap_mim_m3_1
+     - L 17.5 each, 50 x 50
+     - low-pass from SREF to the sink bias VBS
+   * - MSINK0 to MSINK3
+     - nfet_01v8
+     - 1 / 8 in 2 fingers
+     - column sinks, about 0.8 µA each at tt, 27 °C, 1.62 V
+
+The long sinks have about a third of the follower's transconductance for their
+current, and the filters keep both references' noise off the column lines
+(``doc/pixel_budget.rst``). The tile holds four pixels in two rows and two
+columns, and the column bias.
 
 Every matched group is one that the primitive procs draw. The input pair is
 ``prim::pair -device nfet_01v8_lvt -w 0.5 -l 1 -fingers 4``, the load is
 ``prim::mirror -device pfet_01v8_lvt -w 2 -l 4 -fingers 2 -ratios {1}``, the
-column bias is ``prim::res_array -w 0.35 -l 17.5 -segments 8`` with
-``prim::mirror -device nfet_01v8 -w 2 -l 2 -fingers 2 -ratios {1 1 1 1}``, and
-the capacitors are ``prim::mim_array`` units of 3 x 3 and 10 x 10 µm.
+column bias has ``prim::res_array -w 0.35 -l 17.5`` arrays of 8 and 10
+segments, ``prim::mirror -device nfet_01v8 -w 0.5 -l 8 -fingers 2 -ratios {1 1 1 1}``
+for the sinks with their reference, and the capacitors are ``prim::mim_array``
+units of 2.8 x 2.8, 8 x 8, 30 x 30 and 50 x 50 µm.
 
 Choices made by measurement
 ---------------------------
@@ -182,18 +218,19 @@ sits in triode in both samples, and INL over the first 0.5 V was 12 % at tt and
 12.3 % to 13.6 % at ss, -40 °C and 85 °C and ff, 85 °C, with no swing that
 meets 2 %. With the selects on the source side, an idle follower is cut off
 from its column line and the same testbench gives the swing and INL figures
-below. The lvt select W 1 µm, L 0.15 µm drops a few millivolts at 1 µA, so
+below. The lvt select W 2 µm, L 0.15 µm drops a few millivolts at 1 µA, so
 the plan's concern about a source-side select does not arise at the reset
 level of VDD - 0.15 V.
 
 Photodiode capacitance
 ~~~~~~~~~~~~~~~~~~~~~~
 
-CPD is 3 x 3 µm. The sign-off run measured C_pd from 22.8 fF (ff, low C) to
-31.4 fF (ss, high C, -40 °C) at the reset level, and 24.7 fF to 32.6 fF at
-the trip. The plan budgets 25 fF at tt. The read noise and dynamic range rows
-that depend on it are judged by the noise and params benches, and
-``doc/pixel_budget.rst`` gives their figures.
+CPD is 2.8 x 2.8 µm. The sign-off run measured C_pd from 20.5 fF (ff, low C)
+to 28.4 fF (ss, high C, -40 °C) at the reset level, and 22.4 fF to 29.4 fF at
+the trip, within the stretch bound of 30 fF. The plan budgets 25 fF at tt.
+The read noise and dynamic range rows that depend on it are judged by the
+noise and params benches, and ``doc/pixel_budget.rst`` gives their figures
+and the runs that chose CPD.
 
 Testbenches
 -----------
@@ -231,9 +268,9 @@ line carries 2 pF.
        ``headroom_v``, ``supply_integration_ua``, ``supply_tripped_ua``
    * - ``trip``
      - tile, column bias
-     - 0.5 nA for 20 µs after reset, then 38 pA, so that PD falls through
-       VCOMP at 1.1 mV/µs to 1.6 mV/µs, at least the imax rate of
-       0.55 V in 465 µs
+     - 0.5 nA for 20 µs after reset, then 55 pA, so that PD falls through
+       VCOMP at 1.87 mV/µs or faster, at least the imax rate of
+       0.55 V in 345 µs
      - ``trip_error_mv``, ``slew_mv_per_us``, ``cmp_high_v``, ``cmp_low_v``,
        ``cmp_b_high_v``, ``cmp_b_low_v``, ``tile_supply_ua``,
        ``pixel_supply_ua``
@@ -275,39 +312,39 @@ Results of the sign-off run
      - Where
    * - swing
      - at least 0.5 V
-     - 0.5829 V
-     - ff, -40 °C, 1.62 V
+     - 0.6009 V
+     - ss, 85 °C, 1.62 V
    * - inl
      - at most 2 %
-     - 1.2272 %
-     - ff, -40 °C, 1.62 V
+     - 1.0838 %
+     - tt, -40 °C, 1.62 V
    * - comparator_offset_sigma
      - at most 12 mV
-     - 6.8106 mV
+     - 5.3712 mV
      - ss, 85 °C, 1.62 V
    * - mc_trip_error
      - within ±50 mV
-     - -17.729 mV
-     - ss, -40 °C, 1.62 V, sample 39
+     - 15.844 mV
+     - ff, -40 °C, 1.62 V, sample 21
    * - mc_swing
      - at least 0.4 V
-     - 0.5646 V
-     - tt, -40 °C, 1.62 V, sample 15
+     - 0.5996 V
+     - ss, 85 °C, 1.62 V, sample 22
    * - read_noise
      - at most 50 e
-     - 57.126 e, missed
-     - ss, 85 °C, 1.98 V
+     - 29.229 e
+     - ss, 85 °C, 1.62 V
    * - dynamic_range
      - at least 100 dB
-     - 100.305 dB
+     - 103.58 dB
      - ff, 27 °C, 1.98 V
    * - handover_snr
      - at least 30 dB
-     - 31.062 dB
-     - ff, 27 °C, 1.98 V
+     - 31.264 dB
+     - ff, 27 °C, 1.62 V
    * - dynamic_range_hot
      - at least 100 dB
-     - 65.177 dB, missed
+     - 66.334 dB, missed
      - ff, 85 °C, 1.98 V
    * - handover_snr_hot
      - at least 30 dB
@@ -319,12 +356,12 @@ Results of the sign-off run
      - every corner at 27 °C
    * - cpd_reset, stretch
      - at most 30 fF
-     - 31.433 fF, missed
+     - 28.361 fF
      - ss, -40 °C, 1.62 V
    * - cpd_trip, stretch
      - at most 30 fF
-     - 32.559 fF, missed
-     - ss, -40 °C, 1.62 V
+     - 29.420 fF
+     - ss, 85 °C, 1.62 V
    * - comparator_supply, stretch
      - at most 0.3 µA
      - 0.40911 µA, missed
@@ -394,8 +431,10 @@ transistors, and the passives are named beside them.
      - 0.696
      - -0.62
 
-The crossing runs and the candidate runs were made with CHOLD at
-6.7 x 6.7 µm, before it was resized. Every part worked at every crossing, and
+The crossing runs and the candidate runs of this page were made with CHOLD
+at 6.7 x 6.7 µm and the first read chain (MS1 nfet_01v8, the sinks on VBN),
+before the changes of ``doc/pixel_budget.rst``, and were not repeated on the
+present circuit. Every part worked at every crossing, and
 no row was missed there. The trip
 testbench's nominal sample gave these figures at both supplies.
 

@@ -292,13 +292,13 @@ These figures come from the plan's estimates, not from a simulation of the pixel
 
 ## Pixel schematic
 
-The pixel follows the architecture plan with two changes that measurement forced. The comparator's PD-side device sits on the diode side of its load, and the row selects sit on the source side of the followers. `doc/pixel_schematic.rst` gives every device, the candidates that were measured and the figures of each run. `xschem/README.md` gives the ports of each cell.
+The pixel follows the architecture plan with changes that measurement forced. The comparator's PD-side device sits on the diode side of its load, the row selects sit on the source side of the followers, and the first follower is an lvt device whose column sink has a filtered reference of its own (`doc/pixel_budget.rst`). `doc/pixel_schematic.rst` gives every device, the candidates that were measured and the figures of each run. `xschem/README.md` gives the ports of each cell.
 
 | Cell | What it is |
 |---|---|
 | `comparator` | lvt input pair with a 16 um² lvt pfet mirror load, a pfet common-source stage loaded from VBN, and an inverter giving CMP and CMP_B |
 | `pixel` | photodiode with CPD, complementary reset from VRST, two source followers with row selects, the comparator, and the transmission gate onto CHOLD |
-| `column_bias` | res_xhigh_po reference into a diode-connected nfet, giving VBN, and four long-L column sinks |
+| `column_bias` | two res_xhigh_po references into diode-connected nfets, each filtered by res_xhigh_po segments and a MiM, giving VBN for the comparators and the gate of four long column sinks |
 | `tile2x2` | four pixels in two rows and two columns, and the column bias |
 
 Each testbench is an xschem schematic in `benches/`. After each run, signoff starts the testbench's post script, which reads the data that the control block wrote with `wrdata` and prints its figures. The measurements live in `benches/post/measure.tcl`, and a script that cannot measure prints one line on stderr and exits 1.
@@ -314,21 +314,21 @@ Each testbench is an xschem schematic in `benches/`. After each run, signoff sta
 
 | Row | Limit | Worst on the schematic, from `signoff run signoff/pixel.toml` |
 |---|---|---|
-| swing | at least 0.5 V | 0.5829 V at ff, -40 °C, 1.62 V |
-| inl | at most 2 % | 1.2272 % at ff, -40 °C, 1.62 V |
-| comparator_offset_sigma | at most 12 mV | 6.8106 mV at ss, 85 °C, 1.62 V |
-| mc_trip_error | within ±50 mV | -17.729 mV at ss, -40 °C, 1.62 V |
-| mc_swing | at least 0.4 V | 0.5646 V at tt, -40 °C, 1.62 V |
-| read_noise | at most 50 e | 57.126 e at ss, 85 °C, 1.98 V, missed |
-| dynamic_range | at least 100 dB | 100.305 dB at ff, 27 °C, 1.98 V |
-| handover_snr | at least 30 dB | 31.062 dB at ff, 27 °C, 1.98 V |
-| dynamic_range_hot | at least 100 dB | 65.177 dB at ff, 85 °C, 1.98 V, missed |
+| swing | at least 0.5 V | 0.6009 V at ss, 85 °C, 1.62 V |
+| inl | at most 2 % | 1.0838 % at tt, -40 °C, 1.62 V |
+| comparator_offset_sigma | at most 12 mV | 5.3712 mV at ss, 85 °C, 1.62 V |
+| mc_trip_error | within ±50 mV | 15.844 mV at ff, -40 °C, 1.62 V |
+| mc_swing | at least 0.4 V | 0.5996 V at ss, 85 °C, 1.62 V |
+| read_noise | at most 50 e | 29.229 e at ss, 85 °C, 1.62 V |
+| dynamic_range | at least 100 dB | 103.58 dB at ff, 27 °C, 1.98 V |
+| handover_snr | at least 30 dB | 31.264 dB at ff, 27 °C, 1.62 V |
+| dynamic_range_hot | at least 100 dB | 66.334 dB at ff, 85 °C, 1.98 V, missed |
 | handover_snr_hot | at least 30 dB | 0 dB at 85 °C, missed |
 | dark_current_check | 0.9 to 1.1 | 1.0286 at every corner, 27 °C |
 
-The params testbench measures C_pd, the well from the reset release to the trip, the dark current at DC, and the noise of both readout chains with PD and HOLD floating, and `benches/post/params.tcl` feeds them to the pixel model with one ramp for every corner (Vmin 1.0 V, ΔV2 0.6 V, t_min 415 µs). CHOLD is 10 x 10 µm, the smallest MiM tried that keeps about 1 dB of handover SNR margin at the worst binding corner. `doc/pixel_budget.rst` gives the method, the sizing runs, the figures at every corner and the cost of the half_hold_cap fault. The read noise misses 50 e at every ss point and at tt, 85 °C, and the hot rows miss from 40 °C up, so these rows stay on `signoff/pending`.
+The params testbench measures C_pd, the well from the reset release to the trip, the dark current at DC, and the noise of both readout chains with PD and HOLD floating, and `benches/post/params.tcl` feeds them to the pixel model with one ramp for every corner (Vmin 0.9 V, ΔV2 0.7 V, t_min 345 µs) and an OUT2 calibration averaged over 16 frames. The first follower is an lvt device, the column sinks are long devices on a filtered reference of their own, and CHOLD is 8 x 8 µm, so the schematic keeps the design's margins of 3 dB on DR and 1 dB on the handover SNR, with read noise under 30 e. `doc/pixel_budget.rst` gives the method, the sizing runs, the chain's noise by device, the figures at every corner and the cost of the half_hold_cap fault. The noise bench also prints the read noise weighted by the CDS transfer. The hot rows miss from 40 °C up for DR and from 55 °C up for the handover SNR, so they stay on `signoff/pending`.
 
-`tests/test_measure.tcl` and `tests/test_readout.tcl` check the measurements on synthetic data, `tests/test_params_hand.tcl` compares the params testbench's figures at tt, 27 °C with hand figures, `tests/test_trnoise.tcl` checks the trnoise sources that `benches/post/trnoise.tcl` sizes for the full-length testbenches, `tests/test_cpd_hand.tcl` compares the capacitance of the diode and CPD with the PDK's junction and MiM figures, and `tests/test_offset_hand.tcl` compares the offset spread with the PDK's mismatch constants. `tests/test_xschem.tcl` checks that `make` stops on a broken schematic.
+`tests/test_measure.tcl`, `tests/test_readout.tcl` and `tests/test_cds_noise.tcl` check the measurements on synthetic data, `tests/test_noise_hand.tcl` compares the OUT1 noise density with a hand calculation from the PDK's noise parameters, `tests/test_column_filter.tcl` checks the bias filters' corners and settling, `tests/test_resistor_noise.tcl` lists the resistor noise that ngspice leaves out, `tests/test_mim_pitch.tcl` checks that CHOLD and CPD fit the 15 µm pitch, `tests/test_params_hand.tcl` compares the params testbench's figures at tt, 27 °C with hand figures, `tests/test_trnoise.tcl` checks the trnoise sources that `benches/post/trnoise.tcl` sizes for the full-length testbenches, `tests/test_cpd_hand.tcl` compares the capacitance of the diode and CPD with the PDK's junction and MiM figures, and `tests/test_offset_hand.tcl` compares the offset spread with the PDK's mismatch constants. `tests/test_xschem.tcl` checks that `make` stops on a broken schematic.
 
 ## Layout of the repository
 

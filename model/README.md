@@ -41,6 +41,7 @@ Every parameter is in electrons, amperes, seconds, volts, farads or kelvin.
 | `dv2` | V | ramp span ΔV2 = Vmax - Vmin | above 0 |
 | `sigma_v2` | V | noise of the held output at the node of `dv2` | 0 or more |
 | `c_hold`, `gain_sf2`, `sigma_sf2`, `temperature` | F, 1, V, K | hold capacitance, gain and noise of the second follower and temperature, in place of `sigma_v2` (equation (36)) | `c_hold`, `gain_sf2` and `temperature` above 0, `sigma_sf2` 0 or more |
+| `calibration_frames` | 1 | frames N averaged by the stored OUT2 calibration, optional; σ_V2 grows by √(1 + 1 / N), also with CHOLD halved | above 0 |
 
 Give exactly one of `q_ef` and the trip triple, one of `t_min` and `i_max`, and one of `sigma_v2` and the hold set.
 
@@ -58,7 +59,7 @@ Give exactly one of `q_ef` and the trip triple, one of `t_min` and `i_max`, and 
 | `i_max_a` | A | ramp current q_ef / t_min |
 | `i_photo_max_a` | A | brightest photocurrent, q_ef / t_min - i_d |
 | `t_min_s` | s | ramp time, given or q_ef / i_max |
-| `sigma_v2_v` | V | noise of the held output |
+| `sigma_v2_v` | V | noise of the held output, with the calibration's noise when `calibration_frames` is given |
 | `dr1_db` | dB | well over the dark floor, equation (11) |
 | `dynamic_range_db` | dB | `i_photo_max_a` over `i_low_a`, equation (25) |
 | `handover_snr_db` | dB | equation (23) at the handover, t_sat = t_int |

@@ -6,7 +6,7 @@ The pixel, its comparator, the column bias and the 2x2 tile are drawn here in xs
 |---|---|
 | `comparator` | lvt differential pair with its tail biased from VBN, lvt pfet mirror load, pfet common-source stage loaded from VBN, and an inverter |
 | `pixel` | photodiode with its MiM capacitor, complementary reset from VRST, comparator, transmission gate onto the hold MiM capacitor, and two source followers with their row selects |
-| `column_bias` | res_xhigh_po resistor string of eight segments from VDD into a diode-connected nfet, and four long-L nfet sinks that mirror it |
+| `column_bias` | two res_xhigh_po resistor strings of eight segments from VDD, each into a diode-connected nfet, one for the comparators and one for the sinks, each reaching its bias line through a low-pass of ten res_xhigh_po segments and a MiM capacitor, and four long nfet sinks |
 | `tile2x2` | four pixels in two rows and two columns, and one column bias whose sinks load the four column lines |
 
 ## How the pixel works
@@ -51,7 +51,7 @@ The tables list the ports in the order of the `.subckt` line.
 |---|---|---|
 | `VDD` | inout | supply |
 | `VSS` | inout | ground |
-| `VBN` | out | comparator and sink bias |
+| `VBN` | out | comparator bias, filtered |
 | `SINK0` to `SINK3` | inout | column sinks |
 
 ### tile2x2

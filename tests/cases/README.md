@@ -9,3 +9,9 @@ Inputs that the project writes for its own tests go here.
 `trnoise/` holds the decks of `tests/test_trnoise.tcl`, a shot-noise current source integrating on a capacitor and a resistor's thermal noise on a capacitor. The test fills in each trnoise source.
 
 `readout/` holds run folders of the params testbench for `tests/test_readout.tcl`, each with the files that `benches/post/readout.tcl` reads.
+
+`readout/` also holds the ramp files of the calibration cases, `frames_zero`, `frames_fraction` and `frames_missing`, which params.tcl must refuse, and `params_frames_one`, which it must accept.
+
+`cds_noise/` holds ascii raw spectra for `tests/test_cds_noise.tcl`, each written by `cds_noise/generate.tcl`, which says so in its title line.
+
+`mim_pitch/` holds pixel netlists that `layout/checks/mim_pitch.tcl` must refuse, for `tests/test_mim_pitch.tcl`.
