@@ -4,7 +4,6 @@ source [file join [file dirname [info script]] lib.tcl]
 source benches/post/readout.tcl
 source tests/cases/cds_noise/generate.tcl
 
-set cases [file normalize tests/cases/cds_noise]
 set output [fresh_folder cds_noise]
 set q 1.602176634e-19
 set pi [expr {acos(-1.0)}]
@@ -79,18 +78,13 @@ proc midpoint_cds {frequencies powers period} {
     return $sum
 }
 
-step "regenerating the cases"
-set generated [file join $output generated]
-spectra::write_cases $generated
-set stale {}
-foreach path [lsort [glob -directory $generated */out1_spectrum.raw]] {
-    set name [file tail [file dirname $path]]
-    set committed [file join $cases $name out1_spectrum.raw]
-    if {![file isfile $committed] || [read_text $committed] ne [read_text $path]} {
-        lappend stale $name
-    }
-}
-check cases_current [expr {[llength $stale] == 0}] "tests/cases/cds_noise differs from generate.tcl in [join $stale {, }]"
+# Write the cases into the build folder, because the project commits no .raw file.
+step "writing the cases from tests/cases/cds_noise/generate.tcl"
+set cases [file join $output generated]
+spectra::write_cases $cases
+set expected {flicker garbled good knee no_diode no_spectrum short split two_diodes two_diodes_reversed white}
+set written [lsort [lmap path [glob -nocomplain -directory $cases */out1_spectrum.raw] {file tail [file dirname $path]}]]
+check cases_written [expr {$written eq [lsort $expected]}] "written '$written', expected '[lsort $expected]'"
 
 step "reading ascii raw files"
 if {[catch {readout::read_raw $cases/flicker/out1_spectrum.raw} vectors]} {

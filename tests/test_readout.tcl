@@ -8,6 +8,10 @@ package require pixelmodel
 
 set cases [file normalize tests/cases/readout]
 set output [fresh_folder readout]
+
+# Write the spectra of the CDS noise cases, because the project commits no .raw file
+set spectra [file join $output spectra]
+spectra::write_cases $spectra
 set q 1.602176634e-19
 set k 1.380649e-23
 set pi [expr {acos(-1.0)}]
@@ -39,7 +43,7 @@ proc run_folder {name {removed {}}} {
 proc post_folder {script name {removed {}}} {
     set folder [run_folder $name]
     if {$script eq "noise"} {
-        file copy -force tests/cases/cds_noise/good/out1_spectrum.raw $folder
+        file copy -force [file join $::spectra good out1_spectrum.raw] $folder
     }
     foreach file $removed {
         file delete [file join $folder $file]

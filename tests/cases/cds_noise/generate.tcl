@@ -1,6 +1,6 @@
 # Made-up noise spectra for the CDS noise tests
 
-# Run as a script, this writes every case beside itself, and sourced, it gives its procs to the tests.
+# Run as a script with a folder, this writes every case there, and sourced, it gives its procs to the tests.
 
 namespace eval spectra {
     variable euler 0.57721566490153286
@@ -210,5 +210,9 @@ proc spectra::white_cds {power start end period} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    spectra::write_cases [file dirname [file normalize [info script]]]
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh tests/cases/cds_noise/generate.tcl FOLDER"
+        exit 1
+    }
+    spectra::write_cases [lindex $argv 0]
 }

@@ -12,6 +12,6 @@ Inputs that the project writes for its own tests go here.
 
 `readout/` also holds the ramp files of the calibration cases, `frames_zero`, `frames_fraction` and `frames_missing`, which params.tcl must refuse, and `params_frames_one`, which it must accept.
 
-`cds_noise/` holds ascii raw spectra for `tests/test_cds_noise.tcl`, each written by `cds_noise/generate.tcl`, which says so in its title line.
+`cds_noise/generate.tcl` writes the ascii raw spectra of `tests/test_cds_noise.tcl` and `tests/test_readout.tcl` into each test's build folder when the test runs, because the project commits no .raw file. Each spectrum says in its title line that the generator wrote it.
 
 `mim_pitch/` holds pixel netlists that `layout/checks/mim_pitch.tcl` must refuse, for `tests/test_mim_pitch.tcl`.
