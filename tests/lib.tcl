@@ -236,3 +236,19 @@ proc run_params_at_tt {name bench} {
     lassign [run_kit_deck $folder $deck] status simulated
     return [list $folder $status $simulated]
 }
+
+# Lines of a netlist with continuations joined and comments dropped, or the caller's failure for a missing file
+proc netlist_lines {path fail} {
+    if {![file isfile $path]} {
+        {*}$fail "no $path, run make"
+    }
+    set lines {}
+    foreach line [split [read_text $path] \n] {
+        if {[string match "+*" $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {[string trim $line] ne "" && ![string match "\\**" [string trim $line]]} {
+            lappend lines [string trim $line]
+        }
+    }
+    return $lines
+}

@@ -35,27 +35,11 @@ proc filter_fail {message} {
     error "column filter: $message"
 }
 
-# Lines of a netlist with continuations joined
-proc netlist_lines {path} {
-    if {![file isfile $path]} {
-        filter_fail "no $path, run make"
-    }
-    set lines {}
-    foreach line [split [read_text $path] \n] {
-        if {[string match "+*" $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
 # Instances of the column_bias cell as a dict of upper-case name to nodes, model and parameters
 proc bias_instances {path} {
     set instances [dict create]
     set inside 0
-    foreach line [netlist_lines $path] {
+    foreach line [netlist_lines $path filter_fail] {
         set words [regexp -all -inline {\S+} [regsub -all {'[^']*'} $line {''}]]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "column_bias"} {

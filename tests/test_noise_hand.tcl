@@ -63,27 +63,11 @@ proc fail_noise {message} {
     error "noise hand: $message"
 }
 
-# Lines of a netlist with continuations joined, comments dropped
-proc netlist_lines {path} {
-    if {![file isfile $path]} {
-        fail_noise "no $path, run make"
-    }
-    set lines {}
-    foreach line [split [read_text $path] \n] {
-        if {[string match "+*" $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } elseif {[string trim $line] ne "" && ![string match "\\**" [string trim $line]]} {
-            lappend lines [string trim $line]
-        }
-    }
-    return $lines
-}
-
 # Each .subckt of a netlist as its name, ports and device lines
 proc netlist_cells {path} {
     set cells {}
     set name ""
-    foreach line [netlist_lines $path] {
+    foreach line [netlist_lines $path fail_noise] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $words 0] eq ".subckt"} {
             set name [lindex $words 1]
@@ -112,7 +96,7 @@ proc netlist_cells {path} {
 proc bench_elements {path} {
     set elements {}
     set inside 0
-    foreach line [netlist_lines $path] {
+    foreach line [netlist_lines $path fail_noise] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         set word [lindex $words 0]
         switch -glob -- $word {
