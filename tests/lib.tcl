@@ -221,15 +221,21 @@ proc run_deck {folder deck outputs} {
     }
 }
 
+# Deck of a testbench's body at tt, 27 C, on the PDK's combined library
+proc deck_at_tt {title body supply} {
+    global env
+    set deck "* $title at tt, 27 C, $supply V\n"
+    append deck ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+    append deck ".temp 27\n.param vdd=$supply\n$body"
+    return $deck
+}
+
 # Run the params testbench at tt, 27 C, 1.62 V in a fresh folder, and return the folder, status and output
 # The deck is also the folder's cells.spice, because the post scripts read the diodes from there.
 proc run_params_at_tt {name bench} {
-    global env
     set folder [fresh_folder $name]
     set body [join [lrange [split [read_text $bench] \n] 1 end] \n]
-    set deck "* Params testbench at tt, 27 C, 1.62 V\n"
-    append deck ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-    append deck ".temp 27\n.param vdd=1.62\n$body"
+    set deck [deck_at_tt "Params testbench" $body 1.62]
     set channel [open [file join $folder cells.spice] w]
     puts $channel $deck
     close $channel

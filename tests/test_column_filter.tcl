@@ -185,10 +185,7 @@ proc hand_settling {constant final band ramp} {
 
 # Deck head at tt, 27 C and one supply
 proc deck_head {title supply} {
-    set head "* $title at tt, 27 C, $supply V\n"
-    append head ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-    append head ".temp 27\n.param vdd=$supply\n.option gmin=1e-18\n"
-    return $head
+    return [deck_at_tt $title ".option gmin=1e-18\n" $supply]
 }
 
 # Column bias with its four sinks held at 0.5 V

@@ -1,6 +1,7 @@
 # OUT1 chain noise against hand figures
 
 source [file join [file dirname [info script]] lib.tcl]
+source benches/post/readout.tcl
 
 # Devices of the OUT1 chain, as instance paths of the deck
 set devices {
@@ -115,7 +116,7 @@ proc bench_elements {path} {
 
 # Build the noise deck from the cell netlists and the bench's instances
 proc noise_deck {cells_path bias_path bench_path} {
-    global env column_capacitance
+    global column_capacitance
     set cells [dict merge [netlist_cells $cells_path] [netlist_cells $bias_path]]
     foreach name {pixel comparator column_bias} {
         if {![dict exists $cells $name]} {
@@ -133,9 +134,7 @@ proc noise_deck {cells_path bias_path bench_path} {
             fail_noise "$bench_path has no instance $name"
         }
     }
-    set deck "* OUT1 chain noise at tt, 27 C, 1.62 V\n"
-    append deck ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-    append deck ".temp 27\n.param vdd=1.62\n.option gmin=1e-18\n"
+    set deck [deck_at_tt "OUT1 chain noise" ".option gmin=1e-18\n" 1.62]
     dict for {name cell} $cells {
         append deck [dict get $cell text]
     }
@@ -509,53 +508,6 @@ proc card_number {path model bin name} {
     return [expr {double($value)}]
 }
 
-# Densities of an ASCII noise plot as a dict of name and values
-proc read_spectrum {path} {
-    if {![file isfile $path]} {
-        fail_noise "no noise plot $path"
-    }
-    set lines [split [read_text $path] \n]
-    set start [lsearch -glob $lines "Variables:*"]
-    set values_at [lsearch -glob $lines "Values:*"]
-    if {$start < 0 || $values_at < $start} {
-        fail_noise "$path is not an ASCII plot"
-    }
-    set names {}
-    foreach line [lrange $lines $start+1 $values_at-1] {
-        lappend names [lindex [regexp -all -inline {\S+} $line] 1]
-    }
-    set numbers {}
-    foreach line [lrange $lines $values_at+1 end] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
-        if {[llength $words] == 2 && [string is integer -strict [lindex $words 0]]} {
-            set words [lindex $words 1]
-        }
-        if {[llength $words] != 1 || ![string is double -strict $words]} {
-            fail_noise "$path: unreadable line '$line'"
-        }
-        lappend numbers $words
-    }
-    set count [llength $names]
-    if {$count < 2 || [llength $numbers] == 0 || [llength $numbers] % $count} {
-        fail_noise "$path: [llength $numbers] numbers for $count variables"
-    }
-    set position 0
-    foreach number $numbers {
-        lappend column([expr {$position % $count}]) $number
-        incr position
-    }
-    set spectrum {}
-    set position 0
-    foreach name $names {
-        dict set spectrum $name $column($position)
-        incr position
-    }
-    return $spectrum
-}
-
 # Density of one generator at a frequency of the sweep
 proc density_at {spectrum name frequency} {
     if {![dict exists $spectrum $name]} {
@@ -826,7 +778,7 @@ if {$ran} {
 puts "note ngspice ran in [format %.1f [expr {([clock milliseconds] - $run_start) / 1000.0}]] s"
 set spectrum {}
 set read_failed [catch {
-    set spectrum [read_spectrum [file join $folder spectrum.raw]]
+    set spectrum [readout::read_raw [file join $folder spectrum.raw]]
     if {![regexp -line {^v\(vdd\) = (\S+)\s*$} $output -> supply] || ![string is double -strict $supply]} {
         fail_noise "the printout has no v(vdd)"
     }
@@ -1120,9 +1072,9 @@ foreach {name edit} [expr {$text eq "" ? {} : {garbled {1 garbled} truncated {2 
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
-    check_refused spectrum_refuses_$name {read_spectrum $path} "noise hand: *"
+    check_refused spectrum_refuses_$name {readout::read_raw $path} "measure: *"
 }
-check_refused spectrum_refuses_missing_file {read_spectrum [file join $folder nokit.raw]} "noise hand: no noise plot*"
+check_refused spectrum_refuses_missing_file {readout::read_raw [file join $folder nokit.raw]} "measure: *no such readable file"
 check_refused kit_elements_refuses_unknown_model {kit_elements $kit_capacitors nokit_cap c} "noise hand: *no .subckt nokit_cap*"
 set filter_names {filter_refuses_missing_capacitor filter_refuses_branched_string filter_refuses_unlike_segments
     filter_response_refuses_missing_block filter_response_refuses_garbled}

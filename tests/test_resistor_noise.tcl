@@ -192,9 +192,7 @@ set chains [dict create]
 foreach {name text} [list kit $body linear $linear_body] {
     set run [file join $folder params_$name]
     file mkdir $run
-    set deck "* Params testbench at tt, 27 C, $supply V, $name resistors\n"
-    append deck ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-    append deck ".temp 27\n.param vdd=$supply\n$text"
+    set deck [deck_at_tt "Params testbench with $name resistors" $text $supply]
     if {[catch {
         run_deck $run $deck {out1_ac.txt out1_noise.txt out2_ac.txt out2_noise.txt}
         foreach chain {out1 out2} node {xdut.pd xdut.hold} {
