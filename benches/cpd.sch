@@ -14,8 +14,6 @@ N 380 -250 380 -230 {lab=vrst}
 N 380 -170 380 -150 {lab=0}
 N 540 -250 540 -230 {lab=vcomp}
 N 540 -170 540 -150 {lab=0}
-N 700 -250 700 -230 {lab=vts}
-N 700 -170 700 -150 {lab=0}
 N 860 -250 860 -230 {lab=rst}
 N 860 -170 860 -150 {lab=0}
 N 1140 -250 1140 -230 {lab=rst_b}
@@ -60,10 +58,8 @@ C {lab_pin.sym} 380 -150 3 0 {name=l6 lab=0}
 C {vsource.sym} 540 -200 0 0 {name=vthreshold value=\{vdd-0.70\}}
 C {lab_pin.sym} 540 -250 1 0 {name=l7 lab=vcomp}
 C {lab_pin.sym} 540 -150 3 0 {name=l8 lab=0}
-C {vsource.sym} 700 -200 0 0 {name=vramp value=0.6}
-C {lab_pin.sym} 700 -250 1 0 {name=l9 lab=vts}
-C {lab_pin.sym} 700 -150 3 0 {name=l10 lab=0}
-C {vsource.sym} 860 -200 0 0 {name=vreset value="pwl(0 \{vdd\} 1u \{vdd\} 1.02u 0)"}
+C {iopin.sym} 700 -200 0 0 {name=p1 lab=vts}
+C {vsource.sym} 860 -200 0 0 {name=vreset value="pwl(0 \{vdd\} 1u \{vdd\} 1.02u \{v_antibloom\})"}
 C {lab_pin.sym} 860 -250 1 0 {name=l11 lab=rst}
 C {lab_pin.sym} 860 -150 3 0 {name=l12 lab=0}
 C {vsource.sym} 1140 -200 0 0 {name=vreset_b value="pwl(0 0 1u 0 1.02u \{vdd\})"}
@@ -104,7 +100,9 @@ C {lab_pin.sym} 560 240 0 0 {name=l39 lab=vts}
 C {lab_pin.sym} 560 260 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 840 180 0 1 {name=l41 lab=out1}
 C {lab_pin.sym} 840 220 0 1 {name=l42 lab=out2}
-C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".option gmin=1e-18
+C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=0.9 dv2=0.7 t_min=345u t_int=30m v_antibloom=0.6
+.option gmin=1e-18
+bramp vts 0 v = \{v_min\} + \{dv2\} * \{t_min\} / max(time - 1u, \{t_min\})
 iphoto xdut.pd 0 pwl(0 0 1.5u 0 1.51u 0.5n)
 .control
 tran 10n 50u

@@ -4,16 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {Integration bench} 0 -520 0 0 0.5 0.5 {}
-T {Each photocurrent gets its own reset, reset sample, 10 us of integration and signal sample. The charge of 10 us at 3000 times the photocurrent equals that of 30 ms.} 0 -460 0 0 0.3 0.3 {}
+T {Integration testbench} 0 -520 0 0 0.5 0.5 {}
+T {Each photocurrent gets its own reset, reset sample, 10 us of integration and signal sample, and it flows only in the 10 us window at 3000 times its value, so that its charge equals that of the 30 ms frame. PD is read at both samples, as OUT1 reads it, and its reset level before the first select edge. The B source of the code block drives the pin vts with the ramp in time scaled by 3000.} 0 -460 0 0 0.3 0.3 {}
 N 0 -250 0 -230 {lab=vdd}
 N 0 -170 0 -150 {lab=0}
 N 160 -250 160 -230 {lab=vrst}
 N 160 -170 160 -150 {lab=0}
 N 320 -250 320 -230 {lab=vcomp}
 N 320 -170 320 -150 {lab=0}
-N 480 -250 480 -230 {lab=vts}
-N 480 -170 480 -150 {lab=0}
 N 640 -250 640 -230 {lab=rst}
 N 640 -170 640 -150 {lab=0}
 N 920 -250 920 -230 {lab=rst_b}
@@ -52,16 +50,14 @@ C {lab_pin.sym} 160 -150 3 0 {name=l4 lab=0}
 C {vsource.sym} 320 -200 0 0 {name=vthreshold value=\{vdd-0.70\}}
 C {lab_pin.sym} 320 -250 1 0 {name=l5 lab=vcomp}
 C {lab_pin.sym} 320 -150 3 0 {name=l6 lab=0}
-C {vsource.sym} 480 -200 0 0 {name=vramp value=0.6}
-C {lab_pin.sym} 480 -250 1 0 {name=l7 lab=vts}
-C {lab_pin.sym} 480 -150 3 0 {name=l8 lab=0}
-C {vsource.sym} 640 -200 0 0 {name=vreset value="pwl(0 \{vdd\} 1u \{vdd\} 1.02u 0)"}
+C {iopin.sym} 480 -200 0 0 {name=p1 lab=vts}
+C {vsource.sym} 640 -200 0 0 {name=vreset value="pwl(0 \{vdd\} 1u \{vdd\} 1.02u \{v_antibloom\})"}
 C {lab_pin.sym} 640 -250 1 0 {name=l9 lab=rst}
 C {lab_pin.sym} 640 -150 3 0 {name=l10 lab=0}
 C {vsource.sym} 920 -200 0 0 {name=vreset_b value="pwl(0 0 1u 0 1.02u \{vdd\})"}
 C {lab_pin.sym} 920 -250 1 0 {name=l11 lab=rst_b}
 C {lab_pin.sym} 920 -150 3 0 {name=l12 lab=0}
-C {vsource.sym} 1180 -200 0 0 {name=vselect0 value="pwl(0 0 1.2u 0 1.22u \{vdd\} 3u \{vdd\} 3.02u 0 11.2u 0 11.22u \{vdd\} 13u \{vdd\} 13.02u 0)"}
+C {vsource.sym} 1180 -200 0 0 {name=vselect0 value="pwl(0 0 1.2u 0 1.22u \{vdd\} 3u \{vdd\} 3.02u 0 13.2u 0 13.22u \{vdd\} 15u \{vdd\} 15.02u 0)"}
 C {lab_pin.sym} 1180 -250 1 0 {name=l13 lab=sel0}
 C {lab_pin.sym} 1180 -150 3 0 {name=l14 lab=0}
 C {vsource.sym} 1840 -200 0 0 {name=vselect1 value=0}
@@ -93,8 +89,10 @@ C {lab_pin.sym} 2320 -150 3 0 {name=l35 lab=0}
 C {capa.sym} 2480 -200 0 0 {name=cout2_1 value=2p}
 C {lab_pin.sym} 2480 -250 1 0 {name=l36 lab=out2_1}
 C {lab_pin.sym} 2480 -150 3 0 {name=l37 lab=0}
-C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".option gmin=1e-18
-iphoto xdut.xpix00.pd 0 0
+C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=0.9 dv2=0.7 t_min=345u t_int=30m v_antibloom=0.6 time_scale=3000
+.option gmin=1e-18
+bramp vts 0 v = \{v_min\} + \{dv2\} * \{t_min\} / max(\{time_scale\} * (time - 3.1u), \{t_min\})
+iphoto xdut.xpix00.pd 0 pwl(0 0 3.1u 0 3.11u 0 13.1u 0 13.11u 0)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -106,18 +104,20 @@ let cds_list = vector(count)
 let k = 0
 while k < count
   let photocurrent = charges_fc[k] * 1e-15 / 10u
-  alter iphoto dc = $&photocurrent
-  tran 50n 13u
-  meas tran pd_reset find v(xdut.xpix00.pd) at=1.19u
-  meas tran pd_signal find v(xdut.xpix00.pd) at=11.19u
+  * Gate the photocurrent to the window, because the reset sample must sit at the reset level.
+  alter iphoto pwl = [ 0 0 3.1u 0 3.11u $&photocurrent 13.1u $&photocurrent 13.11u 0 ]
+  tran 50n 15.05u
+  meas tran pd_level find v(xdut.xpix00.pd) at=1.15u
+  meas tran pd_reset find v(xdut.xpix00.pd) at=2.99u
+  meas tran pd_signal find v(xdut.xpix00.pd) at=14.99u
   meas tran out_reset find v(out1_0) at=2.99u
-  meas tran out_signal find v(out1_0) at=12.99u
+  meas tran out_signal find v(out1_0) at=14.99u
   let charge_list[k] = photocurrent * 10u
   let swing_list[k] = pd_reset - pd_signal
   let cds_list[k] = out_reset - out_signal
   let k = k + 1
 end
-echo \\"reset_level_v = $&pd_reset\\"
+echo \\"reset_level_v = $&pd_level\\"
 setplot new
 let charge = charge_list
 let pd_swing = swing_list

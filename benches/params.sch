@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Pixel parameter bench} 0 -520 0 0 0.5 0.5 {}
-T {A transient times the well from the reset release to the trip and measures C_pd. Then inductors hold PD and HOLD at DC while they float at every noise frequency, for the dark current, the gains, C at HOLD and the noise of both readout chains.} 0 -460 0 0 0.3 0.3 {}
+T {A transient times the well from the reset release to the trip and measures C_pd. Then inductors hold PD and HOLD at DC while they float at every noise frequency, for the dark current, the anti-blooming leakage, the gains, C at HOLD and the noise of both readout chains.} 0 -460 0 0 0.3 0.3 {}
 N 0 -250 0 -230 {lab=vdd}
 N 0 -170 0 -150 {lab=0}
 N 160 -250 160 -230 {lab=reference}
@@ -15,7 +15,7 @@ N 380 -170 380 -150 {lab=0}
 N 540 -250 540 -230 {lab=vcomp}
 N 540 -170 540 -150 {lab=0}
 N 700 -250 700 -230 {lab=vts}
-N 700 -170 700 -150 {lab=0}
+N 700 -170 700 -150 {lab=vts_ramp}
 N 860 -250 860 -230 {lab=rst}
 N 860 -170 860 -150 {lab=0}
 N 1140 -250 1140 -230 {lab=rst_b}
@@ -60,10 +60,10 @@ C {lab_pin.sym} 380 -150 3 0 {name=l6 lab=0}
 C {vsource.sym} 540 -200 0 0 {name=vthreshold value=\{vdd-0.70\}}
 C {lab_pin.sym} 540 -250 1 0 {name=l7 lab=vcomp}
 C {lab_pin.sym} 540 -150 3 0 {name=l8 lab=0}
-C {vsource.sym} 700 -200 0 0 {name=vramp value=\{v_min\}}
+C {vsource.sym} 700 -200 0 0 {name=vramp value=0}
 C {lab_pin.sym} 700 -250 1 0 {name=l9 lab=vts}
-C {lab_pin.sym} 700 -150 3 0 {name=l10 lab=0}
-C {vsource.sym} 860 -200 0 0 {name=vreset value="pwl(0 \{vdd\} 1u \{vdd\} 1.02u 0)"}
+C {lab_pin.sym} 700 -150 3 0 {name=l10 lab=vts_ramp}
+C {vsource.sym} 860 -200 0 0 {name=vreset value="pwl(0 \{vdd\} 1u \{vdd\} 1.02u \{v_antibloom\})"}
 C {lab_pin.sym} 860 -250 1 0 {name=l11 lab=rst}
 C {lab_pin.sym} 860 -150 3 0 {name=l12 lab=0}
 C {vsource.sym} 1140 -200 0 0 {name=vreset_b value="pwl(0 0 1u 0 1.02u \{vdd\})"}
@@ -109,12 +109,13 @@ N 2200 -170 2200 -150 {lab=0}
 C {res.sym} 2200 -200 0 0 {name=rreference value=1k}
 C {lab_pin.sym} 2200 -250 1 0 {name=l43 lab=reference}
 C {lab_pin.sym} 2200 -150 3 0 {name=l44 lab=0}
-C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=0.9 dv2=0.7 t_min=345u t_int=30m calibration_frames=16
-.csparam v_min=\{v_min\} dv2=\{dv2\} t_min=\{t_min\} t_int=\{t_int\} calibration_frames=\{calibration_frames\}
+C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=0.9 dv2=0.7 t_min=345u t_int=30m v_antibloom=0.6 calibration_frames=16
+.csparam v_min=\{v_min\} dv2=\{dv2\} t_min=\{t_min\} t_int=\{t_int\} v_antibloom=\{v_antibloom\} calibration_frames=\{calibration_frames\}
 .option gmin=1e-18
+bramp vts_ramp 0 v = \{v_min\} + \{dv2\} * \{t_min\} / max(time - 1u, \{t_min\})
 vpd_level pd_level 0 \{vdd-0.15\}
 lpd pd_level xdut.pd 1e12
-vhold_level hold_level 0 \{v_min\}
+vhold_level hold_level 0 \{v_min + dv2\}
 lhold hold_level xdut.hold 1e12
 iphoto xdut.pd photo_return pwl(0 0 1.5u 0 1.51u 0.5n 21u 0.5n 21.01u 38p)
 vphoto photo_return 0 0
@@ -138,18 +139,52 @@ let supply_value = v(vdd)[0]
 set supply_level = \\"$&supply_value\\"
 let tripped_value = v(vcomp)[0] - 0.2
 set tripped_level = \\"$&tripped_value\\"
+let threshold_value = v(vcomp)[0]
+set threshold_level = \\"$&threshold_value\\"
+let rail_value = v(vrst)[0]
+set rail_level = \\"$&rail_value\\"
+let antibloom_value = const.v_antibloom
+set antibloom_level = \\"$&antibloom_value\\"
+
+* Hold VTS and HOLD at the handover level
+* The B source gives Vmax at DC, where time is 0, so vramp takes VTS down to where the pixel is read.
+let handover_value = const.v_min + const.dv2 * const.t_min / const.t_int
+let ramp_offset = handover_value - const.v_min - const.dv2
+alter vramp dc = $&ramp_offset
+alter vhold_level dc = $&handover_value
 
 * Float PD and HOLD above a few uHz
 alter lpd = 1e23
 alter lhold = 1e23
 alter iphoto pwl = [ 0 0 1 0 ]
-alter vreset pwl = [ 0 0 1 0 ]
+alter vreset pwl = [ 0 $antibloom_level 1 $antibloom_level ]
 alter vreset_b pwl = [ 0 $supply_level 1 $supply_level ]
 
 * Take the dark current at the reset level
+setplot const
+let pd_currents = vector(3)
 op
 let dark_current = -i(vpd_level)
 print dark_current > dark.txt
+let pd_currents[0] = dark_current
+
+* Take the current into PD at VCOMP with RST at 0 V and at v_antibloom
+alter vpd_level dc = $threshold_level
+alter vreset pwl = [ 0 0 1 0 ]
+op
+let pd_currents[1] = -i(vpd_level)
+alter vreset pwl = [ 0 $antibloom_level 1 $antibloom_level ]
+op
+let pd_currents[2] = -i(vpd_level)
+let dark_current_vcomp = pd_currents[1]
+let antibloom_current = pd_currents[2]
+print dark_current_vcomp antibloom_current > antibloom.txt
+let antibloom_leakage = abs(pd_currents[2] - pd_currents[1])
+let antibloom_leakage_fa = antibloom_leakage * 1e15
+let antibloom_leakage_ratio = antibloom_leakage / pd_currents[0]
+echo \\"antibloom_leakage_fa = $&antibloom_leakage_fa\\"
+echo \\"antibloom_leakage_ratio = $&antibloom_leakage_ratio\\"
+alter vpd_level dc = $rail_level
 
 * Measure the OUT1 chain
 alter vselect dc = $supply_level
@@ -157,10 +192,11 @@ ac dec 1 10 10
 print frequency v(out1) v(xdut.pd) > out1_ac.txt
 noise v(out1) vreference dec 10 1m 10G 1
 print all > out1_noise.txt
-setplot noise1
+* Write the spectrum, the plot before the totals
+setplot previous
 set filetype = ascii
 write out1_spectrum.raw all
-setplot noise2
+setplot next
 
 * Trip the pixel and hold HOLD at the handover level
 alter vpd_level dc = $tripped_level
@@ -179,10 +215,23 @@ print frequency v(out2) v(xdut.hold) > out2_ac.txt
 noise v(out2) vreference dec 10 1m 10G 1
 print all > out2_noise.txt
 
-* Sweep HOLD over the ramp
-let low_value = const.v_min
-let high_value = const.v_min + const.dv2
-dc vhold_level $&low_value $&high_value 0.01
-let hold = v(xdut.hold)
+* Step HOLD over the ramp
+* A dc sweep hands the ramp's B source the swept value as its time, so op points stand in for it.
+setplot const
+let hold_count = floor(const.dv2 / 0.01 + 0.5) + 1
+let hold_list = vector(hold_count)
+let out2_list = vector(hold_count)
+let index = 0
+while index < hold_count
+  let hold_value = const.v_min + 0.01 * index
+  alter vhold_level dc = $&hold_value
+  op
+  let hold_list[index] = v(xdut.hold)
+  let out2_list[index] = v(out2)
+  let index = index + 1
+end
+setplot new
+let hold = hold_list
+let out2 = out2_list
 wrdata out2_dc.txt hold out2
 .endc"}

@@ -6,15 +6,13 @@ S {}
 E {}
 T {Trip bench} 0 -520 0 0 0.5 0.5 {}
 T {A second column bias, xreference, draws the reference current alone, so the pixel's share of the tile's current is the difference over four.} 0 -400 0 0 0.3 0.3 {}
-T {A photocurrent of 0.5 nA brings PD to within about 0.25 V of VCOMP in 20 us. Then 55 pA makes PD fall at 1.87 mV/us or faster on every corner, at least the imax rate of 0.55 V in t_min = 345 us.} 0 -460 0 0 0.3 0.3 {}
+T {A photocurrent of 0.5 nA brings PD to within about 0.25 V of VCOMP in 20 us. Then 55 pA makes PD fall at 1.78 mV/us or faster on every corner (ss, -40 C, 1.62 V is the slowest), above the imax rate of 0.55 V in t_min = 345 us, 1.59 mV/us.} 0 -460 0 0 0.3 0.3 {}
 N 0 -250 0 -230 {lab=vdd}
 N 0 -170 0 -150 {lab=0}
 N 160 -250 160 -230 {lab=vrst}
 N 160 -170 160 -150 {lab=0}
 N 320 -250 320 -230 {lab=vcomp}
 N 320 -170 320 -150 {lab=0}
-N 480 -250 480 -230 {lab=vts}
-N 480 -170 480 -150 {lab=0}
 N 640 -250 640 -230 {lab=rst}
 N 640 -170 640 -150 {lab=0}
 N 920 -250 920 -230 {lab=rst_b}
@@ -62,10 +60,8 @@ C {lab_pin.sym} 160 -150 3 0 {name=l4 lab=0}
 C {vsource.sym} 320 -200 0 0 {name=vthreshold value=\{vdd-0.70\}}
 C {lab_pin.sym} 320 -250 1 0 {name=l5 lab=vcomp}
 C {lab_pin.sym} 320 -150 3 0 {name=l6 lab=0}
-C {vsource.sym} 480 -200 0 0 {name=vramp value=0.6}
-C {lab_pin.sym} 480 -250 1 0 {name=l7 lab=vts}
-C {lab_pin.sym} 480 -150 3 0 {name=l8 lab=0}
-C {vsource.sym} 640 -200 0 0 {name=vreset value="pwl(0 \{vdd\} 1u \{vdd\} 1.02u 0)"}
+C {iopin.sym} 480 -200 0 0 {name=p1 lab=vts}
+C {vsource.sym} 640 -200 0 0 {name=vreset value="pwl(0 \{vdd\} 1u \{vdd\} 1.02u \{v_antibloom\})"}
 C {lab_pin.sym} 640 -250 1 0 {name=l9 lab=rst}
 C {lab_pin.sym} 640 -150 3 0 {name=l10 lab=0}
 C {vsource.sym} 920 -200 0 0 {name=vreset_b value="pwl(0 0 1u 0 1.02u \{vdd\})"}
@@ -114,7 +110,9 @@ C {lab_pin.sym} 660 170 0 0 {name=l43 lab=0}
 C {lab_pin.sym} 660 190 0 0 {name=l44 lab=0}
 C {lab_pin.sym} 660 210 0 0 {name=l45 lab=0}
 C {lab_pin.sym} 660 230 0 0 {name=l46 lab=0}
-C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".option gmin=1e-18
+C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=0.9 dv2=0.7 t_min=345u t_int=30m v_antibloom=0.6
+.option gmin=1e-18
+bramp vts 0 v = \{v_min\} + \{dv2\} * \{t_min\} / max(time - 1u, \{t_min\})
 iphoto xdut.xpix00.pd 0 pwl(0 0.5n 21u 0.5n 21.01u 55p)
 .control
 set wr_singlescale

@@ -151,6 +151,61 @@ check_near range_between_points [measure::inl_over $charges $swings $outputs 0.4
 check_refused range_just_missed {measure::inl_over $charges $swings $outputs 0.7000001} "measure: *no point reaches*"
 check_refused range_two_points {measure::inl_over $charges $swings $outputs 0.2} "measure: *2 points*"
 
+# The line through the first and the last of the five bumped points misses the bump by all of d,
+# so over a span of four steps the end-point INL is 25 d percent against the least-squares 20 d.
+step "comparing the end-point INL of a bump with a hand calculation"
+set charges {1e-15 2e-15 3e-15 4e-15 5e-15}
+set bump 0.1
+set outputs [list 0.0 0.085 [expr {0.085 * (2 + $bump)}] 0.255 0.34]
+set endpoint [measure::inl_endpoint_pct $charges $outputs]
+set least_squares [measure::inl_pct $charges $outputs]
+check_near endpoint_bump_hand $endpoint [expr {25 * $bump}] 1e-9%
+check_near endpoint_bump_least_squares $least_squares [expr {20 * $bump}] 1e-9%
+check endpoint_differs_from_least_squares [expr {$endpoint - $least_squares > 0.4}] \
+    "end-point $endpoint %, least-squares $least_squares %"
+check_near endpoint_ends_on_line [measure::inl_endpoint_pct {1 2 3} {0.2 0.4 0.6}] 0.0 1e-12
+
+step "judging a bump just inside and just past 2 % end-point INL"
+foreach {name bump} {inside 0.0796 past 0.0804} {
+    set outputs [list 0.0 0.085 [expr {0.085 * (2 + $bump)}] 0.255 0.34]
+    set inl [measure::inl_endpoint_pct $charges $outputs]
+    check_near endpoint_${name}_hand $inl [expr {25 * $bump}] 1e-9%
+    check endpoint_${name}_against_limit [expr {$name eq "inside" ? $inl <= 2 : $inl > 2}] "end-point INL $inl %"
+}
+
+# Bumps of 4 and 6 mV stand on the second and the fourth of the points up to 0.5 V, one way and
+# then the other, and the points past the range bend away, so only the 6 mV bump over 0.34 V counts.
+step "taking the worst bump of the end-point INL over the range in each order"
+set charges {1e-15 2e-15 3e-15 4e-15 5e-15 6e-15 7e-15}
+set swings {0.1 0.2 0.3 0.4 0.5 0.6 0.7}
+set hand [expr {100 * 0.006 / 0.34}]
+foreach {placement second fourth} {small_first 0.004 0.006 large_first 0.006 0.004} {
+    set outputs [list 0.085 [expr {0.17 + $second}] 0.255 [expr {0.34 + $fourth}] 0.425 0.45 0.46]
+    foreach {label order} {sorted {0 1 2 3 4 5 6} reversed {6 5 4 3 2 1 0} shuffled {6 2 4 0 5 1 3}} {
+        set inl [measure::inl_endpoint_over {*}[reorder $order $charges $swings $outputs] 0.5]
+        check_near endpoint_range_${placement}_$label $inl $hand 1e-9%
+    }
+}
+
+step "refusing missing, garbled and short end-point inputs"
+check_refused endpoint_missing {measure::inl_endpoint_pct {} {}} "measure: *0 points*"
+check_refused endpoint_two_points {measure::inl_endpoint_pct {1 2} {0.1 0.2}} "measure: *2 points*"
+check_refused endpoint_unequal {measure::inl_endpoint_pct {1 2 3} {0.1 0.2}} "measure: *unequal length*"
+check_refused endpoint_garbled {measure::inl_endpoint_pct {1 2 x} {0.1 0.2 0.3}} "measure: *'x'*"
+check_refused endpoint_nan {measure::inl_endpoint_pct {1 2 3} {0.1 nan 0.3}} "measure: *'nan'*"
+check_refused endpoint_equal_ends {measure::inl_endpoint_pct {1 2 1} {0.1 0.2 0.3}} "measure: *first and the last x*"
+check_refused endpoint_flat {measure::inl_endpoint_pct {1 2 3} {0.5 0.5000009 0.5}} "measure: *never moved"
+check_refused endpoint_range_missing_outputs {measure::inl_endpoint_over $charges $swings {} 0.5} \
+    "measure: *unequal length*"
+check_refused endpoint_range_garbled {measure::inl_endpoint_over $charges $swings [lreplace $outputs 2 2 0.2S5] 0.5} \
+    "measure: *'0.2S5'*"
+check_refused endpoint_range_no_range {measure::inl_endpoint_over $charges $swings $outputs 0} "measure: *not a positive*"
+check_refused endpoint_range_just_missed {measure::inl_endpoint_over $charges $swings $outputs 0.7000001} \
+    "measure: *no point reaches*"
+check_refused endpoint_range_two_points {measure::inl_endpoint_over $charges $swings $outputs 0.2} "measure: *2 points*"
+check_refused endpoint_range_repeated_charge \
+    {measure::inl_endpoint_over [lreplace $charges 1 1 1e-15] $swings $outputs 0.5} "measure: *appears twice"
+
 # PD falls 30 mV/us from 1.5 V against 1.2 V, and the comparator output drops from 1.8 V at 10 us
 # to 0.3 V at 11 us, so it passes 0.9 V at 10.6 us where PD stands at 1.182 V, 18 mV below VCOMP.
 step "timing the trip against a hand value"
@@ -200,7 +255,8 @@ check_refused offset_not_monotonic {measure::offset {0.99 1.0 0.995} {1 1 1} {0 
 
 step "running the post scripts"
 lassign [run_post integration $cases/integration_good] status text errors
-check integration_good [expr {$status == 0 && $text eq "swing_v = 0.6000\ninl_pct = 0.4000" && $errors eq ""}] \
+check integration_good [expr {$status == 0 && $text eq "swing_v = 0.6000\ninl_pct = 0.4000\ninl_endpoint_pct = 0.5000"
+    && $errors eq ""}] \
     "status $status, output '$text', errors '$errors'"
 foreach {script folder} [list \
     integration $cases/integration_nan \

@@ -12,5 +12,6 @@ measure::post integration {
     set swings [dict get $table pd_swing]
     set outputs [dict get $table out1_cds]
     list swing_v [measure::swing $charges $swings $outputs $inl_limit_pct] \
-        inl_pct [measure::inl_over $charges $swings $outputs $range_v]
+        inl_pct [measure::inl_over $charges $swings $outputs $range_v] \
+        inl_endpoint_pct [measure::inl_endpoint_over $charges $swings $outputs $range_v]
 }

@@ -226,10 +226,42 @@ proc measure::swing {charges swings outputs limit_pct} {
     return $best
 }
 
-# INL from the least charge to the first point whose PD swing reaches the range, percent
-proc measure::inl_over {charges swings outputs range} {
+# Largest distance from the line through the first and the last point, in percent of the output span
+proc measure::inl_endpoint_pct {xs ys} {
+    variable least_span
+    numbers "end-point INL x" $xs
+    numbers "end-point INL y" $ys
+    same_length "end-point INL" $xs $ys
+    set count [llength $xs]
+    if {$count < 3} {
+        fail "end-point INL: $count points, at least 3 needed"
+    }
+    set first_x [lindex $xs 0]
+    set last_x [lindex $xs end]
+    if {$first_x == $last_x} {
+        fail "end-point INL: the first and the last x are both $first_x"
+    }
+    set span [span $ys]
+    if {$span < $least_span} {
+        fail "end-point INL: the output spans $span V, below $least_span V, so it never moved"
+    }
+
+    set first_y [lindex $ys 0]
+    set slope [expr {([lindex $ys end] - $first_y) / (double($last_x) - $first_x)}]
+    set worst 0.0
+    foreach x $xs y $ys {
+        set distance [expr {abs($y - ($first_y + $slope * ($x - $first_x)))}]
+        if {$distance > $worst} {
+            set worst $distance
+        }
+    }
+    return [expr {100.0 * $worst / $span}]
+}
+
+# Sorted charges and outputs from the least charge to the first point whose PD swing reaches the range
+proc measure::up_to_range {what charges swings outputs range} {
     if {![is_number $range] || $range <= 0} {
-        fail "INL over range: the range '$range' is not a positive number"
+        fail "$what: the range '$range' is not a positive number"
     }
     lassign [transfer $charges $swings $outputs] charges swings outputs
     set last -1
@@ -242,12 +274,22 @@ proc measure::inl_over {charges swings outputs range} {
         incr position
     }
     if {$last < 0} {
-        fail "INL over range: no point reaches a PD swing of $range V, the largest is [lindex $swings end] V"
+        fail "$what: no point reaches a PD swing of $range V, the largest is [lindex $swings end] V"
     }
     if {$last < 2} {
-        fail "INL over range: [expr {$last + 1}] points up to a PD swing of $range V, at least 3 needed"
+        fail "$what: [expr {$last + 1}] points up to a PD swing of $range V, at least 3 needed"
     }
-    return [inl_pct [lrange $charges 0 $last] [lrange $outputs 0 $last]]
+    return [list [lrange $charges 0 $last] [lrange $outputs 0 $last]]
+}
+
+# INL from the least charge to the first point whose PD swing reaches the range, percent
+proc measure::inl_over {charges swings outputs range} {
+    return [inl_pct {*}[up_to_range "INL over range" $charges $swings $outputs $range]]
+}
+
+# End-point INL over the same points as inl_over, percent
+proc measure::inl_endpoint_over {charges swings outputs range} {
+    return [inl_endpoint_pct {*}[up_to_range "end-point INL over range" $charges $swings $outputs $range]]
 }
 
 # Allow repeated times, since wrdata prints nine digits and a fast edge takes smaller steps.
