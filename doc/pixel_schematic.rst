@@ -24,6 +24,12 @@ the transmission gate lets HOLD follow the ramp VTS. When PD falls through
 VCOMP, CMP falls and HOLD keeps the ramp's value. Each source follower drives
 its column line through a row select on its source side.
 
+RST falls to 0.6 V, not to ground. In bright light a tripped pixel keeps
+integrating, and MRN, with its gate at that level, then carries the
+photocurrent from VRST and holds PD above ground. The photocurrent testbench
+gives PD's lowest level under a 5 nA overload, and the params testbench gives
+the leakage that the level adds at PD = VCOMP (``doc/photocurrent.rst``).
+
 .. list-table:: Pixel
    :header-rows: 1
 
@@ -42,7 +48,7 @@ its column line through a row select on its source side.
    * - MRN
      - nfet_01v8
      - 0.42 / 0.5
-     - reset from VRST, gate RST
+     - reset from VRST, gate RST, and the anti-blooming clamp of PD
    * - MRP
      - pfet_01v8
      - 0.42 / 1
@@ -239,7 +245,11 @@ Each testbench is a schematic in ``benches/`` whose control block runs the
 analysis and writes its data with ``wrdata``. A post script in
 ``benches/post/`` reads the data and prints the figures of the rows. VRST is
 VDD - 0.15 V and VCOMP is VRST - 0.55 V in every testbench, and each column
-line carries 2 pF.
+line carries 2 pF. Every pixel testbench drives VTS with the ramp of the
+reference thesis, equation (35), with one setting for every corner (Vmin
+0.9 V, ΔV2 0.7 V, t_min 345 µs, from the reset release), and RST falls from
+VDD to the anti-blooming level of 0.6 V. ``tests/test_ramp.tcl`` checks both
+in every pixel testbench.
 
 .. list-table::
    :header-rows: 1
@@ -258,8 +268,10 @@ line carries 2 pF.
      - tile
      - Ten photocurrents, each with its own reset, reset sample, 10 µs of
        integration and signal sample. The current is 3000 times that of
-       30 ms, so the charge is the same.
-     - ``swing_v``, ``inl_pct``, ``reset_level_v``
+       30 ms and flows only in the 10 µs window, so the charge is the same
+       and the reset sample sits at the reset level. VTS follows the ramp in
+       time scaled by 3000.
+     - ``swing_v``, ``inl_pct``, ``inl_endpoint_pct``, ``reset_level_v``
    * - ``comparator``
      - comparator, column bias
      - DC sweep of PD around VCOMP in 2 mV steps, then in 0.05 mV steps
@@ -269,27 +281,42 @@ line carries 2 pF.
    * - ``trip``
      - tile, column bias
      - 0.5 nA for 20 µs after reset, then 55 pA, so that PD falls through
-       VCOMP at 1.87 mV/µs or faster, at least the imax rate of
-       0.55 V in 345 µs
+       VCOMP at 1.78 mV/µs or faster (ss, -40 °C, 1.62 V is the slowest),
+       above the imax rate of 0.55 V in 345 µs
      - ``trip_error_mv``, ``slew_mv_per_us``, ``cmp_high_v``, ``cmp_low_v``,
        ``cmp_b_high_v``, ``cmp_b_low_v``, ``tile_supply_ua``,
        ``pixel_supply_ua``
    * - ``params``
      - pixel, column bias
      - A transient for C_pd and the well from the reset release to the trip,
-       then the dark current at DC, and AC and .noise of both readout chains
-       with PD and HOLD floating. signoff runs it as the ``noise`` and
-       ``params`` benches (``doc/pixel_budget.rst``).
+       then the dark current at DC, the leakage that the anti-blooming level
+       adds at PD = VCOMP, and AC and .noise of both readout chains with PD
+       and HOLD floating and VTS at the handover level. signoff runs it as
+       the ``noise`` and ``params`` benches (``doc/pixel_budget.rst``).
      - ``read_noise_e``, ``sigma_v2_uv``, ``well_e``,
-       ``dark_current_ratio``, ``dynamic_range_db``, ``handover_snr_db``,
-       ``budget_sum_db``, ``handover_snr_half_hold_db``
+       ``dark_current_ratio``, ``antibloom_leakage_fa``,
+       ``antibloom_leakage_ratio``, ``dynamic_range_db``,
+       ``handover_snr_db``, ``budget_sum_db``, ``handover_snr_half_hold_db``
+   * - ``photocurrent``
+     - tile
+     - Five 30 ms frames at real time from 0.5 fA to 100 pA and a 5 nA
+       overload, then two freezes that calibrate OUT2 and a sweep of PD
+       through VRST (``doc/photocurrent.rst``)
+     - ``lag_e``, ``reset_error_mv``, ``pd_min_v``, ``overload_ratio``,
+       the transfer table ``transfer.txt`` and the figures of
+       ``doc/photocurrent.rst``
 
-The swing is the largest PD swing from the reset level, measured before each
-SEL edge, up to which the CDS output against the collected charge has INL of
-2 % or less. It is always one of the ten points, which lie about 0.06 V apart
-near 0.5 V, so it reads low by up to one step. INL is the largest residual from
-the least-squares line in percent of the output span, taken from the least
-charge up to the first point whose swing reaches 0.5 V. The trip error is PD minus VCOMP where CMP first falls
+The swing is the largest PD swing from the reset level up to which the CDS
+output against the collected charge has INL of 2 % or less. PD is read at the
+instants of both samples, with SEL high, as OUT1 reads it, because PD takes
+tens of microseconds to settle after each SEL edge. The swing is always one of
+the ten points, which lie about 0.06 V to 0.09 V apart near 0.5 V, so it reads
+low by up to one step. INL is the largest residual from the least-squares
+line through the points, in percent of the output span, taken from the least
+charge up to the first point whose swing reaches 0.5 V. The testbench also
+prints ``inl_endpoint_pct``, the largest distance from the straight line
+through the first and the last of those points, in the same units. It gates
+nothing and reads 1.3 to 2 times the least-squares figure. The trip error is PD minus VCOMP where CMP first falls
 through half the supply. The headroom is the load's diode voltage minus the
 tail voltage at balance, the plan's VDD - VSG(load) - (VCOMP - VGS(input)).
 

@@ -258,3 +258,65 @@ proc netlist_lines {path fail} {
     }
     return $lines
 }
+
+# Subcircuits of the cell netlists, each once, with comment lines dropped
+proc cell_blocks {paths} {
+    set blocks [dict create]
+    foreach path $paths {
+        if {![file isfile $path]} {
+            error "netlist: no $path, run make"
+        }
+        set name ""
+        foreach line [split [read_text $path] \n] {
+            set words [regexp -all -inline {\S+} [string tolower $line]]
+            if {[lindex $words 0] eq ".subckt"} {
+                if {$name ne ""} {
+                    error "netlist: $path: .subckt [lindex $words 1] inside .subckt $name"
+                }
+                set name [lindex $words 1]
+                set block {}
+            }
+            if {$name eq ""} {
+                continue
+            }
+            if {[string trim $line] ne "" && ![string match "\\**" [string trim $line]]} {
+                lappend block $line
+            }
+            if {[lindex $words 0] eq ".ends"} {
+                set text [join $block \n]
+                if {[dict exists $blocks $name] && [dict get $blocks $name] ne $text} {
+                    error "netlist: $path: .subckt $name differs from its copy in an earlier netlist"
+                }
+                dict set blocks $name $text
+                set name ""
+            }
+        }
+        if {$name ne ""} {
+            error "netlist: $path: .subckt $name has no .ends"
+        }
+    }
+    return $blocks
+}
+
+# Bench netlist without its title, its own copies of the cells and .end
+proc bench_body {path} {
+    if {![file isfile $path]} {
+        error "netlist: no $path, run make"
+    }
+    set lines {}
+    set inside 0
+    foreach line [lrange [split [read_text $path] \n] 1 end] {
+        set word [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        if {$word eq ".subckt"} {
+            set inside 1
+        } elseif {$word eq ".ends"} {
+            set inside 0
+        } elseif {!$inside && $word ne ".end"} {
+            lappend lines $line
+        }
+    }
+    if {$inside} {
+        error "netlist: $path: a .subckt has no .ends"
+    }
+    return [join $lines \n]
+}

@@ -11,7 +11,7 @@ The pixel, its comparator, the column bias and the 2x2 tile are drawn here in xs
 
 ## How the pixel works
 
-RST high and RST_B low reset PD to VRST through the complementary reset pair. When you release the reset, the photocurrent discharges PD. While PD is above VCOMP, CMP is high and the transmission gate passes the global ramp VTS onto HOLD. When PD falls below VCOMP, the comparator turns the gate off and HOLD keeps the ramp voltage of that moment. With SEL high, OUT1 follows PD through the first source follower and OUT2 follows HOLD through the second.
+RST high and RST_B low reset PD to VRST through the complementary reset pair. When you release the reset, RST falls to the anti-blooming level of 0.6 V and the photocurrent discharges PD. While PD is above VCOMP, CMP is high and the transmission gate passes the global ramp VTS onto HOLD. When PD falls below VCOMP, the comparator turns the gate off and HOLD keeps the ramp voltage of that moment. With SEL high, OUT1 follows PD through the first source follower and OUT2 follows HOLD through the second. A tripped pixel keeps integrating, and in bright light MRN, its gate at the anti-blooming level, carries the photocurrent from VRST and holds PD above ground.
 
 ## Ports
 
@@ -36,7 +36,7 @@ The tables list the ports in the order of the `.subckt` line.
 | `VDD` | inout | supply |
 | `VSS` | inout | ground |
 | `VRST` | in | reset rail, 0.15 V below VDD |
-| `RST` | in | gate of the nfet reset |
+| `RST` | in | gate of the nfet reset, VDD in reset and the anti-blooming level of 0.6 V between resets |
 | `RST_B` | in | gate of the pfet reset |
 | `SEL` | in | row select |
 | `VCOMP` | in | comparator threshold |
@@ -61,7 +61,7 @@ The tables list the ports in the order of the `.subckt` line.
 | `VDD` | inout | supply |
 | `VSS` | inout | ground |
 | `VRST` | in | reset rail, 0.15 V below VDD |
-| `RST` | in | gate of the nfet resets |
+| `RST` | in | gate of the nfet resets, VDD in reset and the anti-blooming level of 0.6 V between resets |
 | `RST_B` | in | gate of the pfet resets |
 | `SEL0` | in | select of row 0 |
 | `SEL1` | in | select of row 1 |
