@@ -373,6 +373,16 @@ proc check_value {name value expected tolerance} {
 
 set setting [frames::setting $deck]
 
+step "refusing settings out of order"
+check_refused setting_negative_photocurrent {frames::setting [dict replace $deck iph_01_2 -1e-15]} \
+    "measure: the setting's iph_01_2 is -1e-15, a negative photocurrent"
+check_refused setting_negative_overload {frames::setting [dict replace $deck i_overload -5e-9]} \
+    "measure: the setting's i_overload is -5e-9, a negative photocurrent"
+check_refused setting_samples_swapped {frames::setting [dict replace $deck t_sample0 6e-6 t_sample1 5e-6]} \
+    "measure: the reset samples must follow the reset level, row 0 first"
+check_refused setting_sample_before_level {frames::setting [dict replace $deck t_sample0 5.9e-6]} \
+    "measure: the reset samples must follow the reset level, row 0 first"
+
 
 step "looking values up in a waveform"
 set table {time {0 1e-6 2e-6 3e-6 4e-6 5e-6 6e-6} v {1.0 1.0 0.6 0.2 0.8 1.0 0.4}}
@@ -437,8 +447,8 @@ check_refused through_one_point {frames::through test {0.5} {0.3} 0.5} "measure:
 check_refused through_empty {frames::through test {} {} 0.5} "measure: test: 0 points*"
 foreach {name value} {garbled_value 1.2O nan_value nan} {
     set failed [catch {frames::invert test $inputs $outputs $value} message]
-    check_known invert_$name [expr {$failed && [string match "measure: *" $message]}] \
-        "frames::invert checks its lists but not the value it looks up, so '$value' [expr {$failed ? "stops with '$message'" : "returns '$message'"}]"
+    check invert_$name [expr {$failed && [string match "measure: *" $message]}] \
+        "'$value' [expr {$failed ? "stops with '$message'" : "returns '$message'"}]"
 }
 
 
@@ -493,13 +503,14 @@ check_refused calibration_bright_frame_dark {frames::calibration $good [dict rep
     "measure: calibration: frame 2 of pixel 00 has no photocurrent"
 
 # PD falls slope * t_int from the reset level by the end of the search, against the window's 0.2 V
+# The setting still says 100 pA for that frame, so a fall that just reaches the window gives a C_pd of
+# about 15 pF, which the calibration refuses as a current that does not match its waveform.
 foreach {name factor} {inside 1.0001 past 0.9999} {
     set total [expr {0.2 / 30e-3 * $factor * 25e-15}]
     set run [synthetic_run $setting [list currents [list 00_2 [expr {$total - 4e-15}]] trips {00_2 1e-3}]]
     if {$name eq "inside"} {
-        set failed [catch {frames::calibration $run $setting} calibration]
-        check bright_window_inside [expr {!$failed && [near [figure_of $calibration capacitance] \
-            [expr {100e-12 / ($total / 25e-15 - 0.16)}] 1e-4%]}] "calibration '$calibration'"
+        check_refused bright_window_inside {frames::calibration $run $setting} \
+            "measure: calibration: C_pd comes out at 1.5*e-11 F, outside*"
     } else {
         check_refused bright_window_past {frames::calibration $run $setting} \
             "measure: calibration: PD of pixel 00 never falls 0.2 V below its reset level in the bright frame"
@@ -842,7 +853,7 @@ foreach {name changes pattern} {
     dark_frames_swapped {iph_00_3 5e-9 iph_00_4 0} "measure: frame 3 of pixel 00 must be dark"
     bright_first {iph_00_0 100e-12 iph_00_2 0} "measure: calibration: frame 0 of pixel 00 is not dark"
     bright_third {iph_00_2 0 iph_00_3 100e-12} "measure: calibration: frame 2 of pixel 00 has no photocurrent"
-    overload_early {iph_00_2 5e-9 iph_00_4 100e-12} "measure: frame 4 of pixel 00 must be the overload frame"
+    overload_early {iph_00_2 5e-9 iph_00_4 100e-12} "measure: calibration: C_pd comes out at*outside*"
 } {
     set folder [copy_run order_$name]
     write_run $folder [dict merge $setting $changes] $table

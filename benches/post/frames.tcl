@@ -31,11 +31,15 @@ namespace eval frames {
     variable release_middle 10e-9
 
     # Share of the ramp's span below Vmax within which a held ramp counts as saturated
-    # A comparator's trip and a freeze step HOLD by a few millivolts apart, so the brightest
-    # readable current is taken as q_ef / (1.01 t_min).
+    # A comparator's trip and a freeze step HOLD by a few millivolts apart, so a pixel that trips
+    # before t_min / 0.99 counts as saturated.
     variable saturation_share 0.01
 
     variable electron 1.602176634e-19
+
+    # Range of C_pd that a calibration may return, F
+    variable least_capacitance 5e-15
+    variable most_capacitance 200e-15
 }
 
 # Check a waveform table once and keep its columns for fast look-ups
@@ -121,6 +125,7 @@ proc frames::minimum {table name from to} {
 
 # Output of a rising transfer at an input value, by linear interpolation
 proc frames::through {what inputs outputs input} {
+    measure::numbers "$what value" [list $input]
     measure::numbers "$what inputs" $inputs
     measure::numbers "$what outputs" $outputs
     measure::same_length $what $inputs $outputs
@@ -185,6 +190,7 @@ proc frames::photocurrent {setting pixel frame} {
 proc frames::setting {values} {
     variable pixels
     variable frames
+    variable level_delay
     set setting [dict create]
     set names {t_reset t_frame t_sample0 t_sample1 t_int t_freeze_high t_freeze_low t_sweep_start t_sweep
         v_min dv2 t_min v_antibloom i_overload}
@@ -200,6 +206,15 @@ proc frames::setting {values} {
         if {[dict get $setting $name] <= 0} {
             measure::fail "the setting's $name is [dict get $setting $name], not positive"
         }
+    }
+    foreach name [lrange $names 13 end] {
+        if {[dict get $setting $name] < 0} {
+            measure::fail "the setting's $name is [dict get $setting $name], a negative photocurrent"
+        }
+    }
+    if {[dict get $setting t_sample0] - 1.8e-6 <= [dict get $setting t_reset] + $level_delay
+        || [dict get $setting t_sample1] <= [dict get $setting t_sample0]} {
+        measure::fail "the reset samples must follow the reset level, row 0 first"
     }
     if {[dict get $setting t_sample1] + [dict get $setting t_int] >= [dict get $setting t_frame]} {
         measure::fail "the second row's signal sample falls after the end of the frame"
@@ -220,6 +235,8 @@ proc frames::calibration {table setting} {
     variable recovery_pixel
     variable window_top
     variable window_bottom
+    variable least_capacitance
+    variable most_capacitance
     set pixel $recovery_pixel
     set name pd$pixel
     foreach frame {0 1} {
@@ -258,6 +275,9 @@ proc frames::calibration {table setting} {
         measure::fail "calibration: PD falls no faster in the bright frame ($bright_slope V/s) than in the dark ($dark_slope V/s)"
     }
     set capacitance [expr {$bright / ($bright_slope - $dark_slope)}]
+    if {$capacitance < $least_capacitance || $capacitance > $most_capacitance} {
+        measure::fail "calibration: C_pd comes out at $capacitance F, outside $least_capacitance F to $most_capacitance F, so the bright frame's current does not match its waveform"
+    }
     set dark_current [expr {$capacitance * $dark_slope}]
     set trip [fall_time $table cmp$pixel $half [dict get $lit release] [dict get $lit end]]
     if {$trip eq ""} {
