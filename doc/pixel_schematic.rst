@@ -8,8 +8,8 @@ rows of the specification on them with the testbenches in ``benches/``. No
 layout exists yet, so every row is met on the schematic only.
 
 Every figure below comes from one of three runs. The *sign-off run* is
-``signoff run signoff/pixel.toml`` as ``.ci/run`` ran it on a clean clone of
-the commit that last changed a testbench or a cell. The *crossing
+``signoff run signoff/pixel.toml`` on commit 93adb47, the last commit that
+changed a testbench or a cell. The *crossing
 runs* are ``signoff sim`` of each testbench at the nominal sample on a
 configuration of extra corners (see Crossings). The *candidate runs* are the cpd
 and comparator testbenches on copies of the netlists with one change each (see
@@ -339,39 +339,39 @@ Results of the sign-off run
      - Where
    * - swing
      - at least 0.5 V
-     - 0.6009 V
-     - ss, 85 °C, 1.62 V
+     - 0.7677 V
+     - tt, -40 °C, 1.62 V
    * - inl
      - at most 2 %
-     - 1.0838 %
-     - tt, -40 °C, 1.62 V
+     - 0.9939 %
+     - ff, -40 °C, 1.62 V
    * - comparator_offset_sigma
      - at most 12 mV
      - 5.3712 mV
      - ss, 85 °C, 1.62 V
    * - mc_trip_error
      - within ±50 mV
-     - 15.844 mV
-     - ff, -40 °C, 1.62 V, sample 21
+     - 16.370 mV
+     - ff, 85 °C, 1.62 V, sample 21
    * - mc_swing
      - at least 0.4 V
-     - 0.5996 V
-     - ss, 85 °C, 1.62 V, sample 22
+     - 0.7658 V
+     - tt, -40 °C, 1.62 V, sample 22
    * - read_noise
      - at most 50 e
-     - 29.229 e
+     - 29.227 e
      - ss, 85 °C, 1.62 V
    * - dynamic_range
      - at least 100 dB
-     - 103.58 dB
+     - 103.60 dB
      - ff, 27 °C, 1.98 V
    * - handover_snr
      - at least 30 dB
-     - 31.264 dB
-     - ff, 27 °C, 1.62 V
+     - 31.265 dB
+     - ff, 27 °C, 1.98 V
    * - dynamic_range_hot
      - at least 100 dB
-     - 66.334 dB, missed
+     - 66.355 dB, missed
      - ff, 85 °C, 1.98 V
    * - handover_snr_hot
      - at least 30 dB
@@ -387,23 +387,49 @@ Results of the sign-off run
      - ss, -40 °C, 1.62 V
    * - cpd_trip, stretch
      - at most 30 fF
-     - 29.420 fF
+     - 29.422 fF
      - ss, 85 °C, 1.62 V
    * - comparator_supply, stretch
      - at most 0.3 µA
      - 0.40911 µA, missed
      - ff, 85 °C, 1.98 V
+   * - lag (own)
+     - at most 50 e
+     - 8.70 e
+     - tt, 27 °C, 1.98 V
+   * - reset_error (own)
+     - at most 5 mV
+     - 0.433 mV
+     - tt, 27 °C, 1.62 V
+   * - pd_above_ground (own)
+     - at least 0 V
+     - 0.0315 V
+     - ss, -40 °C, 1.98 V
+   * - recovery_overload (own)
+     - at least 100
+     - 103.2
+     - ss, -40 °C, 1.62 V
+   * - antibloom_leakage (own)
+     - at most 0.1
+     - 4.8e-6
+     - ff, 85 °C, 1.62 V
 
 The three stretch rows gate nothing. Their bounds are the plan's 25 fF with
 20 % added and the plan's 0.3 µA per pixel. The comparator's current follows
 the column bias reference, which rises with the supply.
 
-The fault delete_pfet_reset removes MRP from the pixel schematic, and the
-sign-off run counts it as caught by the swing row. The fault half_hold_cap
+The fault delete_pfet_reset removes MRP from the pixel schematic. The swing
+row no longer catches it, because the integration testbench starts each charge
+from the operating point, where the nfet alone has pulled PD to VRST, and with
+the photocurrent gated to its window the CDS transfer stays linear for 0.61 V
+to 0.91 V. The fault delete_pfet_reset_error applies the same patch, and the
+reset error row catches it, because a 4 µs reset from the clamp leaves PD
+400 mV to 577 mV below VRST (``doc/photocurrent.rst``). The first fault stays on
+``signoff/pending``. The fault half_hold_cap
 halves CHOLD, and the sign-off run counts it as caught by the handover_snr
-row (``doc/pixel_budget.rst``). On a copy of the netlists
-without MRP, the integration testbench at tt gave reset levels of 0.93 V to
-1.36 V and swings of 0 V to 0.52 V over -40 °C and 85 °C, 1.62 V and 1.98 V.
+row (``doc/pixel_budget.rst``). Before the photocurrent was gated to its
+window, the integration testbench on a copy without MRP gave swings of 0 V to
+0.52 V, with the photocurrent flowing through each reset.
 
 Crossings
 ---------

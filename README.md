@@ -2,7 +2,7 @@
 
 TowPixel Layout Kit is a Magic primitive library in Tcl for SKY130, and the high-dynamic-range pixel tile that will be built from it. The pixel is a time-to-saturation (TS) pixel that works from 1.62 V to 1.98 V. Every layout is drawn from Tcl source by Magic, and the `signoff` command judges what is built against the locked specification in `signoff/pixel.limits.toml`.
 
-This release has the primitive library, the pixel model and the pixel's schematic. The library has nfet and pfet current mirrors, common-centroid differential pairs, res_xhigh_po resistor arrays, cap_mim_m3_1 capacitor arrays, substrate and n-well guard rings, and a geometry check for pairs and rings. The pixel model computes the dynamic range and handover SNR of the pixel from its parameters, and a budget script prints the plan budget from it. The pixel, its comparator, the column bias and the 2x2 tile are drawn in xschem. Five testbenches measure the swing, INL, comparator offset, trip error, photodiode capacitance, read noise, dark current and the parameters of the pixel model on the schematic, and the model turns those parameters into the dynamic range and handover SNR. Their layouts are not built yet. `signoff/pending` lists everything that is not built or not met.
+This release has the primitive library, the pixel model and the pixel's schematic. The library has nfet and pfet current mirrors, common-centroid differential pairs, res_xhigh_po resistor arrays, cap_mim_m3_1 capacitor arrays, substrate and n-well guard rings, and a geometry check for pairs and rings. The pixel model computes the dynamic range and handover SNR of the pixel from its parameters, and a budget script prints the plan budget from it. The pixel, its comparator, the column bias and the 2x2 tile are drawn in xschem. Seven testbenches measure the swing, INL, comparator offset, trip error, photodiode capacitance, read noise, dark current, the parameters of the pixel model, the transfer curve of both outputs over 30 ms frames from 0.5 fA to 100 pA, the lag after bright light and the reset error on the schematic, and the model turns the parameters into the dynamic range and handover SNR. Their layouts are not built yet. `signoff/pending` lists everything that is not built or not met.
 
 ## Set-up
 
@@ -310,25 +310,34 @@ Each testbench is an xschem schematic in `benches/`. After each run, signoff sta
 | `trip` | `benches/post/trip.tcl` | mc_trip_error |
 | `cpd` | none | cpd_reset, cpd_trip |
 | `params`, run as the `noise` bench | `benches/post/noise.tcl` | read_noise |
-| `params`, run as the `params` bench | `benches/post/params.tcl` | dynamic_range, handover_snr, their hot rows, dark_current_check |
+| `params`, run as the `params` bench | `benches/post/params.tcl` | dynamic_range, handover_snr, their hot rows, dark_current_check, antibloom_leakage |
+| `photocurrent` | `benches/post/photocurrent.tcl` | lag, pd_above_ground, recovery_overload |
+| `reset` | `benches/post/reset.tcl` | reset_error |
 
-| Row | Limit | Worst on the schematic, from `signoff run signoff/pixel.toml` |
+| Row | Limit | Worst on the schematic, from `signoff run signoff/pixel.toml` on commit 93adb47 |
 |---|---|---|
-| swing | at least 0.5 V | 0.6009 V at ss, 85 °C, 1.62 V |
-| inl | at most 2 % | 1.0838 % at tt, -40 °C, 1.62 V |
+| swing | at least 0.5 V | 0.7677 V at tt, -40 °C, 1.62 V |
+| inl | at most 2 % | 0.9939 % at ff, -40 °C, 1.62 V |
 | comparator_offset_sigma | at most 12 mV | 5.3712 mV at ss, 85 °C, 1.62 V |
-| mc_trip_error | within ±50 mV | 15.844 mV at ff, -40 °C, 1.62 V |
-| mc_swing | at least 0.4 V | 0.5996 V at ss, 85 °C, 1.62 V |
-| read_noise | at most 50 e | 29.229 e at ss, 85 °C, 1.62 V |
-| dynamic_range | at least 100 dB | 103.58 dB at ff, 27 °C, 1.98 V |
-| handover_snr | at least 30 dB | 31.264 dB at ff, 27 °C, 1.62 V |
-| dynamic_range_hot | at least 100 dB | 66.334 dB at ff, 85 °C, 1.98 V, missed |
+| mc_trip_error | within ±50 mV | 16.370 mV at ff, 85 °C, 1.62 V |
+| mc_swing | at least 0.4 V | 0.7658 V at tt, -40 °C, 1.62 V |
+| read_noise | at most 50 e | 29.227 e at ss, 85 °C, 1.62 V |
+| dynamic_range | at least 100 dB | 103.60 dB at ff, 27 °C, 1.98 V |
+| handover_snr | at least 30 dB | 31.265 dB at ff, 27 °C, 1.98 V |
+| dynamic_range_hot | at least 100 dB | 66.355 dB at ff, 85 °C, 1.98 V, missed |
 | handover_snr_hot | at least 30 dB | 0 dB at 85 °C, missed |
 | dark_current_check | 0.9 to 1.1 | 1.0286 at every corner, 27 °C |
+| lag (own) | at most 50 e | 8.70 e at tt, 27 °C, 1.98 V |
+| reset_error (own) | at most 5 mV | 0.433 mV at tt, 27 °C, 1.62 V |
+| pd_above_ground (own) | at least 0 V | 0.0315 V at ss, -40 °C, 1.98 V |
+| recovery_overload (own) | at least 100 | 103.2 at ss, -40 °C, 1.62 V |
+| antibloom_leakage (own) | at most 0.1 | 4.8e-6 at ff, 85 °C, 1.62 V |
+
+Every pixel testbench drives VTS with the ramp of the reference thesis, equation (35), and RST falls from VDD to the anti-blooming level of 0.6 V, at which MRN holds PD above ground in bright light. The photocurrent testbench runs five 30 ms frames of the tile at real time and gives the transfer curve, the lag and the lowest PD, and the reset testbench gives the reset error from the clamp. `doc/photocurrent.rst` gives the frame, the measurements, the transfer curve at three corners, the reset time, the two halves of the reset and what they show about the readout. The reset pfet fault no longer fails the swing row, so `delete_pfet_reset_error` stands in with the reset error row and `signoff/pending` lists the first.
 
 The params testbench measures C_pd, the well from the reset release to the trip, the dark current at DC, and the noise of both readout chains with PD and HOLD floating, and `benches/post/params.tcl` feeds them to the pixel model with one ramp for every corner (Vmin 0.9 V, ΔV2 0.7 V, t_min 345 µs) and an OUT2 calibration averaged over 16 frames. The first follower is an lvt device, the column sinks are long devices on a filtered reference of their own, and CHOLD is 8 x 8 µm, so the schematic keeps the design's margins of 3 dB on DR and 1 dB on the handover SNR, with read noise under 30 e. `doc/pixel_budget.rst` gives the method, the sizing runs, the chain's noise by device, the figures at every corner and the cost of the half_hold_cap fault. The noise bench also prints the read noise weighted by the CDS transfer. The hot rows miss from 40 °C up for DR and from 55 °C up for the handover SNR, so they stay on `signoff/pending`.
 
-`tests/test_measure.tcl`, `tests/test_readout.tcl` and `tests/test_cds_noise.tcl` check the measurements on synthetic data, `tests/test_noise_hand.tcl` compares the OUT1 noise density with a hand calculation from the PDK's noise parameters, `tests/test_column_filter.tcl` checks the bias filters' corners and settling, `tests/test_resistor_noise.tcl` lists the resistor noise that ngspice leaves out, `tests/test_mim_pitch.tcl` checks that CHOLD and CPD fit the 15 µm pitch, `tests/test_params_hand.tcl` compares the params testbench's figures at tt, 27 °C with hand figures, `tests/test_trnoise.tcl` checks the trnoise sources that `benches/post/trnoise.tcl` sizes for the full-length testbenches, `tests/test_cpd_hand.tcl` compares the capacitance of the diode and CPD with the PDK's junction and MiM figures, and `tests/test_offset_hand.tcl` compares the offset spread with the PDK's mismatch constants. `tests/test_xschem.tcl` checks that `make` stops on a broken schematic.
+`tests/test_measure.tcl`, `tests/test_readout.tcl` and `tests/test_cds_noise.tcl` check the measurements on synthetic data, `tests/test_noise_hand.tcl` compares the OUT1 noise density with a hand calculation from the PDK's noise parameters, `tests/test_column_filter.tcl` checks the bias filters' corners and settling, `tests/test_resistor_noise.tcl` lists the resistor noise that ngspice leaves out, `tests/test_mim_pitch.tcl` checks that CHOLD and CPD fit the 15 µm pitch, `tests/test_params_hand.tcl` compares the params testbench's figures at tt, 27 °C with hand figures, `tests/test_trnoise.tcl` checks the trnoise sources that `benches/post/trnoise.tcl` sizes for the full-length testbenches, `tests/test_cpd_hand.tcl` compares the capacitance of the diode and CPD with the PDK's junction and MiM figures, and `tests/test_offset_hand.tcl` compares the offset spread with the PDK's mismatch constants. `tests/test_xschem.tcl` checks that `make` stops on a broken schematic. `tests/test_ramp.tcl` checks the ramp and the RST level of every pixel testbench, `tests/test_frames.tcl` and `tests/test_reset_post.tcl` check the photocurrent and reset measurements on synthetic runs, `tests/test_photocurrent_hand.tcl` compares the PD drop and the trip time with the params and cpd testbenches' figures, `tests/test_reset_hand.tcl` compares the reset error and the clamp with a DC simulation, `tests/test_reset_halves.tcl` runs the photocurrent testbench without MRP and without MRN, and `tests/test_transfer_plot.tcl` checks the generator of the transfer plot.
 
 ## Layout of the repository
 

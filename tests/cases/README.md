@@ -15,3 +15,9 @@ Inputs that the project writes for its own tests go here.
 `cds_noise/generate.tcl` writes the ascii raw spectra of `tests/test_cds_noise.tcl` and `tests/test_readout.tcl` into each test's build folder when the test runs, because the project commits no .raw file. Each spectrum says in its title line that the generator wrote it.
 
 `mim_pitch/` holds pixel netlists that `layout/checks/mim_pitch.tcl` must refuse, for `tests/test_mim_pitch.tcl`.
+
+`ramp/` holds patches of the testbench netlists for `tests/test_ramp.tcl`, each a deliberate test bug applied to a copy: a flat VTS, another t_min, a ramp started 1 µs late, offsets just inside and just past 0.1 mV, no source on VTS, a garbled setting and RST falling to ground.
+
+`transfer_plot/` holds point tables in the form of the photocurrent testbench's `transfer.txt` for `tests/test_transfer_plot.tcl`: two good runs, the same points in another order, and one table for each refusal.
+
+`tests/test_frames.tcl` and `tests/test_reset_post.tcl` write their synthetic photocurrent and reset runs into their build folders when they run, so no case folder holds them.
