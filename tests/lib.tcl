@@ -146,8 +146,8 @@ proc edit_copies {folder edits} {
     return [run_magic $folder $script]
 }
 
-# Write a deck beside the kit's spinit, run ngspice on one thread, and return its status and output
-proc run_kit_deck {folder deck} {
+# Write a deck as deck.sp beside the kit's spinit, set to one thread
+proc write_kit_deck {folder deck} {
     set channel [open [file join $folder deck.sp] w]
     puts $channel $deck
     close $channel
@@ -155,6 +155,11 @@ proc run_kit_deck {folder deck} {
     set channel [open [file join $folder .spiceinit] a]
     puts $channel "set num_threads=1"
     close $channel
+}
+
+# Write a deck beside the kit's spinit, run ngspice on one thread, and return its status and output
+proc run_kit_deck {folder deck} {
+    write_kit_deck $folder $deck
     set status [catch {exec sh -c "cd $folder && ngspice -b deck.sp" 2>@1} output]
     return [list $status $output]
 }
@@ -319,4 +324,15 @@ proc bench_body {path} {
         error "netlist: $path: a .subckt has no .ends"
     }
     return [join $lines \n]
+}
+
+# Run a script in the caller's scope and return whether it finished, failing the named checks with its error
+proc guarded {names script} {
+    if {[catch {uplevel 1 $script} message]} {
+        foreach name $names {
+            check $name 0 "stopped: $message"
+        }
+        return 0
+    }
+    return 1
 }

@@ -689,17 +689,6 @@ proc rest_share {total parts} {
     return [expr {1 - $power / $total ** 2}]
 }
 
-# Run a script in the caller's scope and return whether it finished, failing the named checks with its error
-proc guarded {names script} {
-    if {[catch {uplevel 1 $script} message]} {
-        foreach name $names {
-            check $name 0 "stopped: $message"
-        }
-        return 0
-    }
-    return 1
-}
-
 proc ratio_text {hand simulated} {
     format "hand %.4g, simulated %.4g V/sqrt(Hz), ratio %.3f" $hand $simulated [expr {$hand / $simulated}]
 }

@@ -150,16 +150,6 @@ proc agreement_text {measured hand unit} {
     format "bench %.5g %s, hand %.5g %s, %+.2f %%" $measured $unit $hand $unit [expr {100 * [agreement $measured $hand]}]
 }
 
-proc guarded {names script} {
-    if {[catch {uplevel 1 $script} message]} {
-        foreach name $names {
-            check $name 0 "stopped: $message"
-        }
-        return 0
-    }
-    return 1
-}
-
 step "running the params testbench at tt, 27 C, 1.62 V"
 set params build/benches/params.spice
 if {![file isfile $params]} {

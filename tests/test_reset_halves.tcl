@@ -29,7 +29,6 @@ proc fail_halves {message} {
     error "reset halves: $message"
 }
 
-
 # Subcircuit text without one device line and its continuation lines
 proc without_device {text device} {
     set kept {}
@@ -91,13 +90,7 @@ proc photocurrent_deck {folder head temperature blocks body} {
 
 # Start ngspice on one thread in the background, as run_kit_deck sets up its folder
 proc start_deck {folder deck} {
-    set channel [open [file join $folder deck.sp] w]
-    puts $channel $deck
-    close $channel
-    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit] [file join $folder .spiceinit]
-    set channel [open [file join $folder .spiceinit] a]
-    puts $channel "set num_threads=1"
-    close $channel
+    write_kit_deck $folder $deck
     return [open |[list sh -c "cd $folder && ngspice -b deck.sp > ngspice.log 2>&1"] r]
 }
 
@@ -261,16 +254,6 @@ proc judge_without_mrn {record} {
         return [list fail "ngspice finished, but there is no pd_min_v: [dict get $record post_error]"]
     }
     return [list [expr {$lowest < 0 ? "pass" : "fail"}] "pd_min_v $lowest V"]
-}
-
-proc guarded {names script} {
-    if {[catch {uplevel 1 $script} message]} {
-        foreach name $names {
-            check $name 0 "stopped: $message"
-        }
-        return 0
-    }
-    return 1
 }
 
 proc figure_text {value format} {
