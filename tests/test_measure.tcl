@@ -253,14 +253,25 @@ check_refused offset_two_crossings {measure::offset $inputs $reference {0 0 0 0.
 check_refused offset_touch {measure::offset $inputs $reference {0 0 0 0.3 0.9 0.3 0 0 0} 0.9} "measure: *never crosses*"
 check_refused offset_not_monotonic {measure::offset {0.99 1.0 0.995} {1 1 1} {0 1.8 1.8} 0.9} "measure: *monotonic*"
 
+step "taking the value of the largest size in each order and sign"
+check largest_positive_last [expr {[measure::largest {-0.2 0.1 0.3}] == 0.3}]
+check largest_negative_first [expr {[measure::largest {-0.4 0.1 0.3}] == -0.4}]
+check largest_negative_last [expr {[measure::largest {0.3 0.1 -0.4}] == -0.4}]
+check_refused largest_empty {measure::largest {}} "measure: *no values*"
+check_refused largest_garbled {measure::largest {0.1 x}} "measure: *not a finite number*"
+
 step "running the post scripts"
 lassign [run_post integration $cases/integration_good] status text errors
-check integration_good [expr {$status == 0 && $text eq "swing_v = 0.6000\ninl_pct = 0.4000\ninl_endpoint_pct = 0.5000"
+check integration_good [expr {$status == 0 && $text eq "swing_v = 0.6000\ninl_pct = 0.4000\ninl_endpoint_pct = 0.5000\nfreeze_step_mv = 7.0000\nfreeze_step_spread_mv = 8.0000"
     && $errors eq ""}] \
+    "status $status, output '$text', errors '$errors'"
+lassign [run_post integration $cases/integration_negative_step] status text errors
+check integration_negative_step [expr {$status == 0 && [string match "*\nfreeze_step_mv = -7.5000\nfreeze_step_spread_mv = 14.5000" $text]}] \
     "status $status, output '$text', errors '$errors'"
 foreach {script folder} [list \
     integration $cases/integration_nan \
     integration $cases/integration_short_range \
+    integration $cases/integration_no_freeze \
     integration [file join $output nowhere] \
     integration "" \
     trip $cases/trip_rising \

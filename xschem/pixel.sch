@@ -191,3 +191,19 @@ C {lab_pin.sym} 2000 30 0 1 {name=l42 lab=N2}
 C {lab_pin.sym} 1880 60 0 0 {name=l43 lab=SEL}
 C {lab_pin.sym} 2000 60 0 1 {name=l44 lab=VSS}
 C {lab_pin.sym} 2000 90 0 1 {name=l45 lab=OUT2}
+N 2260 -190 2300 -190 {lab=N2}
+N 2180 -160 2220 -160 {lab=VBN}
+N 2260 -160 2300 -160 {lab=VSS}
+N 2260 -130 2300 -130 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 -160 0 0 {name=MB2
+W=0.42
+L=8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2300 -190 0 1 {name=l46 lab=N2}
+C {lab_pin.sym} 2180 -160 0 0 {name=l47 lab=VBN}
+C {lab_pin.sym} 2300 -160 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 2300 -130 0 1 {name=l49 lab=VSS}

@@ -7,11 +7,14 @@ set inl_limit_pct 2
 set range_v 0.5
 
 measure::post integration {
-    set table [measure::run_table integration.txt {charge pd_swing out1_cds}]
+    set table [measure::run_table integration.txt {charge pd_swing out1_cds freeze_step}]
     set charges [dict get $table charge]
     set swings [dict get $table pd_swing]
     set outputs [dict get $table out1_cds]
+    set steps [dict get $table freeze_step]
     list swing_v [measure::swing $charges $swings $outputs $inl_limit_pct] \
         inl_pct [measure::inl_over $charges $swings $outputs $range_v] \
-        inl_endpoint_pct [measure::inl_endpoint_over $charges $swings $outputs $range_v]
+        inl_endpoint_pct [measure::inl_endpoint_over $charges $swings $outputs $range_v] \
+        freeze_step_mv [expr {1000.0 * [measure::largest $steps]}] \
+        freeze_step_spread_mv [expr {1000.0 * [measure::span $steps]}]
 }

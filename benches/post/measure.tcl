@@ -36,6 +36,21 @@ proc measure::span {values} {
     return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
 }
 
+# Value of the largest size among the values, with its sign
+proc measure::largest {values} {
+    if {[llength $values] == 0} {
+        fail "largest: no values"
+    }
+    numbers largest $values
+    set largest [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($largest)} {
+            set largest $value
+        }
+    }
+    return $largest
+}
+
 # Figure with four decimals and no negative zero
 proc measure::figure {value} {
     set text [format %.4f $value]
