@@ -1,0 +1,39 @@
+# Handover bench figures
+
+source [file join [file dirname [file normalize [info script]]] readback.tcl]
+
+measure::post handover {
+    set setting [readback::setting [measure::read_values [file join $env(SIGNOFF_DIR) setting.txt]]]
+    set calibration [readback::calibration [measure::run_table calibration.txt {}] $setting]
+    set sweep [readback::sweep [measure::run_table sweep.txt {}] $setting]
+    set table [measure::run_table frames.txt {}]
+    set points [readback::points $table $setting $calibration $sweep]
+
+    # Write the point table
+    set channel [open [file join $env(SIGNOFF_DIR) points.txt] w]
+    puts $channel [readback::point_table $points]
+    close $channel
+
+    set handover [readback::find $points 1 1]
+    set figures [list \
+        out2_transfer_error_pct [readback::transfer_error $points] \
+        handover_step_pct [readback::handover_step $points] \
+        out2_error_1x_pct [readback::figure $handover error_out2] \
+        out2_error_1p2x_pct [readback::figure [readback::find $points 1.2 1] error_out2] \
+        out2_error_2x_pct [readback::figure [readback::find $points 2 1] error_out2] \
+        out1_error_0p95x_pct [readback::figure [readback::find $points 0.95 1] error_out1] \
+        held_error_1x_uv [expr {1e6 * [dict get $handover held_error]}] \
+        handover_current_fa [expr {1e15 * [dict get $handover photocurrent]}] \
+        well_fc [expr {1e15 * [dict get $calibration 01 well]}] \
+        dark_current_fa [expr {1e15 * [dict get $setting dark_current]}]]
+
+    # Print the second frame's points where the run holds it
+    if {[dict get $setting frames] == 2} {
+        lappend figures \
+            untrip_error_uv [expr {1e6 * [readback::untrip_error $points]}] \
+            out2_error_3x_pct [readback::figure [readback::find $points 3 1 1] error_out2] \
+            out1_error_0p5x_pct [readback::figure [readback::find $points 0.5 1 1] error_out1] \
+            freeze_pd_step_mv [expr {1000.0 * [readback::freeze_step [frames::waveforms $table {pd00}] $setting 00 1]}]
+    }
+    set figures
+}
