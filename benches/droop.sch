@@ -1,0 +1,133 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Hold droop testbench} 0 -520 0 0 0.5 0.5 {}
+T {One 30 ms frame of a pixel lit with 100 pA, which trips before t_min and holds Vmax on CHOLD until its signal is read. At release + t_int the ramp freezes at the handover level while VCOMP ramps up by 30 mV and steps to VDD, VTS returns to Vmax 350 us later, and SEL reads the row 450 us after the freeze.} 0 -460 0 0 0.3 0.3 {}
+N 0 -250 0 -230 {lab=vdd}
+N 0 -170 0 -150 {lab=0}
+N 380 -250 380 -230 {lab=vrst}
+N 380 -170 380 -150 {lab=0}
+N 540 -250 540 -230 {lab=vcomp}
+N 540 -170 540 -150 {lab=0}
+N 700 -250 700 -230 {lab=vts}
+N 700 -170 700 -150 {lab=vts_ramp}
+N 860 -250 860 -230 {lab=rst}
+N 860 -170 860 -150 {lab=0}
+N 1140 -250 1140 -230 {lab=rst_b}
+N 1140 -170 1140 -150 {lab=0}
+N 1400 -250 1400 -230 {lab=sel}
+N 1400 -170 1400 -150 {lab=0}
+N 1560 -250 1560 -230 {lab=out1}
+N 1560 -170 1560 -150 {lab=0}
+N 1720 -250 1720 -230 {lab=out2}
+N 1720 -170 1720 -150 {lab=0}
+N 1880 -250 1880 -230 {lab=sink2}
+N 1880 -170 1880 -150 {lab=0}
+N 2040 -250 2040 -230 {lab=sink3}
+N 2040 -170 2040 -150 {lab=0}
+N 200 100 200 120 {lab=vdd}
+N 200 280 200 300 {lab=0}
+N 300 200 340 200 {lab=vbn}
+N 60 170 100 170 {lab=out1}
+N 60 190 100 190 {lab=out2}
+N 60 210 100 210 {lab=sink2}
+N 60 230 100 230 {lab=sink3}
+N 700 80 700 100 {lab=vdd}
+N 700 300 700 320 {lab=0}
+N 560 140 600 140 {lab=vrst}
+N 560 160 600 160 {lab=rst}
+N 560 180 600 180 {lab=rst_b}
+N 560 200 600 200 {lab=sel}
+N 560 220 600 220 {lab=vcomp}
+N 560 240 600 240 {lab=vts}
+N 560 260 600 260 {lab=vbn}
+N 800 180 840 180 {lab=out1}
+N 800 220 840 220 {lab=out2}
+C {vsource.sym} 0 -200 0 0 {name=vsupply value="\{vdd\}"}
+C {lab_pin.sym} 0 -250 1 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 -150 3 0 {name=l2 lab=0}
+C {vsource.sym} 380 -200 0 0 {name=vreset_rail value="\{vdd-0.15\}"}
+C {lab_pin.sym} 380 -250 1 0 {name=l5 lab=vrst}
+C {lab_pin.sym} 380 -150 3 0 {name=l6 lab=0}
+C {vsource.sym} 540 -200 0 0 {name=vthreshold value="pwl(0 \{vdd-0.70\} \{t_freeze\} \{vdd-0.70\} \{t_freeze+300u\} \{vdd-0.67\} \{t_freeze+300u+20n\} \{vdd\})"}
+C {lab_pin.sym} 540 -250 1 0 {name=l7 lab=vcomp}
+C {lab_pin.sym} 540 -150 3 0 {name=l8 lab=0}
+C {vsource.sym} 700 -200 0 0 {name=vramp value="pwl(0 0 \{t_freeze+350u\} 0 \{t_freeze+350u+20n\} \{dv2-dv2*t_min/t_int\})"}
+C {lab_pin.sym} 700 -250 1 0 {name=l9 lab=vts}
+C {lab_pin.sym} 700 -150 3 0 {name=l10 lab=vts_ramp}
+C {vsource.sym} 860 -200 0 0 {name=vreset value="pwl(0 \{vdd\} \{t_reset\} \{vdd\} \{t_reset+20n\} \{v_antibloom\})"}
+C {lab_pin.sym} 860 -250 1 0 {name=l11 lab=rst}
+C {lab_pin.sym} 860 -150 3 0 {name=l12 lab=0}
+C {vsource.sym} 1140 -200 0 0 {name=vreset_b value="pwl(0 0 \{t_reset\} 0 \{t_reset+20n\} \{vdd\})"}
+C {lab_pin.sym} 1140 -250 1 0 {name=l13 lab=rst_b}
+C {lab_pin.sym} 1140 -150 3 0 {name=l14 lab=0}
+C {vsource.sym} 1400 -200 0 0 {name=vselect value="pwl(0 0 \{t_read-t_select\} 0 \{t_read-t_select+20n\} \{vdd\} \{t_read\} \{vdd\} \{t_read+20n\} 0)"}
+C {lab_pin.sym} 1400 -250 1 0 {name=l15 lab=sel}
+C {lab_pin.sym} 1400 -150 3 0 {name=l16 lab=0}
+C {column_bias.sym} 200 200 0 0 {name=xbias}
+C {lab_pin.sym} 200 100 1 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 200 300 3 0 {name=l18 lab=0}
+C {lab_pin.sym} 340 200 0 1 {name=l19 lab=vbn}
+C {lab_pin.sym} 60 170 0 0 {name=l20 lab=out1}
+C {lab_pin.sym} 60 190 0 0 {name=l21 lab=out2}
+C {lab_pin.sym} 60 210 0 0 {name=l22 lab=sink2}
+C {lab_pin.sym} 60 230 0 0 {name=l23 lab=sink3}
+C {capa.sym} 1560 -200 0 0 {name=cout1 value=2p}
+C {lab_pin.sym} 1560 -250 1 0 {name=l24 lab=out1}
+C {lab_pin.sym} 1560 -150 3 0 {name=l25 lab=0}
+C {capa.sym} 1720 -200 0 0 {name=cout2 value=2p}
+C {lab_pin.sym} 1720 -250 1 0 {name=l26 lab=out2}
+C {lab_pin.sym} 1720 -150 3 0 {name=l27 lab=0}
+C {vsource.sym} 1880 -200 0 0 {name=vsink2 value=0.5}
+C {lab_pin.sym} 1880 -250 1 0 {name=l28 lab=sink2}
+C {lab_pin.sym} 1880 -150 3 0 {name=l29 lab=0}
+C {vsource.sym} 2040 -200 0 0 {name=vsink3 value=0.5}
+C {lab_pin.sym} 2040 -250 1 0 {name=l30 lab=sink3}
+C {lab_pin.sym} 2040 -150 3 0 {name=l31 lab=0}
+C {pixel.sym} 700 200 0 0 {name=xdut}
+C {lab_pin.sym} 700 80 1 0 {name=l32 lab=vdd}
+C {lab_pin.sym} 700 320 3 0 {name=l33 lab=0}
+C {lab_pin.sym} 560 140 0 0 {name=l34 lab=vrst}
+C {lab_pin.sym} 560 160 0 0 {name=l35 lab=rst}
+C {lab_pin.sym} 560 180 0 0 {name=l36 lab=rst_b}
+C {lab_pin.sym} 560 200 0 0 {name=l37 lab=sel}
+C {lab_pin.sym} 560 220 0 0 {name=l38 lab=vcomp}
+C {lab_pin.sym} 560 240 0 0 {name=l39 lab=vts}
+C {lab_pin.sym} 560 260 0 0 {name=l40 lab=vbn}
+C {lab_pin.sym} 840 180 0 1 {name=l41 lab=out1}
+C {lab_pin.sym} 840 220 0 1 {name=l42 lab=out2}
+C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=0.9 dv2=0.7 t_min=345u t_int=30m v_antibloom=0.6
+.param t_reset=4u t_freeze=\{t_reset+t_int\} t_read=\{t_freeze+450u\} t_select=30u i_bright=100p
+.csparam t_reset=\{t_reset\} t_min=\{t_min\} t_int=\{t_int\} v_min=\{v_min\} dv2=\{dv2\} t_read=\{t_read\} t_select=\{t_select\}
+.option gmin=1e-18
+bramp vts_ramp 0 v = \{v_min\} + \{dv2\} * \{t_min\} / max(min(time, \{t_freeze\}) - \{t_reset\}, \{t_min\})
+iphoto xdut.pd 0 \{i_bright\}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt = 12
+print t_reset t_min t_int v_min dv2 t_read t_select > setting.txt
+
+* Time the trip in steps of at most 2 us
+* The comparator's edge sets no breakpoint, so the long run below steps over it.
+let trip_stop = t_reset + t_min + 50u
+tran 0.1u $&trip_stop 0 2u
+let pd = v(xdut.pd)
+let cmp = v(xdut.cmp)
+let hold = v(xdut.hold)
+let supply = v(vdd)
+wrdata trip.txt pd cmp hold supply
+
+* Run the frame to the end of the read
+* A step of at most 50 us keeps the run short, and the corners of the pwl sources are breakpoints.
+let stop_time = t_read + 5u
+tran 0.1u $&stop_time 0 50u
+let pd = v(xdut.pd)
+let cmp = v(xdut.cmp)
+let hold = v(xdut.hold)
+let supply = v(vdd)
+wrdata droop.txt pd cmp hold vts vcomp sel supply
+.endc"}

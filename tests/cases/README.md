@@ -20,4 +20,6 @@ Inputs that the project writes for its own tests go here.
 
 `transfer_plot/` holds point tables in the form of the photocurrent testbench's `transfer.txt` for `tests/test_transfer_plot.tcl`: two good runs, the same points in another order, and one table for each refusal.
 
-`tests/test_frames.tcl` and `tests/test_reset_post.tcl` write their synthetic photocurrent and reset runs into their build folders when they run, so no case folder holds them.
+`droop/hold_leakage.sp` is the body of the deck of `tests/test_droop_hand.tcl`, a tripped pixel with PD and HOLD held at DC by inductors. It takes C at HOLD and C at PD from AC currents and the leakage out of HOLD at a table of HOLD levels. The test puts the models and the levels in front of it and the cells after it.
+
+`tests/test_frames.tcl`, `tests/test_reset_post.tcl` and `tests/test_droop_post.tcl` write their synthetic photocurrent, reset and droop runs into their build folders when they run, so no case folder holds them.
