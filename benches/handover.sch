@@ -131,13 +131,13 @@ C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_m
 .param t_reset=\{20u+4*t_cycle\} t_freeze=\{t_reset+t_int\} t_frame=\{t_reset+t_read+t_row+t_int+10u\}
 .param v_handover=\{v_min+dv2*t_min/t_int\} v_middle=\{v_min+10*dv2*t_min/t_int\} v_max=\{v_min+dv2\}
 .param v_threshold=\{vdd-0.70\} v_rail=\{vdd-0.15\}
-.param max_step=100u fine_rate=500k calibration_rate=50k calibration_step=20u trip_half=80u trip_share=2.7m crossing_half=15u calibration_half=200u freeze_fine=100u
+.param max_step=100u fine_rate=500k calibration_rate=50k calibration_step=20u trip_half=80u trip_share=2.7m trip_least=20u crossing_half=15u calibration_half=200u freeze_fine=100u
 .csparam vdd=\{vdd\} frames=\{frames\} v_min=\{v_min\} dv2=\{dv2\} t_min=\{t_min\} t_int=\{t_int\} v_antibloom=\{v_antibloom\}
 .csparam i_calibration=\{i_calibration\} span=\{span\} edge_rate=\{edge_rate\} t_select=\{t_select\} t_row=\{t_row\}
 .csparam t_ref_read=\{t_ref_read\} t_read=\{t_read\} t_vts_hold=\{t_vts_hold\} t_ramp=\{t_ramp\} t_back=\{t_back\}
 .csparam t_cycle=\{t_cycle\} t_reset=\{t_reset\} t_freeze=\{t_freeze\} t_frame=\{t_frame\} v_handover=\{v_handover\}
 .csparam v_middle=\{v_middle\} v_max=\{v_max\} v_threshold=\{v_threshold\} v_rail=\{v_rail\} max_step=\{max_step\}
-.csparam fine_rate=\{fine_rate\} calibration_rate=\{calibration_rate\} trip_half=\{trip_half\} crossing_half=\{crossing_half\} trip_share=\{trip_share\}
+.csparam fine_rate=\{fine_rate\} calibration_rate=\{calibration_rate\} trip_least=\{trip_least\} trip_half=\{trip_half\} crossing_half=\{crossing_half\} trip_share=\{trip_share\}
 .csparam calibration_half=\{calibration_half\} calibration_step=\{calibration_step\} freeze_fine=\{freeze_fine\}
 .option gmin=1e-18
 bramp vts 0 v = v(vts_level) + v(ramp_weight) * (\{v_min\} + \{dv2\} * \{t_min\} / max(time - \{t_frame\} * floor(time / \{t_frame\}) - \{t_reset\}, \{t_min\}) - v(vts_level))
@@ -159,7 +159,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt = 12
 print frames v_min dv2 t_min t_int i_calibration span edge_rate t_select t_row t_ref_read t_read t_vts_hold > setting.txt
-print t_ramp t_back t_cycle t_reset t_freeze t_frame v_handover v_middle v_max v_threshold trip_half trip_share crossing_half freeze_fine >> setting.txt
+print t_ramp t_back t_cycle t_reset t_freeze t_frame v_handover v_middle v_max v_threshold trip_least trip_half trip_share crossing_half freeze_fine >> setting.txt
 
 * Take the dark current of PD at the reset level, with RST at the anti-blooming level
 * Hold every PD, because a floating PD leaves the operating point undecided at -40 C.
@@ -312,7 +312,7 @@ while pixel < 4
     let currents[point] = multiples[point] * reference + full * (1 / early[point] - 1)
     let total = currents[point] + dark_current
     let predicted = wells[pixel] / total
-    let window_half = min(trip_half, trip_share * predicted)
+    let window_half = max(trip_least, min(trip_half, trip_share * predicted))
     if multiples[point] >= 1 & predicted < t_int + window_half
       let trip_windows[2*point] = frame * t_frame + t_reset + predicted - window_half
       let trip_windows[2*point+1] = frame * t_frame + t_reset + predicted + window_half

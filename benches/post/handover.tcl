@@ -15,17 +15,30 @@ measure::post handover {
     close $channel
 
     set handover [readback::find $points 1 1]
+    set below [readback::find $points 0.95 1]
     set figures [list \
         out2_transfer_error_pct [readback::transfer_error $points] \
-        handover_step_pct [readback::handover_step $points] \
         out2_error_1x_pct [readback::figure $handover error_out2] \
         out2_error_1p2x_pct [readback::figure [readback::find $points 1.2 1] error_out2] \
         out2_error_2x_pct [readback::figure [readback::find $points 2 1] error_out2] \
-        out1_error_0p95x_pct [readback::figure [readback::find $points 0.95 1] error_out1] \
         held_error_1x_uv [expr {1e6 * [dict get $handover held_error]}] \
         handover_current_fa [expr {1e15 * [dict get $handover photocurrent]}] \
         well_fc [expr {1e15 * [dict get $calibration 01 well]}] \
         dark_current_fa [expr {1e15 * [dict get $setting dark_current]}]]
+
+    # Print the low reference of pixel 00 for its drift with temperature
+    set references [readback::references [frames::waveforms $table {vts out2_0}] $setting 00 0]
+    lassign [lindex $references 0] low_level low_output
+    lassign [lindex $references 1] middle_level middle_output
+    lappend figures reference_low_out2_v $low_output \
+        reference_gain [expr {($middle_output - $low_output) / ($middle_level - $low_level)}]
+
+    # Print the step where OUT1 still reads the point below the handover
+    # A pixel that saturates in the dark, as at 85 C, reads nothing on OUT1, so the step's row then has no value.
+    if {[dict exists $below error_out1]} {
+        lappend figures handover_step_pct [readback::handover_step $points] \
+            out1_error_0p95x_pct [dict get $below error_out1]
+    }
 
     # Print the second frame's points where the run holds it
     if {[dict get $setting frames] == 2} {

@@ -4,9 +4,9 @@ source [file join [file dirname [file normalize [info script]]] readout.tcl]
 
 # Run the pixel model on the measured parameters
 # The held noise is referred to HOLD, where the ramp's span is dv2, so the model gets a gain of 1 for SF2.
-proc model_figures {folder figures calibration_frames} {
+proc model_figures {folder figures calibration_frames {name pixel}} {
     dict with figures {}
-    set path [file join $folder pixel.params]
+    set path [file join $folder $name.params]
     set channel [open $path w]
     puts $channel "# Parameters measured by the params bench, written by benches/post/params.tcl"
     foreach {name value} [list t_int $t_int temperature [expr {[readout::temperature] + 273.15}] \
@@ -56,6 +56,9 @@ measure::post params {
         measure::fail "calibration_frames is $calibration_frames, not a whole count of frames"
     }
     set model [model_printed [model_figures $env(SIGNOFF_DIR) $figures $calibration_frames]]
+
+    # Run the model again with an OUT2 reference sampled in every frame, the alternative to the stored one
+    set per_frame [model_figures $env(SIGNOFF_DIR) $figures 1 per_frame]
     dict with figures {}
     concat [list well_e $well_e \
         trip_swing_v $trip_swing_v \
@@ -67,5 +70,7 @@ measure::post params {
         sigma_v2_uv [expr {1e6 * $sigma_v2}] \
         dv2_v $dv2 \
         calibration_frames $calibration_frames \
-        out2_inl_pct $out2_inl_pct] $model
+        out2_inl_pct $out2_inl_pct \
+        handover_snr_per_frame_reference_db [dict get $per_frame handover_snr_db] \
+        dynamic_range_per_frame_reference_db [dict get $per_frame dynamic_range_db]] $model
 }

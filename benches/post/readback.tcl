@@ -8,7 +8,7 @@ namespace eval readback {
 
     # Settings of the handover testbench that must be positive
     variable times {t_min t_int i_calibration span edge_rate t_select t_row t_ref_read t_read t_vts_hold
-        t_ramp t_back t_cycle t_reset t_freeze t_frame trip_half trip_share crossing_half freeze_fine sweep_time}
+        t_ramp t_back t_cycle t_reset t_freeze t_frame trip_least trip_half trip_share crossing_half freeze_fine sweep_time}
 
     # Other settings of the testbench
     variable levels {v_min dv2 v_handover v_middle v_max v_threshold dark_current frames first_end second_start second_end}
@@ -272,7 +272,7 @@ proc readback::trip_window {setting calibration pixel frame} {
     }
     set total [expr {[dict get $setting iph_${pixel}_$frame] + [dict get $setting dark_current]}]
     set predicted [expr {[dict get $calibration $pixel well] / $total}]
-    set half [expr {min([dict get $setting trip_half], [dict get $setting trip_share] * $predicted)}]
+    set half [expr {max([dict get $setting trip_least], min([dict get $setting trip_half], [dict get $setting trip_share] * $predicted))}]
     if {$predicted >= [dict get $setting t_int] + $half} {
         return {}
     }
