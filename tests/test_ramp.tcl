@@ -19,6 +19,7 @@ set benches {
     params {start 1e-6 scale 1 period {} frames 1}
     photocurrent {start t_reset scale 1 period t_frame frames 2}
     reset {start t_reset scale 1 period t_frame frames 2}
+    droop {start t_reset scale 1 period {} frames 1}
 }
 
 # Values of timing parameters that a bench may leave out

@@ -513,6 +513,7 @@ proc measure::value {values name} {
         fail "no value of $name among [dict size $values] values"
     }
     set parts [split [dict get $values $name] ,]
+    numbers $name $parts
     if {[llength $parts] == 1} {
         return [expr {double([lindex $parts 0])}]
     }

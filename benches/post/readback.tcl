@@ -7,11 +7,11 @@ namespace eval readback {
     variable pixels {00 01 10 11}
 
     # Settings of the handover testbench that must be positive
-    variable times {t_min t_int i_calibration span edge_rate t_select t_row t_ref_read t_read t_vts_hold
+    variable times {dv2 t_min t_int i_calibration span edge_rate t_select t_row t_ref_read t_read t_vts_hold
         t_ramp t_back t_cycle t_reset t_freeze t_frame trip_least trip_half trip_share crossing_half freeze_fine sweep_time}
 
     # Other settings of the testbench
-    variable levels {v_min dv2 v_handover v_middle v_max v_threshold dark_current frames first_end second_start second_end}
+    variable levels {v_min v_handover v_middle v_max v_threshold dark_current frames first_end second_start second_end}
 
     # Time at which the sweep of PD starts, and the time it takes OUT1 to follow, s
     variable sweep_start 10e-6
@@ -86,6 +86,9 @@ proc readback::setting {values} {
         if {!($v_min < $v_handover && $v_handover < $v_middle && $v_middle < $v_max)} {
             measure::fail "the reference levels $v_handover V, $v_middle V and $v_max V do not rise from Vmin $v_min V"
         }
+        if {abs($v_max - $v_min - $dv2) > 1e-9 * $dv2} {
+            measure::fail "Vmax $v_max V is not Vmin $v_min V plus dV2 $dv2 V"
+        }
         if {$t_read < $t_vts_hold + $t_select} {
             measure::fail "the reads start before VTS is back at Vmax"
         }
@@ -144,15 +147,19 @@ proc readback::held {references output} {
     if {[llength $references] < 2} {
         measure::fail "held: [llength $references] references, at least 2 needed"
     }
+    for {set position 1} {$position < [llength $references]} {incr position} {
+        lassign [lindex $references $position-1] low_level low_output
+        lassign [lindex $references $position] high_level high_output
+        if {$high_level <= $low_level || $high_output <= $low_output} {
+            measure::fail "held: the references do not rise at $high_level V"
+        }
+    }
     set position 1
     while {$position < [llength $references] - 1 && $output > [lindex $references $position 1]} {
         incr position
     }
     lassign [lindex $references $position-1] low_level low_output
     lassign [lindex $references $position] high_level high_output
-    if {$high_output <= $low_output} {
-        measure::fail "held: the references do not rise at $high_level V"
-    }
     expr {$low_level + ($output - $low_output) * ($high_level - $low_level) / ($high_output - $low_output)}
 }
 
