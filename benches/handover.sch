@@ -131,7 +131,7 @@ C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_m
 .param t_reset=\{20u+4*t_cycle\} t_freeze=\{t_reset+t_int\} t_frame=\{t_reset+t_read+t_row+t_int+10u\}
 .param v_handover=\{v_min+dv2*t_min/t_int\} v_middle=\{v_min+10*dv2*t_min/t_int\} v_max=\{v_min+dv2\}
 .param v_threshold=\{vdd-0.70\} v_rail=\{vdd-0.15\}
-.param max_step=100u fine_rate=500k calibration_rate=50k calibration_step=20u trip_half=80u trip_share=2.7m trip_least=20u crossing_half=15u calibration_half=200u freeze_fine=100u
+.param max_step=100u fine_rate=500k calibration_rate=50k calibration_step=20u trip_half=100u trip_share=3.5m trip_least=40u crossing_half=25u calibration_half=200u freeze_fine=100u
 .csparam vdd=\{vdd\} frames=\{frames\} v_min=\{v_min\} dv2=\{dv2\} t_min=\{t_min\} t_int=\{t_int\} v_antibloom=\{v_antibloom\}
 .csparam i_calibration=\{i_calibration\} span=\{span\} edge_rate=\{edge_rate\} t_select=\{t_select\} t_row=\{t_row\}
 .csparam t_ref_read=\{t_ref_read\} t_read=\{t_read\} t_vts_hold=\{t_vts_hold\} t_ramp=\{t_ramp\} t_back=\{t_back\}

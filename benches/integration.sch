@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Integration testbench} 0 -520 0 0 0.5 0.5 {}
-T {Each photocurrent gets its own reset, reset sample, 10 us of integration and signal sample, and it flows only in the 10 us window at 3000 times its value, so that its charge equals that of the 30 ms frame. PD is read at both samples, as OUT1 reads it, and its reset level before the first select edge. VCOMP freezes the pixel at the end of the window as every frame does, rising 30 mV slowly and then to VDD. The signal sample's select edge follows 2 us later, once PD has settled from that edge, and PD is read on both sides of the freeze. The B source of the code block drives the pin vts with the ramp in time scaled by 3000.} 0 -460 0 0 0.3 0.3 {}
+T {Each photocurrent gets its own reset, reset sample, 10 us of integration and signal sample, and it flows only in the 10 us window at 3000 times its value, so that its charge equals that of the 30 ms frame. PD is read at both samples, as OUT1 reads it, and its reset level before the first select edge. VCOMP freezes the pixel 2 us before the end of the window, rising 15 mV and then to VDD, so that PD has settled from that edge before the signal sample's select edge. PD is read on both sides of the freeze, and the step takes the slope of the microsecond before it away. The B source of the code block drives the pin vts with the ramp in time scaled by 3000.} 0 -460 0 0 0.3 0.3 {}
 N 0 -250 0 -230 {lab=vdd}
 N 0 -170 0 -150 {lab=0}
 N 160 -250 160 -230 {lab=vrst}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 0 -150 3 0 {name=l2 lab=0}
 C {vsource.sym} 160 -200 0 0 {name=vreset_rail value=\{vdd-0.15\}}
 C {lab_pin.sym} 160 -250 1 0 {name=l3 lab=vrst}
 C {lab_pin.sym} 160 -150 3 0 {name=l4 lab=0}
-C {vsource.sym} 320 -200 0 0 {name=vthreshold value="pwl(0 \{vdd-0.70\} 13.105u \{vdd-0.70\} 13.115u \{vdd-0.67\} 13.135u \{vdd\})"}
+C {vsource.sym} 320 -200 0 0 {name=vthreshold value="pwl(0 \{vdd-0.70\} 11.105u \{vdd-0.70\} 11.115u \{vdd-0.685\} 11.135u \{vdd\})"}
 C {lab_pin.sym} 320 -250 1 0 {name=l5 lab=vcomp}
 C {lab_pin.sym} 320 -150 3 0 {name=l6 lab=0}
 C {iopin.sym} 480 -200 0 0 {name=p1 lab=vts}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 640 -150 3 0 {name=l10 lab=0}
 C {vsource.sym} 920 -200 0 0 {name=vreset_b value="pwl(0 0 1u 0 1.02u \{vdd\})"}
 C {lab_pin.sym} 920 -250 1 0 {name=l11 lab=rst_b}
 C {lab_pin.sym} 920 -150 3 0 {name=l12 lab=0}
-C {vsource.sym} 1180 -200 0 0 {name=vselect0 value="pwl(0 0 1.2u 0 1.22u \{vdd\} 3u \{vdd\} 3.02u 0 15.2u 0 15.22u \{vdd\} 17u \{vdd\} 17.02u 0)"}
+C {vsource.sym} 1180 -200 0 0 {name=vselect0 value="pwl(0 0 1.2u 0 1.22u \{vdd\} 3u \{vdd\} 3.02u 0 13.2u 0 13.22u \{vdd\} 15u \{vdd\} 15.02u 0)"}
 C {lab_pin.sym} 1180 -250 1 0 {name=l13 lab=sel0}
 C {lab_pin.sym} 1180 -150 3 0 {name=l14 lab=0}
 C {vsource.sym} 1840 -200 0 0 {name=vselect1 value=0}
@@ -107,18 +107,20 @@ while k < count
   let photocurrent = charges_fc[k] * 1e-15 / 10u
   * Gate the photocurrent to the window, because the reset sample must sit at the reset level.
   alter iphoto pwl = [ 0 0 3.1u 0 3.11u $&photocurrent 13.1u $&photocurrent 13.11u 0 ]
-  tran 50n 17.05u
+  tran 50n 15.05u
   meas tran pd_level find v(xdut.xpix00.pd) at=1.15u
   meas tran pd_reset find v(xdut.xpix00.pd) at=2.99u
-  meas tran pd_signal find v(xdut.xpix00.pd) at=16.99u
+  meas tran pd_signal find v(xdut.xpix00.pd) at=14.99u
   meas tran out_reset find v(out1_0) at=2.99u
-  meas tran out_signal find v(out1_0) at=16.99u
-  meas tran pd_unfrozen find v(xdut.xpix00.pd) at=13.104u
-  meas tran pd_frozen find v(xdut.xpix00.pd) at=15.19u
+  meas tran out_signal find v(out1_0) at=14.99u
+  meas tran pd_earlier find v(xdut.xpix00.pd) at=10.104u
+  meas tran pd_unfrozen find v(xdut.xpix00.pd) at=11.104u
+  meas tran pd_frozen find v(xdut.xpix00.pd) at=13.104u
   let charge_list[k] = photocurrent * 10u
   let swing_list[k] = pd_reset - pd_signal
   let cds_list[k] = out_reset - out_signal
-  let freeze_list[k] = pd_frozen - pd_unfrozen
+  * Take the integration slope of the microsecond before the freeze away from the step.
+  let freeze_list[k] = pd_frozen - pd_unfrozen - 2 * (pd_unfrozen - pd_earlier)
   let k = k + 1
 end
 echo \\"reset_level_v = $&pd_level\\"

@@ -246,13 +246,18 @@ case whose part is not built yet stands on the pending list under its own key.
        HOLD follows VTS. If the ramp has returned to Vmax, OUT2 reads about
        60 times too bright. No row catches it.
      - Pixel circuit, and Operation (Trip, Readout)
-     - Not built yet. The pixel's schematic exists, but no control forces
-       the transmission gate open and no testbench reads OUT2 after a late
-       trip.
+     - Built on the schematic. VCOMP freezes every pixel from t_int until
+       the next reset, rising 15 mV at 20 V/s and then to VDD, and VTS holds
+       the handover level until the freeze is complete. The handover
+       testbench reads OUT2 of pixels that trip 1 % and 5 % before t_int
+       after the select edge, with VTS back at Vmax, and the row
+       ``sel_untrip`` holds the held value to VTS at the trip within the
+       least σ_V2 of the binding points (``doc/handover.rst``). The
+       photocurrent and reset testbenches do not carry the freeze yet
+       (``unbuilt:bench:photocurrent_freeze``).
      - Rule for the pixel. A global control forces every transmission gate
        open from t_int, before any SEL edge, until the next reset. A bench
-       reads OUT2 for trips just before t_int. Pending key
-       ``unbuilt:case:sel_untrip``.
+       reads OUT2 for trips just before t_int.
    * - 2
      - OUT2 has no offset reference, though its errors exceed the handover
        signal. The handover signal on HOLD is 0.6 V x 465 µs / 30 ms =
@@ -262,13 +267,19 @@ case whose part is not built yet stands on the pending list under its own key.
        30 % spread.
      - Operation (Readout), Plan budget (σ_V2, handover SNR), Benches and
        figures
-     - Not built yet. The pixel's schematic, the model and the params
-       testbench exist, but the pixel has no OUT2 reference.
+     - Built on the schematic. Every reset takes three references with
+       HOLD floating, at the handover level, ten times its signal and Vmax,
+       each frozen by a slow VCOMP edge as a trip freezes HOLD. A stored
+       average of each over 16 frames corrects OUT2 through a straight line
+       between them, and the model and the params testbench count its noise
+       in σ_V2. The rows ``out2_transfer_error``, ``out2_transfer_error_mc``
+       and ``handover_step`` gate the corrected transfer, and the params
+       testbench prints the handover SNR that a reference in every frame
+       would give (``doc/handover.rst``).
      - Rule for the readout. Each pixel gets an OUT2 reference read with HOLD
        floating at known VTS levels, and the reference is subtracted from
        OUT2. Its noise enters σ_V2. A gated figure gives the corrected OUT2
-       transfer error near handover. Pending key
-       ``unbuilt:case:out2_reference``.
+       transfer error near handover.
    * - 3
      - Dynamic range is computed from the follower's linear swing, not from
        the charge at the trip. The budget sets q_ef = C_pd · ΔV_lin, but the

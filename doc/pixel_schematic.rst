@@ -65,6 +65,10 @@ the leakage that the level adds at PD = VCOMP (``doc/photocurrent.rst``).
      - nfet_01v8_lvt
      - 2 / 0.15
      - row selects between each follower and its column line, gate SEL
+   * - MB2
+     - nfet_01v8
+     - 0.42 / 8
+     - bias of MS2's source from VBN, 29 nA to 49 nA, so that the read of a floating HOLD does not depend on how long the source floated (``doc/handover.rst``)
    * - MTN, MTP
      - nfet_01v8, pfet_01v8
      - 0.42 / 0.15, 0.42 / 0.5

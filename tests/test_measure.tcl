@@ -262,11 +262,11 @@ check_refused largest_garbled {measure::largest {0.1 x}} "measure: *not a finite
 
 step "running the post scripts"
 lassign [run_post integration $cases/integration_good] status text errors
-check integration_good [expr {$status == 0 && $text eq "swing_v = 0.6000\ninl_pct = 0.4000\ninl_endpoint_pct = 0.5000\nfreeze_step_mv = 7.0000\nfreeze_step_spread_mv = 8.0000"
+check integration_good [expr {$status == 0 && $text eq "swing_v = 0.6000\ninl_pct = 0.4000\ninl_endpoint_pct = 0.5000\nfreeze_step_mv = -1.0000"
     && $errors eq ""}] \
     "status $status, output '$text', errors '$errors'"
 lassign [run_post integration $cases/integration_negative_step] status text errors
-check integration_negative_step [expr {$status == 0 && [string match "*\nfreeze_step_mv = -7.5000\nfreeze_step_spread_mv = 14.5000" $text]}] \
+check integration_negative_step [expr {$status == 0 && [string match "*\nfreeze_step_mv = -7.5000" $text]}] \
     "status $status, output '$text', errors '$errors'"
 foreach {script folder} [list \
     integration $cases/integration_nan \

@@ -6,6 +6,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 set inl_limit_pct 2
 set range_v 0.5
 
+# The freeze's step is taken at the least charge, because near the trip the comparator's input changes
+# PD's capacitance and the slope taken before the freeze no longer holds.
 measure::post integration {
     set table [measure::run_table integration.txt {charge pd_swing out1_cds freeze_step}]
     set charges [dict get $table charge]
@@ -15,6 +17,5 @@ measure::post integration {
     list swing_v [measure::swing $charges $swings $outputs $inl_limit_pct] \
         inl_pct [measure::inl_over $charges $swings $outputs $range_v] \
         inl_endpoint_pct [measure::inl_endpoint_over $charges $swings $outputs $range_v] \
-        freeze_step_mv [expr {1000.0 * [measure::largest $steps]}] \
-        freeze_step_spread_mv [expr {1000.0 * [measure::span $steps]}]
+        freeze_step_mv [expr {1000.0 * [lindex $steps [lindex [lsort -real -indices $charges] 0]]}]
 }

@@ -2,7 +2,7 @@
 
 TowPixel Layout Kit is a Magic primitive library in Tcl for SKY130, and the high-dynamic-range pixel tile that will be built from it. The pixel is a time-to-saturation (TS) pixel that works from 1.62 V to 1.98 V. Every layout is drawn from Tcl source by Magic, and the `signoff` command judges what is built against the locked specification in `signoff/pixel.limits.toml`.
 
-This release has the primitive library, the pixel model and the pixel's schematic. The library has nfet and pfet current mirrors, common-centroid differential pairs, res_xhigh_po resistor arrays, cap_mim_m3_1 capacitor arrays, substrate and n-well guard rings, and a geometry check for pairs and rings. The pixel model computes the dynamic range and handover SNR of the pixel from its parameters, and a budget script prints the plan budget from it. The pixel, its comparator, the column bias and the 2x2 tile are drawn in xschem. Seven testbenches measure the swing, INL, comparator offset, trip error, photodiode capacitance, read noise, dark current, the parameters of the pixel model, the transfer curve of both outputs over 30 ms frames from 0.5 fA to 100 pA, the lag after bright light and the reset error on the schematic, and the model turns the parameters into the dynamic range and handover SNR. Their layouts are not built yet. `signoff/pending` lists everything that is not built or not met.
+This release has the primitive library, the pixel model and the pixel's schematic. The library has nfet and pfet current mirrors, common-centroid differential pairs, res_xhigh_po resistor arrays, cap_mim_m3_1 capacitor arrays, substrate and n-well guard rings, and a geometry check for pairs and rings. The pixel model computes the dynamic range and handover SNR of the pixel from its parameters, and a budget script prints the plan budget from it. The pixel, its comparator, the column bias and the 2x2 tile are drawn in xschem. Nine testbenches measure the swing, INL, comparator offset, trip error, photodiode capacitance, read noise, dark current, the parameters of the pixel model, the transfer curve of both outputs over 30 ms frames from 0.5 fA to 100 pA, the lag after bright light, the reset error, the read-back of both outputs across the handover with the OUT2 reference and the droop of HOLD on the schematic, and the model turns the parameters into the dynamic range and handover SNR. Their layouts are not built yet. `signoff/pending` lists everything that is not built or not met.
 
 ## Set-up
 
@@ -297,7 +297,7 @@ The pixel follows the architecture plan with changes that measurement forced. Th
 | Cell | What it is |
 |---|---|
 | `comparator` | lvt input pair with a 16 um² lvt pfet mirror load, a pfet common-source stage loaded from VBN, and an inverter giving CMP and CMP_B |
-| `pixel` | photodiode with CPD, complementary reset from VRST, two source followers with row selects, the comparator, and the transmission gate onto CHOLD |
+| `pixel` | photodiode with CPD, complementary reset from VRST, two source followers with row selects, a bias on the second follower's source, the comparator, and the transmission gate onto CHOLD |
 | `column_bias` | two res_xhigh_po references into diode-connected nfets, each filtered by res_xhigh_po segments and a MiM, giving VBN for the comparators and the gate of four long column sinks |
 | `tile2x2` | four pixels in two rows and two columns, and the column bias |
 
@@ -313,6 +313,8 @@ Each testbench is an xschem schematic in `benches/`. After each run, signoff sta
 | `params`, run as the `params` bench | `benches/post/params.tcl` | dynamic_range, handover_snr, their hot rows, dark_current_check, antibloom_leakage |
 | `photocurrent` | `benches/post/photocurrent.tcl` | lag, pd_above_ground, recovery_overload |
 | `reset` | `benches/post/reset.tcl` | reset_error |
+| `handover` | `benches/post/handover.tcl` | out2_transfer_error, out2_transfer_error_mc, out2_transfer_error_hot, handover_step, sel_untrip |
+| `droop` | `benches/post/droop.tcl` | hold_droop_imax, hold_droop_handover |
 
 | Row | Limit | Worst on the schematic, from `signoff run signoff/pixel.toml` on commit 93adb47 |
 |---|---|---|
@@ -337,7 +339,7 @@ Every pixel testbench drives VTS with the ramp of the reference thesis, equation
 
 The params testbench measures C_pd, the well from the reset release to the trip, the dark current at DC, and the noise of both readout chains with PD and HOLD floating, and `benches/post/params.tcl` feeds them to the pixel model with one ramp for every corner (Vmin 0.9 V, ΔV2 0.7 V, t_min 345 µs) and an OUT2 calibration averaged over 16 frames. The first follower is an lvt device, the column sinks are long devices on a filtered reference of their own, and CHOLD is 8 x 8 µm, so the schematic keeps the design's margins of 3 dB on DR and 1 dB on the handover SNR, with read noise under 30 e. `doc/pixel_budget.rst` gives the method, the sizing runs, the chain's noise by device, the figures at every corner and the cost of the half_hold_cap fault. The noise bench also prints the read noise weighted by the CDS transfer. The hot rows miss from 40 °C up for DR and from 55 °C up for the handover SNR, so they stay on `signoff/pending`.
 
-`tests/test_measure.tcl`, `tests/test_readout.tcl` and `tests/test_cds_noise.tcl` check the measurements on synthetic data, `tests/test_noise_hand.tcl` compares the OUT1 noise density with a hand calculation from the PDK's noise parameters, `tests/test_column_filter.tcl` checks the bias filters' corners and settling, `tests/test_resistor_noise.tcl` lists the resistor noise that ngspice leaves out, `tests/test_mim_pitch.tcl` checks that CHOLD and CPD fit the 15 µm pitch, `tests/test_params_hand.tcl` compares the params testbench's figures at tt, 27 °C with hand figures, `tests/test_trnoise.tcl` checks the trnoise sources that `benches/post/trnoise.tcl` sizes for the full-length testbenches, `tests/test_cpd_hand.tcl` compares the capacitance of the diode and CPD with the PDK's junction and MiM figures, and `tests/test_offset_hand.tcl` compares the offset spread with the PDK's mismatch constants. `tests/test_xschem.tcl` checks that `make` stops on a broken schematic. `tests/test_ramp.tcl` checks the ramp and the RST level of every pixel testbench, `tests/test_frames.tcl` and `tests/test_reset_post.tcl` check the photocurrent and reset measurements on synthetic runs, `tests/test_photocurrent_hand.tcl` compares the PD drop and the trip time with the params and cpd testbenches' figures, `tests/test_reset_hand.tcl` compares the reset error and the clamp with a DC simulation, `tests/test_reset_halves.tcl` runs the photocurrent testbench without MRP and without MRN, and `tests/test_transfer_plot.tcl` checks the generator of the transfer plot.
+`tests/test_measure.tcl`, `tests/test_readout.tcl` and `tests/test_cds_noise.tcl` check the measurements on synthetic data, `tests/test_noise_hand.tcl` compares the OUT1 noise density with a hand calculation from the PDK's noise parameters, `tests/test_column_filter.tcl` checks the bias filters' corners and settling, `tests/test_resistor_noise.tcl` lists the resistor noise that ngspice leaves out, `tests/test_mim_pitch.tcl` checks that CHOLD and CPD fit the 15 µm pitch, `tests/test_params_hand.tcl` compares the params testbench's figures at tt, 27 °C with hand figures, `tests/test_trnoise.tcl` checks the trnoise sources that `benches/post/trnoise.tcl` sizes for the full-length testbenches, `tests/test_cpd_hand.tcl` compares the capacitance of the diode and CPD with the PDK's junction and MiM figures, and `tests/test_offset_hand.tcl` compares the offset spread with the PDK's mismatch constants. `tests/test_xschem.tcl` checks that `make` stops on a broken schematic. `tests/test_ramp.tcl` checks the ramp and the RST level of every pixel testbench but the handover testbench, whose VTS holds the reference levels in the reset and the handover level after t_int, `tests/test_frames.tcl` and `tests/test_reset_post.tcl` check the photocurrent and reset measurements on synthetic runs, `tests/test_photocurrent_hand.tcl` compares the PD drop and the trip time with the params and cpd testbenches' figures, `tests/test_reset_hand.tcl` compares the reset error and the clamp with a DC simulation, `tests/test_reset_halves.tcl` runs the photocurrent testbench without MRP and without MRN, and `tests/test_transfer_plot.tcl` checks the generator of the transfer plot. `tests/test_readback.tcl` checks the handover testbench's read-back on synthetic runs, `tests/test_droop_post.tcl` and `tests/test_droop_hand.tcl` check the droop measurement and compare it with the leakage into HOLD at DC, and `tests/test_handover_noise.tcl` runs the short form of the handover SNR's second method.
 
 ## Layout of the repository
 
