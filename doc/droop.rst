@@ -114,6 +114,10 @@ testbench is in ``signoff/pixel.toml``, the same point is
 ``signoff sim signoff/pixel.toml droop --schematic --corner ff --at temp=85 --at vdd=1.62``.
 signoff's ff corner has low R and C, and ss high R and C.
 
+The pixel gained MB2 on the second follower's source after these runs, and
+the table was not run again. The sign-off run that CI makes prints the
+current figures.
+
 .. list-table:: Droop and photocurrent errors on the schematic
    :header-rows: 2
 

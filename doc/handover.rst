@@ -81,12 +81,57 @@ every reset refreshes, and subtracts it from every frame's OUT2. This adds
 A reference read in every frame instead counts kT/C and MS2's noise twice.
 The params testbench prints both.
 
-.. include:: handover_figures.rst
+The params testbench prints the handover SNR and DR with the stored
+reference and with a reference read in every frame. The figures below come
+from ``signoff sim signoff/pixel.toml params --schematic --at temp=-40,27
+--at vdd=1.62,1.98`` on commit e0c04b8, and the worst binding point is
+ff, 27 °C, 1.98 V for each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference
+     - Handover SNR, worst binding point
+     - DR, worst binding point
+   * - Stored, averaged over 16 frames
+     - 31.243 dB
+     - 103.60 dB
+   * - Read in every frame
+     - 28.571 dB, below the row's 30 dB
+     - 103.60 dB
+
+A reference read in every frame therefore cannot carry the handover SNR row
+without a larger CHOLD, and the stored reference is the choice.
 
 The reference drifts with temperature between its readings, through the
-threshold of MS2 and the gate's step. The low reference of pixel 00 in the
-sign-off run gives the drift below, and with it the error that a reference
-one reading old causes at the handover.
+threshold of MS2 and the gate's step. The low reference of pixel 00 at tt,
+1.62 V gives the drift below, from ``signoff sim signoff/pixel.toml handover
+--schematic`` on commit e0c04b8 at each temperature. Referred to HOLD
+through the reference's gain of 0.81, 0.52 mV/K of OUT2 is 0.64 mV/K of
+held ramp, 8 % of the handover signal for each kelvin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - OUT2 at the low reference
+   * - -40 °C
+     - 0.2081 V
+   * - 27 °C
+     - 0.2447 V
+   * - 40 °C
+     - 0.2515 V
+   * - 55 °C
+     - 0.2592 V
+   * - 85 °C
+     - 0.2742 V
+
+A running average over the last 16 readings lags the die by about 8 frames,
+0.3 s at a frame of 37.3 ms. It keeps the handover's error within 3 % only
+while the die warms or cools by less than 1.2 K/s, and a chip that changes
+temperature faster must refresh its references more often or hold its
+readings until they settle. The testbench reads the references of the same
+frame, so its figures carry no drift.
 
 What the testbench does
 -----------------------
@@ -151,6 +196,60 @@ every reference crossing and the freeze. The post script refuses a run in
 which a trip read on OUT2 or a reference crossing falls outside its fine
 steps.
 
+Figures
+-------
+
+These come from ``signoff sim signoff/pixel.toml handover --schematic --at
+temp=-40,27 --at vdd=1.62,1.98 --at frames=2`` and the same at 40 °C, 55 °C
+and 85 °C with one frame, on commit e0c04b8, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row's band
+     - Worst binding point
+   * - ``out2_transfer_error_pct``
+     - ±3 %
+     - -1.4509 % at ff, 27 °C, 1.98 V
+   * - ``handover_step_pct``
+     - ±3 %
+     - -2.0328 % at ss, -40 °C, 1.98 V
+   * - ``untrip_error_uv``
+     - ±166 µV, the least σ_V2 of the binding points
+     - -30.721 µV at ss, -40 °C, 1.98 V
+   * - ``out2_error_3x_pct``
+     - none
+     - -1.644 % at tt, -40 °C, 1.98 V
+   * - ``out1_error_0p95x_pct``
+     - none
+     - 2.1152 % at ss, -40 °C, 1.62 V
+
+.. list-table:: OUT2 read-back error from 40 °C to 85 °C, first frame only, 1.62 V
+   :header-rows: 1
+
+   * - Corner
+     - 40 °C
+     - 55 °C
+     - 85 °C
+   * - tt
+     - -0.9729 %
+     - -1.9256 %
+     - -33.241 %
+   * - ss
+     - -0.5063 %
+     - -1.4131 %
+     - -26.551 %
+   * - ff
+     - -0.9238 %
+     - -1.9657 %
+     - -37.071 %
+
+At 85 °C the pixel trips in the dark within 6 ms, and HOLD droops by tens of
+millivolts before the read (``doc/droop.rst``), so the hot row misses there
+and stays on the pending list. The row on 40 mismatch samples at tt, 27 °C,
+1.62 V gets its figures from the sign-off run that CI makes.
+
 Findings
 --------
 
@@ -163,14 +262,17 @@ biased, and an operating point probe, not committed, put its current at
 29 nA to 49 nA over tt, ss and ff and -40 °C to 85 °C at 1.62 V. The source of
 MS1 floats as N2 did, and OUT1's samples are not corrected for it.
 
-The freeze lifts PD by the figure ``freeze_pd_step_mv``, because MINP turns
-off when VCOMP passes PD. CDS keeps the step, so a dark frame offset must
-take it away. The integration testbench carries the same freeze between its
-window and its signal sample and prints the step and its spread over the
-swing (``freeze_step_mv``, ``freeze_step_spread_mv``). The step varies by up
-to 12 mV over the swing, and INL over the first 0.5 V fell from 0.995 % to
-0.35 % at ff, -40 °C, 1.62 V with it, because the step bends the transfer
-against the diode's nonlinearity.
+The freeze lifts PD, because MINP turns off when VCOMP passes PD. CDS keeps
+the step, so a dark frame offset must take it away. The integration
+testbench carries the same freeze before its signal sample and prints the
+step at its least charge, ``freeze_step_mv``, 6.44 mV to 10.541 mV at tt, ss
+and ff, -40 °C and 85 °C, 1.62 V and 1.98 V in ``signoff sim
+signoff/pixel.toml integration --schematic`` on commit e0c04b8. The step
+shrinks as PD nears VCOMP, and with the freeze the INL over the first 0.5 V
+is 0.3476 % at ff, -40 °C, 1.62 V, the worst of those points, against
+0.9952 % in a probe of the same point with the freeze taken out, because the
+step bends the transfer against the diode's nonlinearity. The worst swing of
+those points is 0.7677 V at tt, -40 °C, 1.62 V.
 
 A step of VTS in the reset without an edge of its own let the simulator step
 over it and charge a tripped HOLD by 1 mV, so every level of VTS has a 20 ns

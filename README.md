@@ -334,8 +334,14 @@ Each testbench is an xschem schematic in `benches/`. After each run, signoff sta
 | pd_above_ground (own) | at least 0 V | 0.0315 V at ss, -40 °C, 1.98 V |
 | recovery_overload (own) | at least 100 | 103.2 at ss, -40 °C, 1.62 V |
 | antibloom_leakage (own) | at most 0.1 | 4.8e-6 at ff, 85 °C, 1.62 V |
+| out2_transfer_error (own) | within ±3 % | -1.4509 % at ff, 27 °C, 1.98 V, from `signoff sim` on commit e0c04b8 (`doc/handover.rst`) |
+| handover_step (own) | within ±3 % | -2.0328 % at ss, -40 °C, 1.98 V, from the same run |
+| sel_untrip (own) | within ±166 µV | -30.721 µV at ss, -40 °C, 1.98 V, from the same run |
+| hold_droop_imax (own, stretch) | within ±3 % | -5.05 % at ff, 85 °C, 1.62 V, missed (`doc/droop.rst`) |
 
 Every pixel testbench drives VTS with the ramp of the reference thesis, equation (35), and RST falls from VDD to the anti-blooming level of 0.6 V, at which MRN holds PD above ground in bright light. The photocurrent testbench runs five 30 ms frames of the tile at real time and gives the transfer curve, the lag and the lowest PD, and the reset testbench gives the reset error from the clamp. `doc/photocurrent.rst` gives the frame, the measurements, the transfer curve at three corners, the reset time, the two halves of the reset and what they show about the readout. The reset pfet fault no longer fails the swing row, so `delete_pfet_reset_error` stands in with the reset error row and `signoff/pending` lists the first.
+
+The handover testbench runs full 30 ms frames of the tile with the freeze that VCOMP applies from t_int, three slow OUT2 references in every reset and a point set around the handover current, and reads the photocurrent back from OUT1 after CDS and from OUT2 through the references. The droop testbench holds Vmax on HOLD for a whole frame. MB2 biases the second follower's source, so that the read of a floating HOLD does not depend on how long that source floated. `doc/handover.rst` gives the frame, the choice of a stored OUT2 reference over one in every frame, its drift with temperature and the figures, `doc/handover_noise.rst` the second method for the handover SNR with trnoise sources, and `doc/droop.rst` the droop. The other rows' figures above come from commit 93adb47, before MB2 and the freeze, and the sign-off run that CI makes prints the current ones.
 
 The params testbench measures C_pd, the well from the reset release to the trip, the dark current at DC, and the noise of both readout chains with PD and HOLD floating, and `benches/post/params.tcl` feeds them to the pixel model with one ramp for every corner (Vmin 0.9 V, ΔV2 0.7 V, t_min 345 µs) and an OUT2 calibration averaged over 16 frames. The first follower is an lvt device, the column sinks are long devices on a filtered reference of their own, and CHOLD is 8 x 8 µm, so the schematic keeps the design's margins of 3 dB on DR and 1 dB on the handover SNR, with read noise under 30 e. `doc/pixel_budget.rst` gives the method, the sizing runs, the chain's noise by device, the figures at every corner and the cost of the half_hold_cap fault. The noise bench also prints the read noise weighted by the CDS transfer. The hot rows miss from 40 °C up for DR and from 55 °C up for the handover SNR, so they stay on `signoff/pending`.
 
