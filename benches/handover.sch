@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Handover testbench} 0 -520 0 0 0.5 0.5 {}
-T {Full 30 ms frames of the tile with the real ramp. Each reset takes a slow dummy reference and then the three slow OUT2 references, and t_int after the release VCOMP freezes every pixel, slowly for its first 15 mV, while VTS holds the handover level and then returns to Vmax before the reads. The control block takes the dark current, sweeps PD through VRST for the OUT1 transfer, times each pixel's well under 0.7 pA, sets each pixel's points from its own well and runs the frames with fine steps around every trip and reference crossing. The row parameter frames sets one or two frames.} 0 -460 0 0 0.3 0.3 {}
+T {Full 30 ms frames of the tile with the real ramp. Each reset takes a slow dummy reference and then the three slow OUT2 references, and t_int after the release VCOMP freezes every pixel, slowly for its first 30 mV, while VTS holds the handover level and then returns to Vmax before the reads. The control block takes the dark current, sweeps PD through VRST for the OUT1 transfer, times each pixel's well under 0.7 pA, sets each pixel's points from its own well and runs the frames with fine steps around every trip and reference crossing. The row parameter frames sets one or two frames.} 0 -460 0 0 0.3 0.3 {}
 N 0 -250 0 -230 {lab=vdd}
 N 0 -170 0 -150 {lab=0}
 N 200 -250 200 -230 {lab=vrst_rail}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 340 190 0 1 {name=l47 lab=out2_0}
 C {lab_pin.sym} 340 210 0 1 {name=l48 lab=out1_1}
 C {lab_pin.sym} 340 230 0 1 {name=l49 lab=out2_1}
 C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=0.9 dv2=0.7 t_min=345u t_int=30m v_antibloom=0.6
-.param i_calibration=0.7p span=15m edge_rate=20
+.param i_calibration=0.7p span=30m edge_rate=40
 .param t_select=30u t_row=35u t_ref_read=2u t_read=900u t_vts_hold=800u
 .param t_ramp=\{2*span/edge_rate\} t_back=\{t_ref_read+t_row+t_select+5u\} t_cycle=\{t_ramp+t_back+5u\}
 .param t_reset=\{20u+4*t_cycle\} t_freeze=\{t_reset+t_int\} t_frame=\{t_reset+t_read+t_row+t_int+10u\}

@@ -247,7 +247,7 @@ case whose part is not built yet stands on the pending list under its own key.
        60 times too bright. No row catches it.
      - Pixel circuit, and Operation (Trip, Readout)
      - Built on the schematic. VCOMP freezes every pixel from t_int until
-       the next reset, rising 15 mV at 20 V/s and then to VDD, and VTS holds
+       the next reset, rising 30 mV at 40 V/s and then to VDD, and VTS holds
        the handover level until the freeze is complete. The handover
        testbench reads OUT2 of pixels that trip 1 % and 5 % before t_int
        after the select edge, with VTS back at Vmax, and the row

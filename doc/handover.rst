@@ -23,7 +23,7 @@ Every frame runs through these phases. The times are those of
      - 0 to 6.33 ms
      - RST is high and PD sits at VRST, so every comparator is untripped and
        HOLD follows VTS. Four reference cycles follow each other. In each,
-       VCOMP jumps to VRST - 15 mV, rises at 20 V/s to VRST + 15 mV and
+       VCOMP jumps to VRST - 30 mV, rises at 40 V/s to VRST + 30 mV and
        steps to VDD, so that every pixel trips slowly at its own offset and
        HOLD floats. Row 0 and then row 1 are read for 30 µs each, and VCOMP
        returns. The first cycle is a dummy. The others hold VTS at the
@@ -38,7 +38,7 @@ Every frame runs through these phases. The times are those of
      - PD falls, and a pixel that reaches VCOMP trips and holds the ramp.
    * - Freeze
      - from t_int to the next reset
-     - VTS holds the handover level, and VCOMP rises 15 mV at 20 V/s and then
+     - VTS holds the handover level, and VCOMP rises 30 mV at 40 V/s and then
        steps to VDD, so every pixel ends tripped before any select edge.
        VTS returns to Vmax 0.8 ms later.
    * - Readout
@@ -59,9 +59,13 @@ one pixel at tt, 27 °C, 1.62 V, with VTS at the handover level, gave a step of
 handover falls, against -0.53 mV for a 20 ns VCOMP edge. At the handover the
 signal on HOLD is only 8.05 mV, so a reference frozen by a fast edge reads the
 handover 6 % wrong. The references and the freeze therefore trip every pixel
-with VCOMP moving at 20 V/s, which is the rate of PD at the handover. At
-100 V/s the errors at 1.98 V reached 5.8 % in probe runs of this testbench.
-Neither probe is a committed run.
+with VCOMP moving at 40 V/s, near the rate of PD at the handover, 18 V/s. In
+probe runs of this testbench, not committed, edges at 100 V/s left errors of
+up to 5.8 % at 1.98 V. Edges at 20 V/s over ±15 mV kept every binding point
+within 2.1 %, but 2 of 40 mismatch samples missed by up to 3.7 %, because a
+comparator offset beyond 15 mV tripped the pixel on the fast step to VDD
+instead. Over ±30 mV at 40 V/s each edge takes the same 1.5 ms and covers
+offsets of 5.5 times the comparator's offset sigma.
 
 The OUT2 reference
 ------------------
@@ -106,7 +110,8 @@ without a larger CHOLD, and the stored reference is the choice.
 The reference drifts with temperature between its readings, through the
 threshold of MS2 and the gate's step. The low reference of pixel 00 at tt,
 1.62 V gives the drift below, from ``signoff sim signoff/pixel.toml handover
---schematic`` on commit e0c04b8 at each temperature. Referred to HOLD
+--schematic`` on commit e0c04b8, with edges of ±15 mV at 20 V/s, at each
+temperature. Referred to HOLD
 through the reference's gain of 0.81, 0.52 mV/K of OUT2 is 0.64 mV/K of
 held ramp, 8 % of the handover signal for each kelvin.
 
@@ -200,30 +205,35 @@ Figures
 -------
 
 These come from ``signoff sim signoff/pixel.toml handover --schematic --at
-temp=-40,27 --at vdd=1.62,1.98 --at frames=2`` and the same at 40 °C, 55 °C
-and 85 °C with one frame, on commit e0c04b8, on the schematic.
+temp=-40,27 --at vdd=1.62,1.98 --at frames=2``, and from the same at tt,
+27 °C, 1.62 V with one frame and 40 mismatch samples, on the work tree of
+commit e0c04b8 with the edges changed to ±30 mV at 40 V/s, on the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Row's band
-     - Worst binding point
+     - Worst point
    * - ``out2_transfer_error_pct``
      - ±3 %
-     - -1.4509 % at ff, 27 °C, 1.98 V
+     - -1.2464 % at ss, -40 °C, 1.98 V
+   * - ``out2_transfer_error_pct``, 40 samples
+     - ±3 %
+     - -0.7799 % at tt, 27 °C, 1.62 V
    * - ``handover_step_pct``
      - ±3 %
-     - -2.0328 % at ss, -40 °C, 1.98 V
+     - -3.1705 % at ss, -40 °C, 1.98 V, missed
    * - ``untrip_error_uv``
      - ±166 µV, the least σ_V2 of the binding points
-     - -30.721 µV at ss, -40 °C, 1.98 V
-   * - ``out2_error_3x_pct``
-     - none
-     - -1.644 % at tt, -40 °C, 1.98 V
-   * - ``out1_error_0p95x_pct``
-     - none
-     - 2.1152 % at ss, -40 °C, 1.62 V
+     - 88.465 µV at ff, -40 °C, 1.98 V
+
+The step misses at ss, -40 °C, where OUT1 reads the 0.95 times point about
+2 % high. The source of MS1 floats between reads as N2 did before MB2, and a
+bias like MB2 on it is the next change, with its cost to C_pd measured.
+
+The hot figures below come from commit e0c04b8 itself, with edges of ±15 mV
+at 20 V/s.
 
 .. list-table:: OUT2 read-back error from 40 °C to 85 °C, first frame only, 1.62 V
    :header-rows: 1
@@ -260,7 +270,8 @@ for the references, and the read-back was 8 % to 10 % low. MB2, a
 nfet_01v8 of 0.42 / 8 µm from N2 to VSS with its gate on VBN, keeps N2
 biased, and an operating point probe, not committed, put its current at
 29 nA to 49 nA over tt, ss and ff and -40 °C to 85 °C at 1.62 V. The source of
-MS1 floats as N2 did, and OUT1's samples are not corrected for it.
+MS1 floats as N2 did, and OUT1's samples are not corrected for it, which
+the handover step shows at ss, -40 °C.
 
 The freeze lifts PD, because MINP turns off when VCOMP passes PD. CDS keeps
 the step, so a dark frame offset must take it away. The integration

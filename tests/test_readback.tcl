@@ -605,6 +605,14 @@ foreach pixel $pixels {
     check_value calibration_trip_level_$pixel [figure_of [figure_of $calibration $pixel] trip_level] 0.92 1e-12
 }
 check_near calibration_well_hand_01 [expr {24e-15 * 0.568}] 13.632e-15 1e-24
+
+step "refusing a reference crossing outside the slow part of its edge"
+set edge_end [expr {[dict get $setting t_ramp] / 2 - 5e-6}]
+check_value crossing_slow_inside [llength [attempt {readback::calibration [calibration_table $setting \
+    [dict replace $model crossing_offset [list 00 0 01 1e-6 10 [expr {$edge_end - 1e-7}] 11 3e-6]]] $setting}]] 8 0
+check_refused crossing_slow_past {readback::calibration [calibration_table $setting \
+    [dict replace $model crossing_offset [list 00 0 01 1e-6 10 [expr {$edge_end + 1e-7}] 11 3e-6]]] $setting} \
+    "measure: *outside the slow part*"
 set crossings [figure_of [figure_of $calibration 10] crossings]
 set hand_crossings [lmap cycle {1 2 3} {expr {10e-6 + $cycle * 1.577e-3 + 0.75e-3 + 2e-6}}]
 check calibration_crossings_10 [expr {[llength $crossings] == 3

@@ -218,6 +218,7 @@ proc readback::calibration {table setting} {
 proc readback::crossings {table setting pixel frame} {
     variable reference_start
     variable dummy_cycles
+    variable least_margin
     set half [measure::half_supply $table]
     set start [expr {$frame * [dict get $setting t_frame]}]
     set result {}
@@ -226,6 +227,10 @@ proc readback::crossings {table setting pixel frame} {
         set crossing [frames::fall_time $table cmp$pixel $half $from [expr {$from + [dict get $setting t_cycle]}]]
         if {$crossing eq ""} {
             measure::fail "pixel $pixel does not trip on reference $level of frame $frame"
+        }
+        if {$crossing < $from + $least_margin || $crossing > $from + [dict get $setting t_ramp] - $least_margin} {
+            measure::fail "pixel $pixel trips on reference $level of frame $frame at $crossing s, outside the slow part of\
+                VCOMP's edge, so its offset lies beyond the edge's span"
         }
         lappend result [expr {$crossing - $start}]
     }

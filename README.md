@@ -334,9 +334,9 @@ Each testbench is an xschem schematic in `benches/`. After each run, signoff sta
 | pd_above_ground (own) | at least 0 V | 0.0315 V at ss, -40 °C, 1.98 V |
 | recovery_overload (own) | at least 100 | 103.2 at ss, -40 °C, 1.62 V |
 | antibloom_leakage (own) | at most 0.1 | 4.8e-6 at ff, 85 °C, 1.62 V |
-| out2_transfer_error (own) | within ±3 % | -1.4509 % at ff, 27 °C, 1.98 V, from `signoff sim` on commit e0c04b8 (`doc/handover.rst`) |
-| handover_step (own) | within ±3 % | -2.0328 % at ss, -40 °C, 1.98 V, from the same run |
-| sel_untrip (own) | within ±166 µV | -30.721 µV at ss, -40 °C, 1.98 V, from the same run |
+| out2_transfer_error (own) | within ±3 % | -1.2464 % at ss, -40 °C, 1.98 V, from `signoff sim` (`doc/handover.rst`) |
+| handover_step (own) | within ±3 % | -3.1705 % at ss, -40 °C, 1.98 V, missed, from the same run |
+| sel_untrip (own) | within ±166 µV | 88.465 µV at ff, -40 °C, 1.98 V, from the same run |
 | hold_droop_imax (own, stretch) | within ±3 % | -5.05 % at ff, 85 °C, 1.62 V, missed (`doc/droop.rst`) |
 
 Every pixel testbench drives VTS with the ramp of the reference thesis, equation (35), and RST falls from VDD to the anti-blooming level of 0.6 V, at which MRN holds PD above ground in bright light. The photocurrent testbench runs five 30 ms frames of the tile at real time and gives the transfer curve, the lag and the lowest PD, and the reset testbench gives the reset error from the clamp. `doc/photocurrent.rst` gives the frame, the measurements, the transfer curve at three corners, the reset time, the two halves of the reset and what they show about the readout. The reset pfet fault no longer fails the swing row, so `delete_pfet_reset_error` stands in with the reset error row and `signoff/pending` lists the first.
