@@ -336,3 +336,27 @@ proc guarded {names script} {
     }
     return 1
 }
+
+# Value of a piecewise-linear waveform at each of the sorted times, held flat past its ends
+proc sample_pwl {points times} {
+    set values {}
+    set position 0
+    set last [expr {[llength $points] - 1}]
+    foreach time $times {
+        while {$position < $last && [lindex $points $position+1 0] <= $time} {
+            incr position
+        }
+        lassign [lindex $points $position] start first
+        if {$time <= $start || $position == $last} {
+            lappend values $first
+            continue
+        }
+        lassign [lindex $points $position+1] end later
+        lappend values [expr {$first + ($later - $first) * ($time - $start) / ($end - $start)}]
+    }
+    return $values
+}
+# Value of a piecewise-linear waveform at one time
+proc pwl_at {points time} {
+    return [lindex [sample_pwl $points [list $time]] 0]
+}

@@ -17,25 +17,6 @@ set model {
     trip_end {} frame_end {} bumps {}
 }
 
-# Value of a piecewise-linear waveform at each of the sorted times, held flat past its ends
-proc sample_pwl {points times} {
-    set values {}
-    set position 0
-    set last [expr {[llength $points] - 1}]
-    foreach time $times {
-        while {$position < $last && [lindex $points $position+1 0] <= $time} {
-            incr position
-        }
-        lassign [lindex $points $position] start first
-        if {$time <= $start || $position == $last} {
-            lappend values $first
-            continue
-        }
-        lassign [lindex $points $position+1] end later
-        lappend values [expr {$first + ($later - $first) * ($time - $start) / ($end - $start)}]
-    }
-    return $values
-}
 
 # Write a wrdata table of piecewise-linear signals at the given times
 proc write_table {path times signals} {

@@ -102,29 +102,6 @@ proc point_trip {setting model pixel frame} {
     expr {[true_well $model $pixel] / $total + $shift}
 }
 
-# Value of a piecewise-linear waveform at each of the sorted times, held flat past its ends
-proc sample_pwl {points times} {
-    set values {}
-    set position 0
-    set last [expr {[llength $points] - 1}]
-    foreach time $times {
-        while {$position < $last && [lindex $points $position+1 0] <= $time} {
-            incr position
-        }
-        lassign [lindex $points $position] start first
-        if {$time <= $start || $position == $last} {
-            lappend values $first
-            continue
-        }
-        lassign [lindex $points $position+1] end later
-        lappend values [expr {$first + ($later - $first) * ($time - $start) / ($end - $start)}]
-    }
-    return $values
-}
-
-proc pwl_at {points time} {
-    return [lindex [sample_pwl $points [list $time]] 0]
-}
 
 # Table of piecewise-linear signals on the union of their corners, as wrdata prints it
 # The corners move to the printed times, so that each one lies on a row of the table.
