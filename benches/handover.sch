@@ -173,9 +173,15 @@ alter rpd_hold11 = 1
 op
 let dark_value = -i(vpd_level) / 4
 set dark_text = \\"$&dark_value\\"
+let source_bias_value = @m.xdut.xpix00.xmb1.msky130_fd_pr__nfet_01v8[id]
+set source_bias_text = \\"$&source_bias_value\\"
+let hold_bias_value = @m.xdut.xpix00.xmb2.msky130_fd_pr__nfet_01v8[id]
+set hold_bias_text = \\"$&hold_bias_value\\"
 setplot const
 let dark_current = $dark_text
-print dark_current >> setting.txt
+let source_bias = $source_bias_text
+let hold_bias = $hold_bias_text
+print dark_current source_bias hold_bias >> setting.txt
 alter vreset_dark dc = 0
 alter vreset_b_dark dc = 0
 alter rpd_hold00 = 1e22

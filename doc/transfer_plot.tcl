@@ -150,8 +150,8 @@ proc transfer::read_table {folder} {
             if {$photocurrent_a < 0} {
                 fail "$where: photocurrent_a is '$photocurrent_a', below zero"
             }
-            if {$output ni {out1 out2 saturated}} {
-                fail "$where: output '$output' is not out1, out2 or saturated"
+            if {$output ni {out1 out2 saturated drooped}} {
+                fail "$where: output '$output' is not out1, out2, saturated or drooped"
             }
             if {$tripped ni {0 1}} {
                 fail "$where: tripped '$tripped' is not 0 or 1"
@@ -279,7 +279,7 @@ proc transfer::table_text {runs tables} {
         foreach point [dict get $tables $label] {
             dict with point {
                 set cells [list $pixel $frame [photocurrent $photocurrent_a] \
-                    [dict get {out1 OUT1 out2 OUT2 saturated saturated} $output] \
+                    [dict get {out1 OUT1 out2 OUT2 saturated saturated drooped drooped} $output] \
                     [expr {$tripped ? "yes" : "no"}] [voltage $reset_level_v] [voltage $pd_drop_v] \
                     [voltage $pd_drop_hand_v] [ratio $pd_drop_v $pd_drop_hand_v] [duration $trip_time_s] \
                     [duration $trip_time_hand_s] [ratio $trip_time_s $trip_time_hand_s] \

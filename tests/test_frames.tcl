@@ -592,10 +592,10 @@ foreach {name value expected} {saturation_inside 1.592999 out2 saturation_past 1
 set options [list level 1.488 slope 40 trip 1e-3 out1_reset 1.2 out1_signal 0.3 out2_signal [out2_of 0.900001]]
 set point [attempt {frames::point [frame_table $setting 11 0 $options] $setting $calibration $transfer $held 11 0}]
 check_value held_above_vmin_readback [figure_of $point readback] [expr {14.2e-15 * 1e-6 / (345e-6 * 0.7) - 4e-15}] 1e-4%
-foreach {name value} {below_vmin 0.899999 far_below_vmin 0.5} {
+foreach {name value} {at_vmin 0.9 below_vmin 0.899999 far_below_vmin 0.5} {
     set options [list level 1.488 slope 40 trip 1e-3 out1_reset 1.2 out1_signal 0.3 out2_signal [out2_of $value]]
-    check_refused held_$name {frames::point [frame_table $setting 11 0 $options] $setting $calibration $transfer $held 11 0} \
-        "measure: pixel 11 frame 0: the held ramp * V lies at or below Vmin"
+    set point [attempt {frames::point [frame_table $setting 11 0 $options] $setting $calibration $transfer $held 11 0}]
+    check held_${name}_drooped [expr {[dict exists $point output] && [dict get $point output] eq "drooped" && ![dict exists $point readback]}] "point $point"
 }
 set options [list level 1.488 slope 40 out1_reset 1.4 out1_signal 0.3 out2_signal 0.3]
 check_refused point_reset_outside_transfer {frames::point [frame_table $setting 01 3 $options] $setting $calibration $transfer $held 01 3} \
@@ -705,6 +705,7 @@ set out2_error [expr {100 * ([out2_readback 1e-12 0.4e-3] - 1e-12) / 1e-12}]
 set expected {
     reset_error_mv 0.45 pd_min_v 0.125 clamp_current_na 4.98 cpd_ff 25 dark_current_fa 4 well_fc 14.2
     untripped_points 12
+    drooped_points 0
 }
 dict set expected lag_e [expr {0.32e-3 * 25e-15 / $electron}]
 dict set expected overload_ratio [expr {5e-9 * $t_min / $well}]
@@ -740,7 +741,7 @@ foreach name {good_a good_b} {
         dict set wanted $figure [expr {[dict get $wanted $figure] * [dict get $expected lag_e]}]
     }
     set names {reset_error_mv lag_e lag_bright_e lag_overload_e hold_read_shift_mv pd_min_v clamp_current_na
-        overload_ratio cpd_ff dark_current_fa well_fc imax_pa untripped_points pd_drop_error_pct
+        overload_ratio cpd_ff dark_current_fa well_fc imax_pa untripped_points drooped_points pd_drop_error_pct
         trip_time_error_pct readback_out1_error_pct readback_out2_error_pct}
     check ${name}_figure_names [expr {[dict keys $figures] eq [list {*}$names]}] "figures [dict keys $figures]"
     foreach figure $names {

@@ -243,7 +243,7 @@ foreach {name pattern} {
     nan_field "line 3: readback_a is 'nan', neither a number nor '-'"
     dash_photocurrent "line 3: photocurrent_a is '-', not a number"
     negative_photocurrent "line 3: photocurrent_a is '-1e-12', below zero"
-    bad_output "line 3: output 'out3' is not out1, out2 or saturated"
+    bad_output "line 3: output 'out3' is not out1, out2, saturated or drooped"
     bad_pixel "line 3: pixel '02' is not 00, 01, 10 or 11"
     bad_frame "line 3: frame '5' is not 0, 1, 2, 3 or 4"
     bad_tripped "line 3: tripped 'yes' is not 0 or 1"

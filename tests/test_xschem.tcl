@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] lib.tcl]
 # Ports in the documented order and device counts of the design
 set cells {
     comparator {ports {PD VCOMP CMP CMP_B VBN VDD VSS} devices 9}
-    pixel {ports {VDD VSS VRST RST RST_B SEL VCOMP VTS VBN OUT1 OUT2} devices 13}
+    pixel {ports {VDD VSS VRST RST RST_B SEL VCOMP VTS VBN OUT1 OUT2} devices 14}
     column_bias {ports {VDD VSS VBN SINK0 SINK1 SINK2 SINK3} devices 44}
     tile2x2 {ports {VDD VSS VRST RST RST_B SEL0 SEL1 VCOMP VTS OUT1_0 OUT2_0 OUT1_1 OUT2_1} devices 5}
 }

@@ -207,3 +207,19 @@ C {lab_pin.sym} 2300 -190 0 1 {name=l46 lab=N2}
 C {lab_pin.sym} 2180 -160 0 0 {name=l47 lab=VBN}
 C {lab_pin.sym} 2300 -160 0 1 {name=l48 lab=VSS}
 C {lab_pin.sym} 2300 -130 0 1 {name=l49 lab=VSS}
+N 2260 70 2300 70 {lab=N1}
+N 2180 100 2220 100 {lab=VBN}
+N 2260 100 2300 100 {lab=VSS}
+N 2260 130 2300 130 {lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 100 0 0 {name=MB1
+W=0.42
+L=8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2300 70 0 1 {name=l50 lab=N1}
+C {lab_pin.sym} 2180 100 0 0 {name=l51 lab=VBN}
+C {lab_pin.sym} 2300 100 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 2300 130 0 1 {name=l53 lab=VSS}

@@ -405,10 +405,10 @@ proc frames::point {table setting calibration out1 held pixel frame} {
         set dv2 [dict get $setting dv2]
         if {$held >= $v_min + $dv2 * (1.0 - $saturation_share)} {
             dict set point output saturated
+        } elseif {$held <= $v_min} {
+            # Call a held ramp at or below Vmin drooped, because HOLD has then lost more than the ramp's lowest level and no photocurrent can be read back.
+            dict set point output drooped
         } else {
-            if {$held <= $v_min} {
-                measure::fail "pixel $pixel frame $frame: the held ramp $held V lies at or below Vmin"
-            }
             set saturation [expr {[dict get $setting t_min] * $dv2 / ($held - $v_min)}]
             dict set point output out2
             dict set point readback [expr {$well / $saturation - $dark_current}]

@@ -3,7 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] readback.tcl]
 
 measure::post handover {
-    set setting [readback::setting [measure::read_values [file join $env(SIGNOFF_DIR) setting.txt]]]
+    set values [measure::read_values [file join $env(SIGNOFF_DIR) setting.txt]]
+    set setting [readback::setting $values]
     set calibration [readback::calibration [measure::run_table calibration.txt {}] $setting]
     set sweep [readback::sweep [measure::run_table sweep.txt {}] $setting]
     set table [measure::run_table frames.txt {}]
@@ -24,7 +25,9 @@ measure::post handover {
         held_error_1x_uv [expr {1e6 * [dict get $handover held_error]}] \
         handover_current_fa [expr {1e15 * [dict get $handover photocurrent]}] \
         well_fc [expr {1e15 * [dict get $calibration 01 well]}] \
-        dark_current_fa [expr {1e15 * [dict get $setting dark_current]}]]
+        dark_current_fa [expr {1e15 * [dict get $setting dark_current]}] \
+        source_bias_na [expr {1e9 * [measure::value $values source_bias]}] \
+        hold_bias_na [expr {1e9 * [measure::value $values hold_bias]}]]
 
     # Print the low reference of pixel 00 for its drift with temperature
     set references [readback::references [frames::waveforms $table {vts out2_0}] $setting 00 0]

@@ -30,11 +30,12 @@ measure::post photocurrent {
 
     # Print the worst agreements where points hold them
     set untripped 0
-    set readable 0
+    set drooped 0
     foreach point $points {
         incr untripped [expr {![dict get $point tripped]}]
+        incr drooped [expr {[dict get $point output] eq "drooped"}]
     }
-    lappend figures untripped_points $untripped
+    lappend figures untripped_points $untripped drooped_points $drooped
     foreach {name key hand least} {pd_drop_error_pct pd_drop pd_drop_hand 0.01 trip_time_error_pct trip_time trip_time_hand 0} {
         set worst [frames::worst_ratio $points $key $hand $least]
         if {$worst ne ""} {
