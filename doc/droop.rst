@@ -114,7 +114,7 @@ testbench is in ``signoff/pixel.toml``, the same point is
 ``signoff sim signoff/pixel.toml droop --schematic --corner ff --at temp=85 --at vdd=1.62``.
 signoff's ff corner has low R and C, and ss high R and C.
 
-The pixel gained MB2 on the second follower's source after these runs, and
+The pixel gained MB1 and MB2 on the followers' sources after these runs, and
 the table was not run again. The sign-off run that CI makes prints the
 current figures.
 

@@ -87,9 +87,8 @@ The params testbench prints both.
 
 The params testbench prints the handover SNR and DR with the stored
 reference and with a reference read in every frame. The figures below come
-from ``signoff sim signoff/pixel.toml params --schematic --at temp=-40,27
---at vdd=1.62,1.98`` on commit e0c04b8, and the worst binding point is
-ff, 27 °C, 1.98 V for each.
+from ``signoff run signoff/pixel.toml`` on commit 97bbbb1, and the worst
+binding point is ff, 27 °C, 1.98 V for each.
 
 .. list-table::
    :header-rows: 1
@@ -98,11 +97,11 @@ ff, 27 °C, 1.98 V for each.
      - Handover SNR, worst binding point
      - DR, worst binding point
    * - Stored, averaged over 16 frames
-     - 31.243 dB
-     - 103.60 dB
+     - 31.241 dB
+     - 103.546 dB
    * - Read in every frame
-     - 28.571 dB, below the row's 30 dB
-     - 103.60 dB
+     - 28.570 dB, below the row's 30 dB
+     - 103.546 dB
 
 A reference read in every frame therefore cannot carry the handover SNR row
 without a larger CHOLD, and the stored reference is the choice.
@@ -204,10 +203,8 @@ steps.
 Figures
 -------
 
-These come from ``signoff sim signoff/pixel.toml handover --schematic --at
-temp=-40,27 --at vdd=1.62,1.98 --at frames=2``, and from the same at tt,
-27 °C, 1.62 V with one frame and 40 mismatch samples, on the work tree of
-commit e0c04b8 with the edges changed to ±30 mV at 40 V/s, on the schematic.
+These come from ``signoff run signoff/pixel.toml`` on commit 97bbbb1, on the
+schematic. The rows at -40 °C and 27 °C run two frames, and the others one.
 
 .. list-table::
    :header-rows: 1
@@ -217,23 +214,16 @@ commit e0c04b8 with the edges changed to ±30 mV at 40 V/s, on the schematic.
      - Worst point
    * - ``out2_transfer_error_pct``
      - ±3 %
-     - -1.2464 % at ss, -40 °C, 1.98 V
+     - -1.934 % at tt, 27 °C, 1.98 V
    * - ``out2_transfer_error_pct``, 40 samples
      - ±3 %
-     - -0.7799 % at tt, 27 °C, 1.62 V
+     - -0.7543 % at tt, 27 °C, 1.62 V
    * - ``handover_step_pct``
      - ±3 %
-     - -3.1705 % at ss, -40 °C, 1.98 V, missed
+     - -1.8576 % at tt, 27 °C, 1.98 V
    * - ``untrip_error_uv``
      - ±166 µV, the least σ_V2 of the binding points
-     - 88.465 µV at ff, -40 °C, 1.98 V
-
-The step misses at ss, -40 °C, where OUT1 reads the 0.95 times point about
-2 % high. The source of MS1 floats between reads as N2 did before MB2, and a
-bias like MB2 on it is the next change, with its cost to C_pd measured.
-
-The hot figures below come from commit e0c04b8 itself, with edges of ±15 mV
-at 20 V/s.
+     - 69.155 µV at ff, -40 °C, 1.98 V
 
 .. list-table:: OUT2 read-back error from 40 °C to 85 °C, first frame only, 1.62 V
    :header-rows: 1
@@ -243,47 +233,47 @@ at 20 V/s.
      - 55 °C
      - 85 °C
    * - tt
-     - -0.9729 %
-     - -1.9256 %
-     - -33.241 %
+     - -1.0075 %
+     - -1.9509 %
+     - -33.592 %
    * - ss
-     - -0.5063 %
-     - -1.4131 %
-     - -26.551 %
+     - -0.7554 %
+     - -1.6061 %
+     - -26.389 %
    * - ff
-     - -0.9238 %
-     - -1.9657 %
-     - -37.071 %
+     - -0.8492 %
+     - -1.8414 %
+     - -38.150 %
 
 At 85 °C the pixel trips in the dark within 6 ms, and HOLD droops by tens of
 millivolts before the read (``doc/droop.rst``), so the hot row misses there
-and stays on the pending list. The row on 40 mismatch samples at tt, 27 °C,
-1.62 V gets its figures from the sign-off run that CI makes.
+and stays on the pending list.
 
 Findings
 --------
 
-The source of MS2, N2, floated between reads in the first schematic, and its
-level when HOLD was isolated depended on how long it had floated. At -40 °C
-the select edge then moved HOLD by 0.7 mV to 1.5 mV more for the signal than
-for the references, and the read-back was 8 % to 10 % low. MB2, a
-nfet_01v8 of 0.42 / 8 µm from N2 to VSS with its gate on VBN, keeps N2
-biased, and an operating point probe, not committed, put its current at
-29 nA to 49 nA over tt, ss and ff and -40 °C to 85 °C at 1.62 V. The source of
-MS1 floats as N2 did, and OUT1's samples are not corrected for it, which
-the handover step shows at ss, -40 °C.
+The sources of both followers, N1 and N2, floated between reads in the first
+schematic, and their level when the row was selected depended on how long
+they had floated. At -40 °C the select edge then moved HOLD by 0.7 mV to
+1.5 mV more for the signal than for the references, and the OUT2 read-back
+was 8 % to 10 % low. OUT1 read the 0.95 times point 2 % high at ss, -40 °C,
+1.98 V, and the handover step was -3.17 % there. MB1 and MB2, each a
+nfet_01v8 of 0.42 / 8 µm from the source to VSS with its gate on VBN, keep
+both sources biased. The handover testbench prints their currents at its
+operating point as ``source_bias_na`` and ``hold_bias_na``, 24.9 nA to
+72.3 nA over its corners in the sign-off run above. MB1 lowers C_pd by
+0.2 fF, to 29.195 fF at the worst point of the cpd_trip row.
 
 The freeze lifts PD, because MINP turns off when VCOMP passes PD. CDS keeps
 the step, so a dark frame offset must take it away. The integration
 testbench carries the same freeze before its signal sample and prints the
-step at its least charge, ``freeze_step_mv``, 6.44 mV to 10.541 mV at tt, ss
-and ff, -40 °C and 85 °C, 1.62 V and 1.98 V in ``signoff sim
-signoff/pixel.toml integration --schematic`` on commit e0c04b8. The step
-shrinks as PD nears VCOMP, and with the freeze the INL over the first 0.5 V
-is 0.3476 % at ff, -40 °C, 1.62 V, the worst of those points, against
-0.9952 % in a probe of the same point with the freeze taken out, because the
-step bends the transfer against the diode's nonlinearity. The worst swing of
-those points is 0.7677 V at tt, -40 °C, 1.62 V.
+step at its least charge, ``freeze_step_mv``, 6.625 mV to 10.523 mV at tt, ss
+and ff, -40 °C and 85 °C, 1.62 V and 1.98 V in the sign-off run above. The
+step shrinks as PD nears VCOMP. With the freeze the INL over the first 0.5 V
+is 0.3182 % at worst, at ff, -40 °C, 1.62 V, and a probe of the same point
+on commit e0c04b8 with the freeze taken out gave 0.9952 %, because the step
+bends the transfer against the diode's nonlinearity. The worst swing is
+0.7696 V at tt, -40 °C, 1.62 V.
 
 A step of VTS in the reset without an edge of its own let the simulator step
 over it and charge a tripped HOLD by 1 mV, so every level of VTS has a 20 ns

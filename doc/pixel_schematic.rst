@@ -8,8 +8,8 @@ rows of the specification on them with the testbenches in ``benches/``. No
 layout exists yet, so every row is met on the schematic only.
 
 Every figure below comes from one of three runs. The *sign-off run* is
-``signoff run signoff/pixel.toml`` on commit 93adb47, the last commit that
-changed a testbench or a cell. The *crossing
+``signoff run signoff/pixel.toml`` on commit 93adb47, before MB1, MB2 and the
+freeze. The README gives the rows from a later run. The *crossing
 runs* are ``signoff sim`` of each testbench at the nominal sample on a
 configuration of extra corners (see Crossings). The *candidate runs* are the cpd
 and comparator testbenches on copies of the netlists with one change each (see
@@ -65,10 +65,10 @@ the leakage that the level adds at PD = VCOMP (``doc/photocurrent.rst``).
      - nfet_01v8_lvt
      - 2 / 0.15
      - row selects between each follower and its column line, gate SEL
-   * - MB2
+   * - MB1, MB2
      - nfet_01v8
      - 0.42 / 8
-     - bias of MS2's source from VBN, 29 nA to 49 nA, so that the read of a floating HOLD does not depend on how long the source floated (``doc/handover.rst``)
+     - bias of the sources of MS1 and MS2 from VBN, so that a read does not depend on how long the source floated (``doc/handover.rst`` gives their currents)
    * - MTN, MTP
      - nfet_01v8, pfet_01v8
      - 0.42 / 0.15, 0.42 / 0.5

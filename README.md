@@ -297,7 +297,7 @@ The pixel follows the architecture plan with changes that measurement forced. Th
 | Cell | What it is |
 |---|---|
 | `comparator` | lvt input pair with a 16 um² lvt pfet mirror load, a pfet common-source stage loaded from VBN, and an inverter giving CMP and CMP_B |
-| `pixel` | photodiode with CPD, complementary reset from VRST, two source followers with row selects, a bias on the second follower's source, the comparator, and the transmission gate onto CHOLD |
+| `pixel` | photodiode with CPD, complementary reset from VRST, two source followers with row selects, a bias on each follower's source, the comparator, and the transmission gate onto CHOLD |
 | `column_bias` | two res_xhigh_po references into diode-connected nfets, each filtered by res_xhigh_po segments and a MiM, giving VBN for the comparators and the gate of four long column sinks |
 | `tile2x2` | four pixels in two rows and two columns, and the column bias |
 
@@ -316,32 +316,33 @@ Each testbench is an xschem schematic in `benches/`. After each run, signoff sta
 | `handover` | `benches/post/handover.tcl` | out2_transfer_error, out2_transfer_error_mc, out2_transfer_error_hot, handover_step, sel_untrip |
 | `droop` | `benches/post/droop.tcl` | hold_droop_imax, hold_droop_handover |
 
-| Row | Limit | Worst on the schematic, from `signoff run signoff/pixel.toml` on commit 93adb47 |
+| Row | Limit | Worst on the schematic, from `signoff run signoff/pixel.toml` on commit 97bbbb1 |
 |---|---|---|
-| swing | at least 0.5 V | 0.7677 V at tt, -40 °C, 1.62 V |
-| inl | at most 2 % | 0.9939 % at ff, -40 °C, 1.62 V |
+| swing | at least 0.5 V | 0.7696 V at tt, -40 °C, 1.62 V |
+| inl | at most 2 % | 0.3182 % at ff, -40 °C, 1.62 V |
 | comparator_offset_sigma | at most 12 mV | 5.3712 mV at ss, 85 °C, 1.62 V |
-| mc_trip_error | within ±50 mV | 16.370 mV at ff, 85 °C, 1.62 V |
-| mc_swing | at least 0.4 V | 0.7658 V at tt, -40 °C, 1.62 V |
-| read_noise | at most 50 e | 29.227 e at ss, 85 °C, 1.62 V |
-| dynamic_range | at least 100 dB | 103.60 dB at ff, 27 °C, 1.98 V |
-| handover_snr | at least 30 dB | 31.265 dB at ff, 27 °C, 1.98 V |
-| dynamic_range_hot | at least 100 dB | 66.355 dB at ff, 85 °C, 1.98 V, missed |
+| mc_trip_error | within ±50 mV | 16.342 mV at ff, -40 °C, 1.62 V |
+| mc_swing | at least 0.4 V | 0.768 V at tt, -40 °C, 1.62 V |
+| read_noise | at most 50 e | 28.863 e at ss, 85 °C, 1.62 V |
+| dynamic_range | at least 100 dB | 103.546 dB at ff, 27 °C, 1.98 V |
+| handover_snr | at least 30 dB | 31.241 dB at ff, 27 °C, 1.98 V |
+| dynamic_range_hot | at least 100 dB | 66.276 dB at ff, 85 °C, 1.98 V, missed |
 | handover_snr_hot | at least 30 dB | 0 dB at 85 °C, missed |
 | dark_current_check | 0.9 to 1.1 | 1.0286 at every corner, 27 °C |
-| lag (own) | at most 50 e | 8.70 e at tt, 27 °C, 1.98 V |
-| reset_error (own) | at most 5 mV | 0.433 mV at tt, 27 °C, 1.62 V |
-| pd_above_ground (own) | at least 0 V | 0.0315 V at ss, -40 °C, 1.98 V |
-| recovery_overload (own) | at least 100 | 103.2 at ss, -40 °C, 1.62 V |
+| lag (own) | at most 50 e | 2.4632 e at ss, -40 °C, 1.62 V |
+| reset_error (own) | at most 5 mV | 0.429 mV at tt, 27 °C, 1.62 V |
+| pd_above_ground (own) | at least 0 V | 0.0296 V at ss, -40 °C, 1.98 V |
+| recovery_overload (own) | at least 100 | 107.96 at ss, 27 °C, 1.62 V |
 | antibloom_leakage (own) | at most 0.1 | 4.8e-6 at ff, 85 °C, 1.62 V |
-| out2_transfer_error (own) | within ±3 % | -1.2464 % at ss, -40 °C, 1.98 V, from `signoff sim` (`doc/handover.rst`) |
-| handover_step (own) | within ±3 % | -3.1705 % at ss, -40 °C, 1.98 V, missed, from the same run |
-| sel_untrip (own) | within ±166 µV | 88.465 µV at ff, -40 °C, 1.98 V, from the same run |
-| hold_droop_imax (own, stretch) | within ±3 % | -5.05 % at ff, 85 °C, 1.62 V, missed (`doc/droop.rst`) |
+| out2_transfer_error (own) | within ±3 % | -1.934 % at tt, 27 °C, 1.98 V (`doc/handover.rst`) |
+| out2_transfer_error_mc (own) | within ±3 % | -0.7543 % at tt, 27 °C, 1.62 V, 40 samples |
+| handover_step (own) | within ±3 % | -1.8576 % at tt, 27 °C, 1.98 V |
+| sel_untrip (own) | within ±166 µV | 69.155 µV at ff, -40 °C, 1.98 V |
+| hold_droop_imax (own, stretch) | within ±3 % | -5.0688 % at ff, 85 °C, 1.62 V, missed (`doc/droop.rst`) |
 
 Every pixel testbench drives VTS with the ramp of the reference thesis, equation (35), and RST falls from VDD to the anti-blooming level of 0.6 V, at which MRN holds PD above ground in bright light. The photocurrent testbench runs five 30 ms frames of the tile at real time and gives the transfer curve, the lag and the lowest PD, and the reset testbench gives the reset error from the clamp. `doc/photocurrent.rst` gives the frame, the measurements, the transfer curve at three corners, the reset time, the two halves of the reset and what they show about the readout. The reset pfet fault no longer fails the swing row, so `delete_pfet_reset_error` stands in with the reset error row and `signoff/pending` lists the first.
 
-The handover testbench runs full 30 ms frames of the tile with the freeze that VCOMP applies from t_int, three slow OUT2 references in every reset and a point set around the handover current, and reads the photocurrent back from OUT1 after CDS and from OUT2 through the references. The droop testbench holds Vmax on HOLD for a whole frame. MB2 biases the second follower's source, so that the read of a floating HOLD does not depend on how long that source floated. `doc/handover.rst` gives the frame, the choice of a stored OUT2 reference over one in every frame, its drift with temperature and the figures, `doc/handover_noise.rst` the second method for the handover SNR with trnoise sources, and `doc/droop.rst` the droop. The other rows' figures above come from commit 93adb47, before MB2 and the freeze, and the sign-off run that CI makes prints the current ones.
+The handover testbench runs full 30 ms frames of the tile with the freeze that VCOMP applies from t_int, three slow OUT2 references in every reset and a point set around the handover current, and reads the photocurrent back from OUT1 after CDS and from OUT2 through the references. The droop testbench holds Vmax on HOLD for a whole frame. MB1 and MB2 bias the followers' sources, so that a read does not depend on how long a source floated. `doc/handover.rst` gives the frame, the choice of a stored OUT2 reference over one in every frame, its drift with temperature and the figures, `doc/handover_noise.rst` the second method for the handover SNR with trnoise sources, and `doc/droop.rst` the droop.
 
 The params testbench measures C_pd, the well from the reset release to the trip, the dark current at DC, and the noise of both readout chains with PD and HOLD floating, and `benches/post/params.tcl` feeds them to the pixel model with one ramp for every corner (Vmin 0.9 V, ΔV2 0.7 V, t_min 345 µs) and an OUT2 calibration averaged over 16 frames. The first follower is an lvt device, the column sinks are long devices on a filtered reference of their own, and CHOLD is 8 x 8 µm, so the schematic keeps the design's margins of 3 dB on DR and 1 dB on the handover SNR, with read noise under 30 e. `doc/pixel_budget.rst` gives the method, the sizing runs, the chain's noise by device, the figures at every corner and the cost of the half_hold_cap fault. The noise bench also prints the read noise weighted by the CDS transfer. The hot rows miss from 40 °C up for DR and from 55 °C up for the handover SNR, so they stay on `signoff/pending`.
 
