@@ -11,13 +11,20 @@ BENCH_NETLISTS := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benc
 .PHONY: all test clean
 .DELETE_ON_ERROR:
 
-all: build/layout/sweep.done $(CELL_NETLISTS) $(BENCH_NETLISTS)
+STRESS_SOURCES := benches/stress/stress.tcl benches/pair.sp benches/mirror.sp layout/checks/geometry.tcl signoff/primitives.toml
+
+all: build/layout/sweep.done build/stress/done $(CELL_NETLISTS) $(BENCH_NETLISTS)
 
 build/layout/sweep.done: $(PRIMITIVES)
 	rm -rf build/layout
 	mkdir -p build/layout
 	$(MAGIC) layout/sweep.tcl < /dev/null > build/layout/sweep.out 2>&1 || { cat build/layout/sweep.out; exit 1; }
 	grep '^sweep:' build/layout/sweep.out
+	touch $@
+
+build/stress/done: build/layout/sweep.done $(STRESS_SOURCES)
+	tclsh benches/stress/stress.tcl > build/stress.out 2>&1 || { cat build/stress.out; exit 1; }
+	grep '^stress:' build/stress.out
 	touch $@
 
 # Fail on any message, because xschem exits 0 after a missing symbol or a broken attribute.

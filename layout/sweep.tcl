@@ -12,7 +12,7 @@ set sweep {
     nmirror_wide  {mirror -device nfet_01v8 -w 5 -l 0.15 -fingers 2 -ratios {1 4}}
     pmirror_min   {mirror -device pfet_01v8 -w 0.42 -l 0.15 -fingers 2 -ratios {1}}
     pmirror_multi {mirror -device pfet_01v8 -w 1 -l 0.5 -fingers 4 -ratios {1 2}}
-    pmirror_load  {mirror -device pfet_01v8 -w 2 -l 1 -fingers 2 -ratios {3 1} -ring 0.34 -ring_size {20 6}}
+    pmirror_load  {mirror -device pfet_01v8 -w 2 -l 1 -fingers 2 -ratios {3 1} -ring 0.34 -ring_size {24 6}}
     pmirror_odd   {mirror -device pfet_01v8 -w 0.655 -l 0.185 -fingers 6 -ratios {1} -ring 0.175}
     npair_min     {pair -device nfet_01v8 -w 0.42 -l 0.15 -fingers 4}
     npair_lvt     {pair -device nfet_01v8_lvt -w 1 -l 1 -fingers 4}

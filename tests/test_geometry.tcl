@@ -39,34 +39,53 @@ must_pass geometry_pair_baab [file join $folder pair_baab.mag] "pass, 1 pair and
 must_pass geometry_pair_abbaabba [file join $folder pair_abbaabba.mag] "pass, 1 pair and 0 rings"
 # one of four A gates one step right moves half A by a quarter step, inside the limit
 must_pass geometry_pair_quarter_step [file join $folder pair_abbaabba_a_quarter_step.mag] \
-    "centroids differ by (0.00125, 0.00000) um"
+    "centroids of GA and GB differ by (0.00125, 0.00000) um"
 
 step "checking the pairs that do not"
 # both A gates one step right move half A to 1.590 um
 must_fail geometry_fails_abba_a_right [file join $folder pair_abba_a_right.mag] \
     "half GA: 2 gates, 0.126000 um2, centroid (1.59000, 0.21000) um"
 foreach {name expected} {
-    abba_a_right "centroids differ by (0.00500, 0.00000) um"
-    abba_b_right "centroids differ by (-0.00500, 0.00000) um"
-    baab_a_right "centroids differ by (0.00500, 0.00000) um"
-    baab_b_right "centroids differ by (-0.00500, 0.00000) um"
-    abba_a_left "centroids differ by (-0.00500, 0.00000) um"
-    abba_a_up "centroids differ by (0.00000, 0.00500) um"
-    baab_b_up "centroids differ by (0.00000, -0.00500) um"
-    abba_a_half_step "centroids differ by (0.00250, 0.00000) um"
+    abba_a_right "centroids of GA and GB differ by (0.00500, 0.00000) um"
+    abba_b_right "centroids of GA and GB differ by (-0.00500, 0.00000) um"
+    baab_a_right "centroids of GA and GB differ by (0.00500, 0.00000) um"
+    baab_b_right "centroids of GA and GB differ by (-0.00500, 0.00000) um"
+    abba_a_left "centroids of GA and GB differ by (-0.00500, 0.00000) um"
+    abba_a_up "centroids of GA and GB differ by (0.00000, 0.00500) um"
+    baab_b_up "centroids of GA and GB differ by (0.00000, -0.00500) um"
+    abba_a_half_step "centroids of GA and GB differ by (0.00250, 0.00000) um"
     missing_b "half GB has no gate"
     one_name "centroid_halves is 'GA', not two gate net names"
 } {
     must_fail geometry_fails_$name [file join $folder pair_$name.mag] $expected
 }
 
-step "checking the swept mirror rings"
+step "checking the swept mirror rings and centroids"
 foreach cell {
     nmirror_min nmirror_multi nmirror_sink nmirror_wide
     pmirror_min pmirror_multi pmirror_load pmirror_odd
 } {
     must_pass geometry_ring_$cell build/layout/$cell.mag "pass ring $cell"
+    must_pass geometry_mirror_$cell build/layout/$cell.mag "pass mirror $cell"
 }
+
+step "checking grouped mirrors that carry the centroid mark"
+set grouped [fresh_folder geometry_grouped]
+set script "source [list [file normalize layout/prims.tcl]]"
+foreach {name ratios drains} {grouped_sink {1 1 1 1} {IREF OUT1 OUT2 OUT3 OUT4} grouped_pair {1} {IREF OUT1}} {
+    append script "
+prim::mirror -name $name -device nfet_01v8 -w 1 -l 2 -fingers 2 -ratios [list $ratios] -pattern grouped -folder [list $grouped]
+load [list [file join $grouped $name]]
+property centroid_drains [list $drains]
+save
+puts \"RESULT $name\""
+}
+set drawn [run_magic $grouped $script]
+check geometry_grouped_drawn [expr {[llength $drawn] == 2}] "Magic drew $drawn"
+# The reference's two fingers sit at gates 1 and 2 of the row and OUT1's at gates 3 and 4, 2 * 2.33 um further right,
+# and the shift is the reference's centroid less OUT1's.
+must_fail geometry_fails_grouped_sink [file join $grouped grouped_sink.mag] "centroids of IREF and OUT1 differ by (-4.66000, 0.00000) um"
+must_fail geometry_fails_grouped_pair [file join $grouped grouped_pair.mag] "centroids of IREF and OUT1 differ by (-4.66000, 0.00000) um"
 
 step "checking every other swept cell that carries a mark"
 set mirrors [glob -nocomplain build/layout/?mirror_*.mag]
@@ -94,8 +113,8 @@ puts \"RESULT $top\""
 }
 set drawn [run_magic $folder $script]
 check geometry_hierarchy_drawn [expr {[llength $drawn] == 2}] "Magic drew $drawn"
-must_pass geometry_hierarchy [file join $folder hier_good.mag] "pass, 1 pair and 1 ring"
-must_fail geometry_fails_hierarchy [file join $folder hier_bad.mag] "pair pair_abba_a_right: centroids differ"
+must_pass geometry_hierarchy [file join $folder hier_good.mag] "pass, 1 pair, 1 mirror and 1 ring"
+must_fail geometry_fails_hierarchy [file join $folder hier_bad.mag] "pair pair_abba_a_right: centroids of GA and GB differ"
 
 step "drawing mirrors from a clean copy and from a copy with an open ring"
 set copies [fresh_folder geometry_fault]
@@ -118,10 +137,10 @@ puts \"RESULT $copy\""
 }
 
 step "checking that only the open rings fail"
-must_pass geometry_fault_clean_n [file join $copies clean out ring_clean_n.mag] "encloses 6 of 6 devices"
+must_pass geometry_fault_clean_n [file join $copies clean out ring_clean_n.mag] "encloses 4 of 4 devices"
 must_pass geometry_fault_clean_p [file join $copies clean out ring_clean_p.mag] "pass ring ring_clean_p"
 must_fail geometry_fault_open_n [file join $copies open out ring_open_n.mag] \
-    "ring ring_open_n: open, no single piece of substrate tap encloses all 6 devices"
+    "ring ring_open_n: open, no single piece of substrate tap encloses all 4 devices"
 must_fail geometry_fault_open_p [file join $copies open out ring_open_p.mag] \
     "ring ring_open_p: open, no single piece of nwell tap encloses all"
 
@@ -139,7 +158,7 @@ check geometry_marks_drawn [expr {[llength $drawn] == 6}] "Magic drew $drawn"
 # a stray piece of tap read before or after the ring leaves the ring to pass
 must_pass geometry_ring_stray_above [file join $folder ring_stray_above.mag] "piece 2 of 2 of psubdiff"
 must_pass geometry_ring_stray_below [file join $folder ring_stray_below.mag] "piece 1 of 2 of psubdiff"
-must_fail geometry_fails_device_outside [file join $folder ring_device_outside.mag] "encloses 6 of 7 devices"
+must_fail geometry_fails_device_outside [file join $folder ring_device_outside.mag] "encloses 4 of 5 devices"
 must_fail geometry_fails_wrong_kind [file join $folder ring_wrong_kind.mag] "ring ring_wrong_kind: no nsubdiff or nsubdiffcont"
 must_fail geometry_fails_no_device [file join $folder ring_no_device.mag] "ring ring_no_device: no device to guard"
 must_fail geometry_fails_unknown_kind [file join $folder ring_unknown_kind.mag] "guard_ring is 'nokit'"

@@ -28,6 +28,9 @@ pair_case pair_fingers_not_multiple refused -fingers 6
 pair_case pair_fingers_garbled refused -fingers four
 pair_case pair_two_rows_at_minimum built -pattern ABBA/BAAB -fingers 8
 pair_case pair_two_rows_not_multiple refused -pattern ABBA/BAAB -fingers 4
+pair_case pair_crossed_rows_at_minimum built -pattern AB/BA -fingers 4
+pair_case pair_crossed_rows_not_multiple refused -pattern AB/BA -fingers 6
+pair_case pair_crossed_rows_wider built -pattern AB/BA -fingers 8
 pair_case pair_pattern_unknown refused -pattern ABAB
 pair_case pair_ring_at_minimum built -ring 0.17
 pair_case pair_ring_under_minimum refused -ring 0.165
@@ -47,7 +50,7 @@ check pair_extract 1
 
 # Drawn fingers of each half and end dummies
 set drawn {
-    npair_lvt {rail VSS half 4 dummies 2}
+    npair_lvt {rail VSS half 4 dummies 4}
     npair_grid {rail VSS half 8 dummies 4}
     ppair_odd {rail VDD half 8 dummies 4}
 }

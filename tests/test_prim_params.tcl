@@ -28,6 +28,10 @@ mirror_case mirror_fingers_under_minimum refused -fingers 0
 mirror_case mirror_fingers_one refused -fingers 1
 mirror_case mirror_fingers_odd refused -fingers 3
 mirror_case mirror_fingers_garbled refused -fingers two
+mirror_case mirror_centroid built -pattern centroid
+mirror_case mirror_grouped built -pattern grouped
+mirror_case mirror_grouped_odd refused -pattern grouped -fingers 3
+mirror_case mirror_pattern_unknown refused -pattern ABBA
 mirror_case mirror_ratios_empty refused -ratios {}
 mirror_case mirror_ratio_at_minimum built -ratios {1 1}
 mirror_case mirror_ratio_under_minimum refused -ratios {1 0}

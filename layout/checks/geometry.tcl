@@ -1,7 +1,8 @@
 # Geometry check
 
-# Confirm that the halves of each common-centroid pair share a centroid and that each
-# guarded cell sits inside a closed guard ring.
+# Confirm that the halves of each common-centroid pair and the devices of each
+# common-centroid mirror share a centroid and that each guarded cell sits inside a
+# closed guard ring.
 # Usage: tclsh layout/checks/geometry.tcl CELL.mag
 # The same file is the Magic script that does the work, sourced by batch Magic with
 # ::geometry_layout and ::geometry_folder set. Sourced elsewhere, it only defines its procs.
@@ -114,7 +115,7 @@ proc geometry::read_mag {path} {
     return [dict create tech $tech scale $scale layers $layers properties $properties uses $uses]
 }
 
-# Read the devices of a .ext file as a list of {class model box substrate gate l w}
+# Read the devices of a .ext file as a list of {class model box substrate gate l w terminals}
 proc geometry::read_ext {path} {
     variable lambda_steps
     variable ext_lambda
@@ -174,6 +175,7 @@ proc geometry::read_ext {path} {
                 }
                 set substrate [lindex $line $position]
                 set gate [lindex $line [expr {$position + 1}]]
+                set terminals [lmap offset {4 7} {lindex $line [expr {$position + $offset}]}]
                 if {$class eq "msubckt" && !([dict exists $parameters l] && [dict exists $parameters w])} {
                     error "$path line $number: a transistor without l and w: '$line'"
                 }
@@ -188,7 +190,7 @@ proc geometry::read_ext {path} {
                         set $key [expr {$value * $factor}]
                     }
                 }
-                lappend devices [list $class $model $box $substrate $gate $l $w]
+                lappend devices [list $class $model $box $substrate $gate $l $w $terminals]
             }
             default {error "$path line $number is unparsed: '$line'"}
         }
@@ -432,14 +434,14 @@ proc geometry::flatten {cell folder} {
     dict for {layer rects} [dict get $layout layers] {
         if {$layer in $gate_layers || $layer in $body_layers} {
             foreach piece [pieces $rects] {
-                lappend bodies [dict create layer $layer rects $piece model "" gate ""]
+                lappend bodies [dict create layer $layer rects $piece model "" gate "" terminals {}]
             }
         }
     }
 
     # give each piece the device whose corner box lies in it
     foreach device $devices {
-        lassign $device class model box substrate gate l w
+        lassign $device class model box substrate gate l w terminals
         set found -1
         foreach index [range [llength $bodies]] {
             foreach rect [dict get [lindex $bodies $index] rects] {
@@ -472,6 +474,7 @@ proc geometry::flatten {cell folder} {
         dict set piece model $model
         if {$transistor} {
             dict set piece gate $gate
+            dict set piece terminals $terminals
         }
         lset bodies $found $piece
     }
@@ -489,49 +492,77 @@ proc geometry::flatten {cell folder} {
 }
 
 proc geometry::check_pair {cell halves devices} {
-    variable unit_um
     if {[llength $halves] != 2 || [lindex $halves 0] eq [lindex $halves 1]} {
         return [list 0 "pair $cell: centroid_halves is '$halves', not two gate net names"]
     }
-
-    # sum the gate moments of each half
-    set sums {}
+    set groups {}
     foreach net $halves {
-        set rects {}
-        set count 0
+        set pieces {}
         foreach piece $devices {
             if {[dict get $piece gate] eq $net} {
-                lappend rects {*}[dict get $piece rects]
-                incr count
+                lappend pieces $piece
             }
         }
-        if {$count == 0} {
-            puts "geometry: pair $cell half $net: no gate"
-            return [list 0 "pair $cell: half $net has no gate"]
+        lappend groups $net $pieces
+    }
+    return [same_centroids "pair $cell" half gate $groups]
+}
+
+# Judge a mirror by the gates of the devices on each listed drain net
+proc geometry::check_mirror {cell drains devices} {
+    if {[llength $drains] < 2 || [llength [lsort -unique $drains]] != [llength $drains]} {
+        return [list 0 "mirror $cell: centroid_drains is '$drains', not two or more drain net names"]
+    }
+    set groups {}
+    foreach net $drains {
+        set pieces {}
+        foreach piece $devices {
+            if {$net in [dict get $piece terminals]} {
+                lappend pieces $piece
+            }
+        }
+        lappend groups $net $pieces
+    }
+    return [same_centroids "mirror $cell" device gate $groups]
+}
+
+# Confirm that every group of devices has the centroid of the first, to within half a grid step
+proc geometry::same_centroids {what member noun groups} {
+    variable unit_um
+    set sums {}
+    foreach {net pieces} $groups {
+        set rects {}
+        foreach piece $pieces {
+            lappend rects {*}[dict get $piece rects]
+        }
+        if {[llength $pieces] == 0} {
+            puts "geometry: $what $member $net: no $noun"
+            return [list 0 "$what: $member $net has no $noun"]
         }
         lassign [moments $rects] area sum_x sum_y
         set x [expr {double($sum_x) / (2 * $area)}]
         set y [expr {double($sum_y) / (2 * $area)}]
-        puts "geometry: pair $cell half $net: [plural $count gate], [format %.6f [expr {$area * $unit_um * $unit_um}]] um2,\
+        puts "geometry: $what $member $net: [plural [llength $pieces] $noun], [format %.6f [expr {$area * $unit_um * $unit_um}]] um2,\
             centroid ([um $x], [um $y]) um"
-        lappend sums [list $area $sum_x $sum_y]
+        lappend sums [list $net $area $sum_x $sum_y]
     }
 
     # compare with exact integers, in units of the grid step
-    lassign $sums first second
-    lassign $first area_a x_a y_a
-    lassign $second area_b x_b y_b
-    set cross_x [expr {$x_a * $area_b - $x_b * $area_a}]
-    set cross_y [expr {$y_a * $area_b - $y_b * $area_a}]
-    set scale [expr {2 * $area_a * $area_b}]
-    set shift "([um [expr {double($cross_x) / $scale}]], [um [expr {double($cross_y) / $scale}]]) um"
-    # |difference| < half a step is |cross| < area_a * area_b, the step being one unit
-    set limit [expr {$area_a * $area_b}]
-    if {abs($cross_x) < $limit && abs($cross_y) < $limit} {
-        puts "geometry: pair $cell: centroids differ by $shift, under half the $unit_um um grid"
-        return [list 1 ""]
+    lassign [lindex $sums 0] first_net area_a x_a y_a
+    foreach sum [lrange $sums 1 end] {
+        lassign $sum net area_b x_b y_b
+        set cross_x [expr {$x_a * $area_b - $x_b * $area_a}]
+        set cross_y [expr {$y_a * $area_b - $y_b * $area_a}]
+        set scale [expr {2 * $area_a * $area_b}]
+        set shift "([um [expr {double($cross_x) / $scale}]], [um [expr {double($cross_y) / $scale}]]) um"
+        # |difference| < half a step is |cross| < area_a * area_b, the step being one unit
+        set limit [expr {$area_a * $area_b}]
+        if {abs($cross_x) >= $limit || abs($cross_y) >= $limit} {
+            return [list 0 "$what: centroids of $first_net and $net differ by $shift, half the $unit_um um grid or more"]
+        }
+        puts "geometry: $what: centroids of $first_net and $net differ by $shift, under half the $unit_um um grid"
     }
-    return [list 0 "pair $cell: centroids differ by $shift, half the $unit_um um grid or more"]
+    return [list 1 ""]
 }
 
 proc geometry::check_ring {cell kind layout devices} {
@@ -612,31 +643,30 @@ proc geometry::work {layout folder} {
         read_mag $path
         magic::load $cell
         set halves [magic::property centroid_halves]
+        set drains [magic::property centroid_drains]
         set kind [magic::property guard_ring]
-        if {$halves ne "" || $kind ne ""} {
-            lappend marked [list $cell $halves $kind]
+        if {$halves ne "" || $drains ne "" || $kind ne ""} {
+            lappend marked [list $cell $halves $drains $kind]
         }
     }
     if {[llength $marked] == 0} {
-        return "FAIL, nothing to check: no cell of $top has the property centroid_halves or guard_ring"
+        return "FAIL, nothing to check: no cell of $top has the property centroid_halves, centroid_drains or guard_ring"
     }
 
-    set pairs 0
-    set rings 0
+    set counts [dict create pair 0 mirror 0 ring 0]
     set failures {}
     foreach mark $marked {
-        lassign $mark cell halves kind
+        lassign $mark cell halves drains kind
         lassign [flatten $cell $folder] flat devices
-        foreach check {pair ring} value [list $halves $kind] {
+        foreach check {pair mirror ring} value [list $halves $drains $kind] {
             if {$value eq ""} {
                 continue
             }
-            if {$check eq "pair"} {
-                incr pairs
-                lassign [check_pair $cell $value $devices] passed message
-            } else {
-                incr rings
-                lassign [check_ring $cell $value $flat $devices] passed message
+            dict incr counts $check
+            switch $check {
+                pair {lassign [check_pair $cell $value $devices] passed message}
+                mirror {lassign [check_mirror $cell $value $devices] passed message}
+                ring {lassign [check_ring $cell $value $flat $devices] passed message}
             }
             if {$passed} {
                 puts "geometry: pass $check $cell"
@@ -646,7 +676,10 @@ proc geometry::work {layout folder} {
             }
         }
     }
-    set counted "[plural $pairs pair] and [plural $rings ring]"
+    set counted "[plural [dict get $counts pair] pair] and [plural [dict get $counts ring] ring]"
+    if {[dict get $counts mirror]} {
+        set counted "[plural [dict get $counts pair] pair], [plural [dict get $counts mirror] mirror] and [plural [dict get $counts ring] ring]"
+    }
     if {[llength $failures]} {
         return "FAIL, [plural [llength $failures] failure] in $counted, the first: [lindex $failures 0]"
     }

@@ -1,10 +1,10 @@
 # Common-centroid pairs
 
-# Draw a differential pair interleaved ABBA in one row or ABBA/BAAB in two
+# Draw a differential pair in two complementary rows, or ABBA in one row
 proc prim::pair {args} {
     variable rings
     set options [options pair {
-        name required device nfet_01v8 w required l required fingers 4 pattern ABBA
+        name required device nfet_01v8 w required l required fingers 4 pattern AB/BA
         ring 0.17 folder build/layout
     } $args]
     dict with options {}
@@ -14,13 +14,15 @@ proc prim::pair {args} {
     set kind [device $cell $device]
     set width [at_least $cell W $w [dict get $kind min_w]]
     set length [at_least $cell L $l [dict get $kind min_l]]
+    # The second row holds B where the first holds A, so both halves see the same diffusion ends and positions.
     switch -- $pattern {
-        ABBA {set row_patterns {ABBA}}
+        AB/BA {set row_patterns {AB BA}}
         ABBA/BAAB {set row_patterns {ABBA BAAB}}
-        default {refuse $cell "pattern '$pattern' is neither ABBA nor ABBA/BAAB"}
+        ABBA {set row_patterns {ABBA}}
+        default {refuse $cell "pattern '$pattern' is not AB/BA, ABBA/BAAB or ABBA"}
     }
     set finger_count [whole $cell "fingers per side" $fingers 4]
-    set group [expr {4 * [llength $row_patterns]}]
+    set group [expr {[string length [lindex $row_patterns 0]] * [llength $row_patterns]}]
     if {$finger_count % $group} {
         refuse $cell "fingers per side $fingers is no multiple of $group, which pattern $pattern needs\
             with two fingers for each letter"
@@ -62,16 +64,22 @@ proc prim::pair {args} {
 
     # stack the tracks of one row in its own frame
     set track_height 46
-    set gate_track [dict create GA -176 GB -250]
+    set inner_gate -176
+    set outer_gate -250
+    set inner_drain [expr {$width + 38}]
+    set outer_drain [expr {$width + 112}]
     set source_track -324
-    set drain_track [dict create DA [expr {$width + 38}] DB [expr {$width + 112}]]
     set low_edge [expr {$source_track - 40}]
-    set high_edge [expr {$width + 158 + 40}]
+    set high_edge [expr {$outer_drain + $track_height + 40}]
 
-    # find the frame of each row, the second one mirrored above the first
+    # Swap the inner and outer tracks in the second row, so that each half's tracks have the same neighbours.
     set frames [list {0 1}]
+    set gate_tracks [list [dict create GA $inner_gate GB $outer_gate]]
+    set drain_tracks [list [dict create DA $inner_drain DB $outer_drain]]
     if {[llength $rows] == 2} {
         lappend frames [list [expr {2 * $width + 344}] -1]
+        lappend gate_tracks [dict create GA $outer_gate GB $inner_gate]
+        lappend drain_tracks [dict create DA $outer_drain DB $inner_drain]
     }
 
     # keep one li riser for each net left of the rows when there are two
@@ -104,7 +112,7 @@ proc prim::pair {args} {
     set source_right [expr {[lindex $source_columns end] + 46}]
 
     set labels [dict create]
-    foreach letters $rows frame $frames {
+    foreach letters $rows frame $frames gate_track $gate_tracks drain_track $drain_tracks {
         lassign $frame base sense
 
         # paint diffusion and gates
@@ -173,13 +181,16 @@ proc prim::pair {args} {
     if {[llength $rows] == 2} {
         set top_frame [lindex $frames 1]
         foreach net $nets {
-            switch $net {
-                S {set bottom $source_track}
-                GA - GB {set bottom [dict get $gate_track $net]}
-                DA - DB {set bottom [dict get $drain_track $net]}
+            set heights {}
+            foreach gate_track $gate_tracks drain_track $drain_tracks {
+                switch $net {
+                    S {lappend heights $source_track}
+                    GA - GB {lappend heights [dict get $gate_track $net]}
+                    DA - DB {lappend heights [dict get $drain_track $net]}
+                }
             }
-            set low [expr {$bottom + 6}]
-            set high [row_y $top_frame [expr {$bottom + 6}]]
+            set low [expr {[lindex $heights 0] + 6}]
+            set high [row_y $top_frame [expr {[lindex $heights 1] + 6}]]
             set left [dict get $risers $net]
             paint locali $left [expr {min($low, $high)}] [expr {$left + 34}] [expr {max($low, $high)}]
         }

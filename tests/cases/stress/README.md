@@ -1,0 +1,14 @@
+# Stress cases
+
+Small flat layouts and their extractions, written by hand for `tests/test_stress.tcl`. Each `.mag` holds one nfet gate of 0.15 um by 0.42 um on a diffusion that ends 0.2 um before the gate and 0.15 um after it, in steps of 0.005 um, and each `.ext` names its device. The cases that the finger reader must refuse change one thing each.
+
+| Case | Change |
+|---|---|
+| along_x | none, channel along x |
+| along_y | none, channel along y |
+| l_shaped | a diffusion that is no rectangle |
+| wrong_length | an extracted l that does not fit the gate |
+| no_gate | a device box on no gate |
+| garbled_ext | a line that can't be read |
+| with_subcell | a layout with a subcell |
+| no_transistor | an extraction without devices |
