@@ -19,7 +19,14 @@ pixel's schematic. No layout exists yet.
 The primitive library has nfet and
 pfet current mirrors, common-centroid pairs, res_xhigh_po and cap_mim_m3_1
 arrays, and substrate and n-well guard rings (``layout/prims/``), with the
-geometry check for pairs and rings (``layout/checks/geometry.tcl``). The
+geometry check for pairs, mirrors and rings (``layout/checks/geometry.tcl``).
+A layout review of the procs found that the diffusion ends stressed the
+halves of a one-row pair and the devices of a mirror unequally, which the
+extraction hides because it writes no sa or sb, and that the tracks of one
+half had other neighbours than its twin's. The mirrors now give every finger
+its own diffusion in pairs about the row's centre, the pairs stand in two
+complementary rows with crossed tracks, and the stress testbench and the
+wiring check in ``benches/stress/`` show both in the README's figures. The
 pixel model of the reference thesis and the plan budget script are in
 ``model/``, tested by ``tests/test_model.tcl``, and ``doc/plan_budget.rst``
 gives the budget they print. The comparator, pixel, column bias and 2x2 tile

@@ -2,7 +2,7 @@
 
 TowPixel Layout Kit is a Magic primitive library in Tcl for SKY130, and the high-dynamic-range pixel tile that will be built from it. The pixel is a time-to-saturation (TS) pixel that works from 1.62 V to 1.98 V. Every layout is drawn from Tcl source by Magic, and the `signoff` command judges what is built against the locked specification in `signoff/pixel.limits.toml`.
 
-This release has the primitive library, the pixel model and the pixel's schematic. The library has nfet and pfet current mirrors, common-centroid differential pairs, res_xhigh_po resistor arrays, cap_mim_m3_1 capacitor arrays, substrate and n-well guard rings, and a geometry check for pairs and rings. The pixel model computes the dynamic range and handover SNR of the pixel from its parameters, and a budget script prints the plan budget from it. The pixel, its comparator, the column bias and the 2x2 tile are drawn in xschem. Nine testbenches measure the swing, INL, comparator offset, trip error, photodiode capacitance, read noise, dark current, the parameters of the pixel model, the transfer curve of both outputs over 30 ms frames from 0.5 fA to 100 pA, the lag after bright light, the reset error, the read-back of both outputs across the handover with the OUT2 reference and the droop of HOLD on the schematic, and the model turns the parameters into the dynamic range and handover SNR. Their layouts are not built yet. `signoff/pending` lists everything that is not built or not met.
+This release has the primitive library, the pixel model and the pixel's schematic. The library has nfet and pfet current mirrors, common-centroid differential pairs, res_xhigh_po resistor arrays, cap_mim_m3_1 capacitor arrays, substrate and n-well guard rings, a geometry check for pairs, mirrors and rings, and a stress testbench that gives every finger of the swept pairs and mirrors its drawn diffusion ends. The pixel model computes the dynamic range and handover SNR of the pixel from its parameters, and a budget script prints the plan budget from it. The pixel, its comparator, the column bias and the 2x2 tile are drawn in xschem. Nine testbenches measure the swing, INL, comparator offset, trip error, photodiode capacitance, read noise, dark current, the parameters of the pixel model, the transfer curve of both outputs over 30 ms frames from 0.5 fA to 100 pA, the lag after bright light, the reset error, the read-back of both outputs across the handover with the OUT2 reference and the droop of HOLD on the schematic, and the model turns the parameters into the dynamic range and handover SNR. Their layouts are not built yet. `signoff/pending` lists everything that is not built or not met.
 
 ## Set-up
 
@@ -24,7 +24,7 @@ Each primitive is a Tcl proc in the namespace `prim`, run by Magic in batch with
 ```tcl
 source layout/prims.tcl
 prim::mirror -name my_sink -device nfet_01v8 -w 1 -l 2 -fingers 2 -ratios {1 1 1 1} -folder build/mine
-prim::pair -name my_pair -device nfet_01v8_lvt -w 1 -l 1 -fingers 4 -pattern ABBA -folder build/mine
+prim::pair -name my_pair -device nfet_01v8_lvt -w 1 -l 1 -fingers 4 -folder build/mine
 prim::res_array -name my_bias -w 0.35 -l 17 -segments 8 -folder build/mine
 prim::mim_array -name my_hold -w 3.2 -l 3.2 -rows 2 -columns 2 -folder build/mine
 prim::substrate_ring -name my_ring -inner {0 0 14 14} -width 0.34 -folder build/mine
@@ -34,7 +34,7 @@ Run such a script with `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.t
 
 ### Mirror
 
-`prim::mirror` draws a diode-connected reference and its outputs in one row with a shared gate. The sources are strapped to the guard ring, which is also the body tap. A shorted dummy gate stands at each end of the row. The reference drains tie to the gate bar below the row, and each device has its own met1 track above the row.
+`prim::mirror` draws a diode-connected reference and its outputs in one row with a shared gate. With the default pattern `centroid`, every finger has a diffusion of its own with its source on the side away from the row's centre, and the fingers of each device stand in pairs about the centre. Every finger therefore sees the same diffusion ends, and every device has its centroid at the row's centre. A poly dummy on the field at each end, tied to the rail, gives the outer fingers the same poly neighbours as the inner ones. With `grouped`, the row is one diffusion with the reference first and a shorted dummy gate at each end. It is shorter, but the reference and the outputs then see different diffusion ends and different positions, which shows up as ratio error. The sources are strapped to the guard ring, which is also the body tap. The reference drains tie to the gate bar below the row, and each device has its own met1 track above the row.
 
 | Parameter | Default | Meaning | Limit |
 |---|---|---|---|
@@ -44,11 +44,12 @@ Run such a script with `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.t
 | `-l` | required | gate length, um | 0.15 or more, 0.35 or more for `pfet_01v8_lvt` |
 | `-fingers` | 2 | fingers of the reference | even, 2 or more |
 | `-ratios` | `{1}` | output currents as whole multiples of the reference | at least one, each 1 or more |
+| `-pattern` | `centroid` | `centroid` or `grouped` | |
 | `-ring` | 0.17 | width of the guard ring, um | 0.17 or more |
 | `-ring_size` | tight | width and height of the ring's opening, um | at least what the row needs |
 | `-folder` | `build/layout` | output folder | must exist |
 
-Output k has `fingers` times its ratio fingers. Each device has an even number of fingers, so that every drain lies between two fingers of its own device and the row shares its sources.
+Output k has `fingers` times its ratio fingers. Each device has an even number of fingers, so that its fingers pair about the centre in `centroid`, and every drain lies between two fingers of its own device in `grouped`.
 
 | Port | nfet mirror | pfet mirror |
 |---|---|---|
@@ -58,7 +59,7 @@ Output k has `fingers` times its ratio fingers. Each device has an even number o
 
 ### Common-centroid pair
 
-`prim::pair` draws a differential pair whose halves A and B are interleaved in one row as ABBA, or in two rows as ABBA over BAAB. Each letter is a unit of two fingers that share their drain, so the sources of neighbouring units are shared and every drain lies inside its own unit. A dummy gate stands at each end of each row, tied to the rail, with its outer diffusion on the rail too. The gates of each unit join under the row and run down to the gate tracks, the drains run up to the drain tracks, and the sources run down to the source track. Every gate strap crosses both gate tracks and every drain strap crosses both drain tracks, so the two halves see the same wiring. In two rows the second row is the mirror image of the first, and li risers at the left end join the tracks of the two rows.
+`prim::pair` draws a differential pair whose halves A and B are interleaved in two rows, the second holding B wherever the first holds A (`AB/BA` and `ABBA/BAAB`), or in one row as `ABBA`. In two rows the halves see the same diffusion ends and the same positions, so neither diffusion-end stress nor a gradient in x separates them, and the second row's gate and drain tracks stand in the opposite order to the first's, so that each half has one inner and one outer track of each kind. One row of `ABBA` puts half A at the diffusion ends, which `tests/test_stress.tcl` shows as an offset of about 1 mV. Each letter is a unit of two fingers that share their drain, so the sources of neighbouring units are shared and every drain lies inside its own unit. A dummy gate stands at each end of each row, tied to the rail, with its outer diffusion on the rail too. The gates of each unit join under the row and run down to the gate tracks, the drains run up to the drain tracks, and the sources run down to the source track. Every gate strap crosses both gate tracks and every drain strap crosses both drain tracks, so the two halves see the same wiring. In two rows the second row is the mirror image of the first, and li risers at the left end join the tracks of the two rows.
 
 | Parameter | Default | Meaning | Limit |
 |---|---|---|---|
@@ -66,8 +67,8 @@ Output k has `fingers` times its ratio fingers. Each device has an even number o
 | `-device` | `nfet_01v8` | `nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8` or `pfet_01v8_lvt` | |
 | `-w` | required | width of one finger, um | 0.42 or more |
 | `-l` | required | gate length, um | 0.15 or more, 0.35 or more for `pfet_01v8_lvt` |
-| `-fingers` | 4 | fingers of each half | a multiple of 4 for `ABBA`, of 8 for `ABBA/BAAB` |
-| `-pattern` | `ABBA` | `ABBA` or `ABBA/BAAB` | |
+| `-fingers` | 4 | fingers of each half | a multiple of 4 for `AB/BA` and `ABBA`, of 8 for `ABBA/BAAB` |
+| `-pattern` | `AB/BA` | `AB/BA`, `ABBA/BAAB` or `ABBA` | |
 | `-ring` | 0.17 | width of the guard ring, um | 0.17 or more |
 | `-folder` | `build/layout` | output folder | must exist |
 
@@ -78,7 +79,7 @@ Output k has `fingers` times its ratio fingers. Each device has an even number o
 | `S` | common source | common source |
 | rail | `VSS`, substrate ring and dummy gates | `VDD`, n-well ring and dummy gates |
 
-The cell carries two Magic properties for the geometry check. `centroid_halves` names the gate nets of the two halves and `guard_ring` names the kind of its ring. The mirror writes `guard_ring` too.
+The cell carries two Magic properties for the geometry check. `centroid_halves` names the gate nets of the two halves and `guard_ring` names the kind of its ring. The mirror writes `guard_ring` too, and with `centroid` it writes `centroid_drains`, the drain nets of its devices.
 
 ### Resistor array
 
@@ -139,22 +140,22 @@ A proc refuses an illegal parameter with an error that names the cell and the li
 
 ## The sweep
 
-`layout/sweep.tcl` draws the cells that `signoff/primitives.toml` signs off. Each must pass drc, lvs and pex there. Each mirror output has a row for its ratio error, each pair a row for its systematic offset and one for its offset spread, each resistor array a row for its resistance and each MiM array a row for its capacitance.
+`layout/sweep.tcl` draws the cells that `signoff/primitives.toml` signs off. Each must pass drc, lvs and pex there. Each mirror output has a row for its ratio error and one for it with diffusion-end stress, each pair a row for its systematic offset, one for it with stress and one for its offset spread, each resistor array a row for its resistance and each MiM array a row for its capacitance.
 
 | Cell | Proc | Parameters |
 |---|---|---|
-| `nmirror_min` | mirror | nfet_01v8, W 0.42, L 0.15, 2 fingers, ratios 1 |
+| `nmirror_min` | mirror | nfet_01v8, W 0.42, L 0.15, 2 fingers, ratios 1, every mirror centroid |
 | `nmirror_multi` | mirror | nfet_01v8, W 1, L 0.5, 4 fingers, ratios 1 2 |
 | `nmirror_sink` | mirror | nfet_01v8, W 1, L 2, 2 fingers, ratios 1 1 1 1, ring 0.5 |
 | `nmirror_wide` | mirror | nfet_01v8, W 5, L 0.15, 2 fingers, ratios 1 4 |
 | `pmirror_min` | mirror | pfet_01v8, W 0.42, L 0.15, 2 fingers, ratios 1 |
 | `pmirror_multi` | mirror | pfet_01v8, W 1, L 0.5, 4 fingers, ratios 1 2 |
-| `pmirror_load` | mirror | pfet_01v8, W 2, L 1, 2 fingers, ratios 3 1, ring 0.34 in a 20 x 6 opening |
+| `pmirror_load` | mirror | pfet_01v8, W 2, L 1, 2 fingers, ratios 3 1, ring 0.34 in a 24 x 6 opening |
 | `pmirror_odd` | mirror | pfet_01v8, W 0.655, L 0.185, 6 fingers, ratios 1, ring 0.175 |
-| `npair_min` | pair | nfet_01v8, W 0.42, L 0.15, 4 fingers a side, ABBA |
-| `npair_lvt` | pair | nfet_01v8_lvt, W 1, L 1, 4 fingers a side, ABBA |
+| `npair_min` | pair | nfet_01v8, W 0.42, L 0.15, 4 fingers a side, AB/BA |
+| `npair_lvt` | pair | nfet_01v8_lvt, W 1, L 1, 4 fingers a side, AB/BA |
 | `npair_grid` | pair | nfet_01v8_lvt, W 1, L 0.5, 8 fingers a side, ABBA/BAAB |
-| `ppair_load` | pair | pfet_01v8, W 1, L 0.5, 4 fingers a side, ABBA, ring 0.34 |
+| `ppair_load` | pair | pfet_01v8, W 1, L 0.5, 4 fingers a side, AB/BA, ring 0.34 |
 | `ppair_odd` | pair | pfet_01v8, W 0.655, L 0.185, 8 fingers a side, ABBA/BAAB, ring 0.175 |
 | `res_min` | res_array | W 0.35, L 0.51, 1 segment |
 | `res_bias` | res_array | W 0.35, L 17, 8 segments |
@@ -171,36 +172,71 @@ A proc refuses an illegal parameter with an error that names the cell and the li
 
 The mirror bench `benches/mirror.sp` holds every output at the voltage of its reference, so the ratio error at equal drain voltage is a check of the drawn ratio. Its limit is ±1 %. `tests/test_mirror_ratio.tcl` runs the same bench on the extracted netlists of `nmirror_multi` and `pmirror_load` at tt, 27 °C, and compares each output current with the hand figure from the drawn fingers (2 and 3 times the reference) within 2 %.
 
-The same bench gives the spread of each ratio over 40 mismatch samples at tt, ss and ff. These rows are stretch rows for the datasheet, so they gate nothing. Each limit is the Pelgrom bound `gm/I · Avt · sqrt(1/A_ref + 1/A_out)` with the weak-inversion `gm/I` of 29.7 /V (n = 1.3 at 27 °C) and the kit's Vth constants of 3.36 mV·um (nfet_01v8) and 5.86 mV·um (pfet_01v8). The figures below are the worst corner of the run of `signoff run signoff/primitives.toml` on the commit that added them.
+The same bench gives the spread of each ratio over 40 mismatch samples at tt, ss and ff. These rows are stretch rows for the datasheet, so they gate nothing. Each limit is the Pelgrom bound `gm/I · Avt · sqrt(1/A_ref + 1/A_out)` with the weak-inversion `gm/I` of 29.7 /V (n = 1.3 at 27 °C) and the kit's Vth constants of 3.36 mV·um (nfet_01v8) and 5.86 mV·um (pfet_01v8). The figures below are the worst corner of `signoff run signoff/primitives.toml` on commit 02e2696, with the centroid mirrors.
 
 | Cell | Output | Sigma of the ratio error | Bound |
 |---|---|---|---|
-| `nmirror_min` | OUT1 | 69.7 % | 40 % |
-| `nmirror_multi` | OUT1, OUT2 | 5.8 %, 4.7 % | 10 %, 9 % |
-| `nmirror_sink` | OUT1 to OUT4 | 4.6 % to 5.1 % | 8 % |
-| `nmirror_wide` | OUT1, OUT2 | 9.5 %, 6.6 % | 12 %, 10 % |
-| `pmirror_min` | OUT1 | 17.1 % | 70 % |
-| `pmirror_multi` | OUT1, OUT2 | 4.8 %, 4.2 % | 18 %, 16 % |
-| `pmirror_load` | OUT1, OUT2 | 4.1 %, 4.4 % | 11 %, 13 % |
+| `nmirror_min` | OUT1 | 95.2 % | 40 % |
+| `nmirror_multi` | OUT1, OUT2 | 6.4 %, 4.4 % | 10 %, 9 % |
+| `nmirror_sink` | OUT1 to OUT4 | 4.7 % to 5.3 % | 8 % |
+| `nmirror_wide` | OUT1, OUT2 | 10.1 %, 7.4 % | 12 %, 10 % |
+| `pmirror_min` | OUT1 | 19.7 % | 70 % |
+| `pmirror_multi` | OUT1, OUT2 | 5.0 %, 4.4 % | 18 %, 16 % |
+| `pmirror_load` | OUT1, OUT2 | 5.0 %, 6.6 % | 11 %, 13 % |
 | `pmirror_odd` | OUT1 | 9.1 % | 29 % |
 
 A sample's mismatch follows its place in the deck, so a change of the bench moves these figures by about the spread of a 40-sample sigma, about 11 %.
 
-`nmirror_min` misses its bound by 1.7 times. The kit's nfet_01v8 model bin for W 0.42 um and L 0.15 um adds voff mismatch of 7 mV·um and toxe mismatch to the Vth term of 3.356 mV·um. For one finger that is 28 mV of voff spread against 13.4 mV of Vth spread. The Vth constant alone therefore understates the spread of minimum nfets. Size matched nfets from a mismatch run, never from that constant.
+`nmirror_min` misses its bound by 2.4 times. The kit's nfet_01v8 model bin for W 0.42 um and L 0.15 um adds voff mismatch of 7 mV·um and toxe mismatch to the Vth term of 3.356 mV·um. For one finger that is 28 mV of voff spread against 13.4 mV of Vth spread. The Vth constant alone therefore understates the spread of minimum nfets. Size matched nfets from a mismatch run, never from that constant.
 
 ### Pair offset
 
-The pair bench `benches/pair.sp` diode-connects each half and feeds both halves 0.5 uA, so the difference of the gate voltages is the input offset. A positive offset means that half A needs more gate drive. The systematic offset must stay within ±0.1 mV at tt, ss and ff, -40 °C and 85 °C, 1.62 V and 1.98 V. The spread rows take 40 mismatch samples at tt, ss and ff, and each limit is 1.25 times the Pelgrom figure `sqrt(2) · Avt / sqrt(n · W · L)` for n fingers a side, with the kit's Vth constants of 3.36 mV·um (nfet_01v8), 5.46 mV·um (nfet_01v8_lvt) and 5.86 mV·um (pfet_01v8). The figures below are the worst corner of `signoff run signoff/primitives.toml` on the commit that added them.
+The pair bench `benches/pair.sp` diode-connects each half and feeds both halves 0.5 uA, so the difference of the gate voltages is the input offset. A positive offset means that half A needs more gate drive. The systematic offset must stay within ±0.1 mV at tt, ss and ff, -40 °C and 85 °C, 1.62 V and 1.98 V. The spread rows take 40 mismatch samples at tt, ss and ff, and each limit is 1.25 times the Pelgrom figure `sqrt(2) · Avt / sqrt(n · W · L)` for n fingers a side, with the kit's Vth constants of 3.36 mV·um (nfet_01v8), 5.46 mV·um (nfet_01v8_lvt) and 5.86 mV·um (pfet_01v8). The figures below are the worst corner of `signoff run signoff/primitives.toml` on commit 02e2696, with the pairs in two complementary rows.
 
 | Cell | Offset sigma | Pelgrom figure | Limit |
 |---|---|---|---|
-| `npair_min` | 36.98 mV | 9.47 mV | 11.8 mV, stretch row |
-| `npair_lvt` | 3.28 mV | 3.86 mV | 4.8 mV |
-| `npair_grid` | 4.55 mV | 3.86 mV | 4.8 mV |
-| `ppair_load` | 6.30 mV | 5.86 mV | 7.3 mV |
-| `ppair_odd` | 6.99 mV | 8.42 mV | 10.5 mV |
+| `npair_min` | 43.98 mV | 9.47 mV | 11.8 mV, stretch row |
+| `npair_lvt` | 3.66 mV | 3.86 mV | 4.8 mV |
+| `npair_grid` | 4.09 mV | 3.86 mV | 4.8 mV |
+| `ppair_load` | 6.18 mV | 5.86 mV | 7.3 mV |
+| `ppair_odd` | 8.53 mV | 8.42 mV | 10.5 mV |
 
-`npair_min` misses its figure by 3.9 times for the reason given for `nmirror_min` above, so its row is a stretch row. The lvt model has only the Vth term, and `npair_lvt` and `npair_grid` lie within 18 % of the Pelgrom figure, which is about the spread of a 40-sample sigma. `tests/test_pair.tcl` compares the figure of `npair_lvt` and `ppair_load` with the Pelgrom figure within 35 %, and checks the sense and scale of the offset by feeding half A 10 % more current and comparing with the gate step of one half for the same current step.
+`npair_min` misses its figure by 4.6 times for the reason given for `nmirror_min` above, so its row is a stretch row. The lvt model has only the Vth term, and `npair_lvt` and `npair_grid` lie within 6 % of the Pelgrom figure, inside the spread of a 40-sample sigma. `tests/test_pair.tcl` compares the figure of `npair_lvt` and `ppair_load` with the Pelgrom figure within 35 %, and checks the sense and scale of the offset by feeding half A 10 % more current and comparing with the gate step of one half for the same current step.
+
+### Diffusion-end stress
+
+The kit's models carry the length-of-diffusion effect, which each finger's sa and sb switch on, but Magic's extraction writes neither, so the mirror and pair benches run without it. `make` runs `benches/stress/stress.tcl`. It extracts every swept pair and mirror with signoff and with Magic, measures each finger's distance from its gate to both ends of its diffusion in the drawn layout, gives each extracted finger its sa and sb, and writes `build/stress/pair.sp` and `build/stress/mirror.sp`. Each runs its bench twice, on the cells with sa and sb and on the cells as extracted, and prints the second run's figures with `_off` before the unit. The `_stress` rows of `signoff/primitives.toml` hold every offset and ratio row with the effect on, at the same corners. In `signoff run signoff/primitives.toml` on commit 02e2696 every `_stress` row is met, the worst offset is 3.8e-7 mV (`ppair_odd`) and the worst ratio error 4.5e-10 % (`nmirror_sink`), because every finger of a centroid mirror and both halves of a two-row pair see the same diffusion ends.
+
+The figures below come from `tclsh tests/run.tcl tests/test_stress.tcl` on commit 02e2696, at tt, 27 °C, 1.8 V.
+
+| Figure | Simulated | Hand or other figure |
+|---|---|---|
+| threshold shift of one nfet_01v8_lvt finger, W 1.5, L 1.5, sa 0.31, sb 0.8 | 6.945 mV | 6.947 mV from the kit's kvth0, wkvth0 and saref |
+| offset of `npair_lvt` drawn in one row of ABBA, effect on | 0.954 mV, a listed miss | 0.000 mV with the effect off |
+| OUT2 ratio error of `nmirror_wide` drawn grouped, effect on | 5.729 %, a listed miss | 0.000 % with the effect off |
+
+The test also puts a gate source of 0.1 mV/um times each finger's distance from the row's centre in series with every finger, which a linear gradient of threshold would do.
+
+| Cell | Centroid order | Grouped order | Hand figure for the grouped order |
+|---|---|---|---|
+| `nmirror_sink`, worst ratio error | 0.0166 % | 3.0758 % | 3.044 % for OUT4, gm/Id of 16.33 /V times the step between the centroids of OUT4 and the reference |
+| `npair_lvt`, offset | 0.0000 mV | 0.2615 mV, the same fingers with half A on the left | 0.2660 mV, the step between the centroids of the halves |
+
+`benches/stress/wiring.tcl` sums the extracted capacitance on each half's gate and drain nets and passes a pair whose halves differ by at most 5 % of their mean. It runs on the swept pairs in `build/extracted/` by default.
+
+```sh
+tclsh benches/stress/wiring.tcl
+```
+
+| Cell | Gate, A against B | Drain, A against B |
+|---|---|---|
+| `npair_min` | -2.87 % | -2.32 % |
+| `npair_lvt` | -1.11 % | -1.33 % |
+| `npair_grid` | -0.91 % | -1.03 % |
+| `ppair_load` | -1.52 % | -1.67 % |
+| `ppair_odd` | -1.54 % | -1.37 % |
+
+Half A is the lighter side of every swept pair, so the comparator puts PD on GA. The remaining difference comes from the li risers at the left end, where GA's riser stands nearest the rows. `tests/test_stress.tcl` applies `tests/faults/pair_tracks_unswapped.patch` to a copy, which keeps the first row's track order in the second row, and the check fails the copy's `npair_grid` with -20.28 % on the gates and +21.33 % on the drains.
 
 ### Resistor and MiM figures
 
@@ -242,17 +278,18 @@ It reads every cell in the layout's hierarchy and checks each marked cell on its
 | Property | Value | What the check confirms |
 |---|---|---|
 | `centroid_halves` | the two gate nets, such as `GA GB` | The area-weighted centroids of the gates of the two halves differ by less than half the 0.005 um grid in x and in y |
+| `centroid_drains` | the drain nets of a mirror, such as `IREF OUT1` | The centroid of the gates of each drain net's devices differs from the first net's by less than half the 0.005 um grid in x and in y |
 | `guard_ring` | `substrate` or `nwell` | One connected piece of p+ tap (`substrate`) or n+ tap (`nwell`) closes off every device of the cell from the outside |
 
-It prints each pair with both centroids in um, and each ring with its piece of tap and the devices that piece encloses. The last line is the result, and the exit status is 0 only on a pass.
+It prints each pair and mirror with its centroids in um, and each ring with its piece of tap and the devices that piece encloses. The last line is the result, and the exit status is 0 only on a pass.
 
 | Last line | Meaning |
 |---|---|
-| `geometry: pass, 1 pair and 1 ring` | Every marked cell passed |
+| `geometry: pass, 1 pair and 1 ring` | Every marked cell passed, and a cell with a marked mirror adds its count, as in `geometry: pass, 0 pairs, 1 mirror and 1 ring` |
 | `geometry: FAIL, 1 failure in 0 pairs and 1 ring, the first: ...` | A pair or a ring failed, and the lines above name each failure |
 | `geometry: FAIL ...` | The layout is missing or garbled, Magic stopped, a line was unparsed, or no cell carries a mark |
 
-A device is a transistor gate or the body of a resistor, capacitor or diode. Tap that meets only at a corner counts as open. The ring check reads tap diffusion only, so a cut in the li or met1 strap over a closed tap passes it. The centroid check compares positions only, so halves of unequal area with one centroid pass it, and lvs is what catches unequal halves. Until the comparator exists, the ring check runs on the swept mirrors, pairs and resistor arrays. `tests/test_geometry.tcl` tests the check on pairs drawn by `tests/cases/geometry_pairs.tcl`, with halves A and B in both orders and each half moved by one grid step.
+A device is a transistor gate or the body of a resistor, capacitor or diode. Tap that meets only at a corner counts as open. The ring check reads tap diffusion only, so a cut in the li or met1 strap over a closed tap passes it. The centroid check compares positions only, so halves of unequal area with one centroid pass it, and lvs is what catches unequal halves. Until the comparator exists, the ring check runs on the swept mirrors, pairs and resistor arrays. `tests/test_geometry.tcl` tests the check on pairs drawn by `tests/cases/geometry_pairs.tcl`, with halves A and B in both orders and each half moved by one grid step, and on grouped mirrors given the `centroid_drains` mark, which must fail.
 
 ## Faults
 
