@@ -10,7 +10,7 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic, netgen, ngspice, KLa
 
 | Command | What it does |
 |---|---|
-| `make` | Draws every swept primitive into `build/layout/`, one `.mag` and one `.spice` for each cell, and has xschem write the netlists of the pixel cells into `build/xschem/` and of the testbenches into `build/benches/` |
+| `make` | Draws every swept primitive into `build/layout/`, one `.mag` and one `.spice` for each cell, writes the stress testbenches into `build/stress/`, and has xschem write the netlists of the pixel cells into `build/xschem/` and of the testbenches into `build/benches/` |
 | `make test` | Runs the Tcl tests, then `signoff run` on `signoff/primitives.toml` and `signoff/pixel.toml` |
 
 `signoff` is a required tool. Its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which is not signed off either. `make test` fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`. The test runner ends with the line `N passed, N failed`.
