@@ -100,7 +100,7 @@ foreach layout [lsort [glob -nocomplain build/layout/*.mag]] {
 
 step "checking a hierarchy"
 file copy build/layout/nmirror_min.mag [file join $folder nmirror_min.mag]
-set script "cd [list $folder]"
+set script "source [list [file normalize layout/prims.tcl]]\ncd [list $folder]"
 foreach {top pair} {hier_good pair_abba hier_bad pair_abba_a_right} {
     append script "
 load $top
@@ -108,13 +108,57 @@ box 0 0 0 0
 getcell $pair
 box 0 10um 0 10um
 getcell nmirror_min
+prim::draw_ring substrate -800 -800 2400 3200 34
+property guard_ring substrate
 save $top
 puts \"RESULT $top\""
 }
 set drawn [run_magic $folder $script]
 check geometry_hierarchy_drawn [expr {[llength $drawn] == 2}] "Magic drew $drawn"
-must_pass geometry_hierarchy [file join $folder hier_good.mag] "pass, 1 pair, 1 mirror and 1 ring"
+must_pass geometry_hierarchy [file join $folder hier_good.mag] "pass, 1 pair, 1 mirror and 2 rings"
 must_fail geometry_fails_hierarchy [file join $folder hier_bad.mag] "pair pair_abba_a_right: centroids of GA and GB differ"
+
+step "checking the layout review's comparator without a mark"
+# One npair_min in its ring, a bare nfet outside any ring and a met2 wire over one A gate, in a top without a mark
+file copy -force build/layout/npair_min.mag [file join $folder npair_min.mag]
+set script "cd [list $folder]"
+foreach {top mark} {review_unmarked "" review_marked "property guard_ring substrate"} {
+    append script "
+load $top
+box 0 0 0 0
+getcell npair_min
+box -6um 0 -5um 0.42um
+paint ndiff
+box -5.6um -0.2um -5.45um 0.62um
+paint poly
+box 0.3um -0.5um 0.5um 3um
+paint metal2
+$mark
+save $top
+puts \"RESULT $top\""
+}
+set drawn [run_magic $folder $script]
+check geometry_review_drawn [expr {[llength $drawn] == 2}] "Magic drew $drawn"
+must_fail geometry_fails_review_unmarked [file join $folder review_unmarked.mag] \
+    "block review_unmarked: holds the matched cell npair_min but carries no guard_ring mark"
+must_fail geometry_fails_review_marked [file join $folder review_marked.mag] \
+    "ring review_marked: open, no single piece of substrate tap encloses all"
+
+step "checking a ring whose tap is cut and bridged by metal"
+set edits {
+    ring_metal_bridge nmirror_min {
+        set bounds [box values]
+        lassign $bounds x1 y1 x2 y2
+        set middle [expr {($y1 + $y2) / 2}]
+        box [expr {$x2 - 80}]i [expr {$middle - 20}]i ${x2}i [expr {$middle + 20}]i
+        erase psubdiff
+        erase psubdiffcont
+    }
+}
+set bridged [fresh_folder geometry_bridge]
+check geometry_bridge_drawn [expr {[edit_copies $bridged $edits] eq "ring_metal_bridge"}] "Magic edited nothing"
+must_fail geometry_fails_metal_bridge [file join $bridged ring_metal_bridge.mag] \
+    "ring ring_metal_bridge: open, no single piece of substrate tap encloses all 4 devices"
 
 step "drawing mirrors from a clean copy and from a copy with an open ring"
 set copies [fresh_folder geometry_fault]

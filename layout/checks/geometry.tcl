@@ -1,19 +1,12 @@
 # Geometry check
 
-# Confirm that the halves of each common-centroid pair and the devices of each
-# common-centroid mirror share a centroid and that each guarded cell sits inside a
-# closed guard ring.
-# Usage: tclsh layout/checks/geometry.tcl CELL.mag
-# The same file is the Magic script that does the work, sourced by batch Magic with
-# ::geometry_layout and ::geometry_folder set. Sourced elsewhere, it only defines its procs.
-
 namespace eval geometry {
-    # transistor layers of sky130A, whose rectangles are the gates
+    # Gate layers
     variable gate_layers {
         nmos pmos nmoslvt pmoslvt pmosmvt pmoshvt scnmos scpmos scpmoshvt npd npass ppu
         nnmos mvnmos mvpmos mvnnmos mvnmosesd mvpmosesd
     }
-    # layers of the other devices, whose rectangles are their bodies
+    # Body layers of other devices
     variable body_layers {
         npolyres ppolyres xpolyres ndiffres pdiffres mvndiffres mvpdiffres rmp
         varactor mvvaractor varactorhvt mimcap mimcap2 photodiode pbase nbase
@@ -24,9 +17,7 @@ namespace eval geometry {
         nwell {nsubdiff nsubdiffcont}
     }
 
-    # Coordinates are brought to grid steps of 0.005 um. A .mag unit is a/b of the
-    # 0.01 um lambda of sky130A under magscale a b, and a .ext unit is lscale/1E6 of
-    # lambda under the sky130A ngspice extract style, whose lambda line is 1E6.
+    # Bring .mag units, a/b of the 0.01 um lambda under magscale a b, and .ext units, lscale/1E6 of lambda, to grid steps.
     variable lambda_steps 2
     variable ext_lambda 1000000
     variable unit_um 0.005
@@ -41,7 +32,7 @@ proc geometry::plural {count word} {
 
 # Reading files
 
-# Read a .mag file into a dict of tech, scale, layers, properties and uses, refusing any line it can't parse
+# Read a .mag file
 proc geometry::read_mag {path} {
     if {![file isfile $path]} {
         error "there is no layout $path"
@@ -115,7 +106,7 @@ proc geometry::read_mag {path} {
     return [dict create tech $tech scale $scale layers $layers properties $properties uses $uses]
 }
 
-# Read the devices of a .ext file as a list of {class model box substrate gate l w terminals}
+# Read the devices of a .ext file
 proc geometry::read_ext {path} {
     variable lambda_steps
     variable ext_lambda
@@ -166,7 +157,7 @@ proc geometry::read_ext {path} {
                     }
                     lappend box [expr {$value * $factor}]
                 }
-                # skip the parameters to reach the substrate and gate
+                # Skip the parameters
                 set parameters [dict create]
                 set position 7
                 while {[regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.*)$} [lindex $line $position] -> key value]} {
@@ -206,7 +197,7 @@ proc geometry::read_ext {path} {
 
 # Shapes
 
-# Group rectangles into pieces that touch along an edge or overlap
+# Group touching rectangles
 proc geometry::pieces {rects} {
     set count [llength $rects]
     set parent {}
@@ -269,9 +260,9 @@ proc geometry::contains {rect box} {
     return [expr {$x1 <= $bx1 && $bx2 <= $x2 && $y1 <= $by1 && $by2 <= $y2}]
 }
 
-# Return, for each shape, whether the piece of tap closes it off from the outside
+# Judge each shape enclosed or open
 proc geometry::enclosed {piece shapes} {
-    # compress the coordinates of the piece and the shapes onto a grid
+    # Compress the coordinates
     set xs {}
     set ys {}
     foreach rect [concat $piece $shapes] {
@@ -294,7 +285,7 @@ proc geometry::enclosed {piece shapes} {
         dict set row_of $y $index
     }
 
-    # mark the tap
+    # Mark the tap
     set grid [lrepeat [expr {$columns * $rows}] 0]
     foreach rect $piece {
         lassign $rect x1 y1 x2 y2
@@ -305,8 +296,7 @@ proc geometry::enclosed {piece shapes} {
         }
     }
 
-    # flood the free space from the outside corner
-    # The flood passes through corners too, so that tap meeting only at a corner counts as open.
+    # Flood through corners too, so that tap meeting only at a corner counts as open.
     lset grid 0 2
     set frontier {0}
     while {[llength $frontier]} {
@@ -330,7 +320,7 @@ proc geometry::enclosed {piece shapes} {
         set frontier $next
     }
 
-    # judge each shape by the cells it covers
+    # Judge each shape
     set result {}
     foreach rect $shapes {
         lassign $rect x1 y1 x2 y2
@@ -361,7 +351,7 @@ proc geometry::um {units} {
     return [format %.5f [expr {$units * $unit_um}]]
 }
 
-# Return the exact centroid sums {area, sum of area times x1 + x2, sum of area times y1 + y2}
+# Sum area and first moments
 proc geometry::moments {rects} {
     set area 0
     set sum_x 0
@@ -378,7 +368,7 @@ proc geometry::moments {rects} {
 
 # Work in Magic
 
-# Return the cells of the hierarchy under a cell, the cell first
+# List the hierarchy
 proc geometry::hierarchy {cell} {
     set result [list $cell]
     set queue [list $cell]
@@ -394,7 +384,7 @@ proc geometry::hierarchy {cell} {
     return $result
 }
 
-# Flatten and extract one cell, and return its layout and its devices, each a piece of its layer
+# Flatten and extract a cell
 proc geometry::flatten {cell folder} {
     variable gate_layers
     variable body_layers
@@ -410,7 +400,7 @@ proc geometry::flatten {cell folder} {
     magic::extract all
     set layout [read_mag [file join $folder $flat.mag]]
 
-    # bring the layout to grid steps
+    # Scale to grid steps
     lassign [dict get $layout scale] numerator denominator
     if {$denominator == 0 || ($numerator * $lambda_steps) % $denominator} {
         error "the flat layout has magscale '$numerator $denominator', whose unit is not a whole number of 0.005 um steps"
@@ -429,7 +419,7 @@ proc geometry::flatten {cell folder} {
     }
     set devices [read_ext [file join $folder $flat.ext]]
 
-    # gather the pieces of every device layer
+    # Gather device pieces
     set bodies {}
     dict for {layer rects} [dict get $layout layers] {
         if {$layer in $gate_layers || $layer in $body_layers} {
@@ -439,7 +429,7 @@ proc geometry::flatten {cell folder} {
         }
     }
 
-    # give each piece the device whose corner box lies in it
+    # Match devices to pieces
     foreach device $devices {
         lassign $device class model box substrate gate l w terminals
         set found -1
@@ -462,7 +452,7 @@ proc geometry::flatten {cell folder} {
             error "$cell: the device line of $model at box $box is of class $class, not a transistor"
         }
 
-        # confirm the scales with the gate's own l and w
+        # Confirm the scales
         set rects [dict get $piece rects]
         lassign [bounds $rects] x1 y1 x2 y2
         if {$transistor && [area $rects] == ($x2 - $x1) * ($y2 - $y1)} {
@@ -479,7 +469,7 @@ proc geometry::flatten {cell folder} {
         lset bodies $found $piece
     }
 
-    # keep the pieces that are devices, and refuse a gate that is none
+    # Keep the devices
     set result {}
     foreach piece $bodies {
         if {[dict get $piece model] ne ""} {
@@ -508,7 +498,7 @@ proc geometry::check_pair {cell halves devices} {
     return [same_centroids "pair $cell" half gate $groups]
 }
 
-# Judge a mirror by the gates of the devices on each listed drain net
+# Judge a mirror's drains
 proc geometry::check_mirror {cell drains devices} {
     if {[llength $drains] < 2 || [llength [lsort -unique $drains]] != [llength $drains]} {
         return [list 0 "mirror $cell: centroid_drains is '$drains', not two or more drain net names"]
@@ -526,7 +516,7 @@ proc geometry::check_mirror {cell drains devices} {
     return [same_centroids "mirror $cell" device gate $groups]
 }
 
-# Confirm that every group of devices has the centroid of the first, to within half a grid step
+# Compare centroids with the first
 proc geometry::same_centroids {what member noun groups} {
     variable unit_um
     set sums {}
@@ -547,7 +537,7 @@ proc geometry::same_centroids {what member noun groups} {
         lappend sums [list $net $area $sum_x $sum_y]
     }
 
-    # compare with exact integers, in units of the grid step
+    # Compare in exact integers
     lassign [lindex $sums 0] first_net area_a x_a y_a
     foreach sum [lrange $sums 1 end] {
         lassign $sum net area_b x_b y_b
@@ -555,7 +545,7 @@ proc geometry::same_centroids {what member noun groups} {
         set cross_y [expr {$y_a * $area_b - $y_b * $area_a}]
         set scale [expr {2 * $area_a * $area_b}]
         set shift "([um [expr {double($cross_x) / $scale}]], [um [expr {double($cross_y) / $scale}]]) um"
-        # |difference| < half a step is |cross| < area_a * area_b, the step being one unit
+        # Half a step is |cross| < area_a * area_b
         set limit [expr {$area_a * $area_b}]
         if {abs($cross_x) >= $limit || abs($cross_y) >= $limit} {
             return [list 0 "$what: centroids of $first_net and $net differ by $shift, half the $unit_um um grid or more"]
@@ -584,7 +574,7 @@ proc geometry::check_ring {cell kind layout devices} {
         return [list 0 "ring $cell: no [join $layers { or }]"]
     }
 
-    # try each piece of tap on every device rectangle
+    # Try each piece of tap
     set rects {}
     set owners {}
     foreach piece $devices index [range [llength $devices]] {
@@ -621,7 +611,7 @@ proc geometry::check_ring {cell kind layout devices} {
     return [list 0 "ring $cell: open, no single piece of $kind tap encloses all [plural $total device]"]
 }
 
-# Check every marked cell of the hierarchy and print one result line
+# Check the marked cells
 proc geometry::work {layout folder} {
     set top [file rootname [file tail $layout]]
     cd $folder
@@ -629,14 +619,14 @@ proc geometry::work {layout folder} {
     set cells [hierarchy $top]
     puts "geometry: [plural [llength $cells] cell] in the hierarchy of $top"
 
-    # read the marks of every cell from its own file
+    # Read the marks
     set marked {}
     foreach cell $cells {
         set path [magic::cellname list filepath $cell]
         if {$path eq "" || $path eq "(none)"} {
             error "$cell has no file"
         }
-        # Magic gives the top cell's path without .mag and a child's with it
+        # Magic gives the top cell's path without .mag and a child's with it, so add the extension where it lacks.
         if {[file extension $path] ne ".mag"} {
             append path .mag
         }
@@ -655,6 +645,29 @@ proc geometry::work {layout folder} {
 
     set counts [dict create pair 0 mirror 0 ring 0]
     set failures {}
+
+    # Refuse an unringed parent
+    set matched {}
+    set ringed {}
+    foreach mark $marked {
+        lassign $mark cell halves drains kind
+        if {$halves ne "" || $drains ne ""} {
+            lappend matched $cell
+        }
+        if {$kind ne ""} {
+            lappend ringed $cell
+        }
+    }
+    foreach cell $cells {
+        foreach child [magic::cellname list children $cell] {
+            if {$child in $matched && $cell ni $ringed} {
+                set message "block $cell: holds the matched cell $child but carries no guard_ring mark"
+                puts "geometry: FAIL $message"
+                lappend failures $message
+            }
+        }
+    }
+
     foreach mark $marked {
         lassign $mark cell halves drains kind
         lassign [flatten $cell $folder] flat devices
@@ -714,7 +727,7 @@ proc geometry::main {arguments} {
         fail "$cell: there is no Magic start-up file $magicrc"
     }
 
-    # work in a folder of its own
+    # Work in a folder of its own
     set folder [file normalize [file join build checks geometry $cell]]
     file delete -force $folder
     file mkdir $folder
@@ -731,7 +744,7 @@ proc geometry::main {arguments} {
         fail "$cell: Magic stopped: $message, see $log"
     }
 
-    # pass on the lines of the work and judge by the last
+    # Judge by the last line
     set channel [open $log]
     set lines [split [read $channel] \n]
     close $channel

@@ -1,17 +1,5 @@
 # MiM pitch check
 
-# Draw the pixel's CHOLD and CPD in one pixel cell, tile that cell 2 x 2 at the pixel pitch
-# and run Magic's full DRC on the tile, so that the plates are known to fit before the pixel
-# layout exists.
-# Usage: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/checks/mim_pitch.tcl
-# A script that sources this file may set mim_pitch_netlist, mim_pitch_folder and
-# mim_pitch_edge first, the last being the capm distance to the cell edges in um.
-#
-# Placement rule: CHOLD sits in the lower left corner and CPD in the lower right corner, each
-# capm the edge distance from the cell edges beside it. The edge distance is half the distance
-# that the kit's rules ask between the plates of abutting cells. The photodiode and its margin
-# fill the upper right corner, above CPD.
-
 namespace eval mim_pitch {
     variable pitch 15.0
     variable diode_size 1.0
@@ -35,9 +23,9 @@ proc mim_pitch::report {text} {
     flush stdout
 }
 
-# Reading the netlist
+# Netlist
 
-# Return the W and L in um of each named instance in the pixel subcircuit
+# Read the MiM sizes
 proc mim_pitch::read_sizes {path names} {
     variable model
     variable subcircuit
@@ -48,7 +36,7 @@ proc mim_pitch::read_sizes {path names} {
     set text [read $channel]
     close $channel
 
-    # join continuation lines and keep the pixel subcircuit
+    # Join continuation lines
     set text [regsub -all {\n\+} $text " "]
     set body {}
     set inside 0
@@ -110,9 +98,9 @@ proc mim_pitch::read_sizes {path names} {
     return $sizes
 }
 
-# Reading the kit's rules
+# Kit rules
 
-# Return the value of each tagged rule of the tech file's drc section, in internal units
+# Read the tagged rules
 proc mim_pitch::kit_rules {tags} {
     set path [magic::tech filename]
     if {![file isfile $path]} {
@@ -163,7 +151,7 @@ proc mim_pitch::figure {count} {
     return [format %g [expr {double($count) / $per_um}]]
 }
 
-# Return the count of internal units in a length in um, refusing one off the internal grid
+# Convert um to internal units
 proc mim_pitch::internal {what value} {
     variable per_um
     set count [expr {round($value * $per_um)}]
@@ -173,7 +161,7 @@ proc mim_pitch::internal {what value} {
     return $count
 }
 
-# Draw one unit with the MiM primitive and return its bounding box and capm box
+# Draw one unit
 proc mim_pitch::draw_unit {name size folder} {
     lassign $size w l
     if {[catch {prim::mim_array -name $name -w $w -l $l -folder $folder} message]} {
@@ -193,7 +181,7 @@ proc mim_pitch::draw_unit {name size folder} {
     return [list $bounds $capm]
 }
 
-# Place a cell at an offset in the edit cell and confirm where Magic put it
+# Place and confirm a cell
 proc mim_pitch::place {cell x y expected} {
     magic::box 0 0 0 0
     magic::getcell $cell child 0 0 parent [um $x] [um $y]
@@ -214,7 +202,7 @@ proc mim_pitch::overlap {one two} {
     return [expr {$a1 < $c2 && $c1 < $a2 && $b1 < $d2 && $d1 < $b2}]
 }
 
-# Run full DRC on the loaded cell and return its count of error areas and each rule's count
+# Run full DRC
 proc mim_pitch::drc_errors {} {
     magic::select top cell
     magic::drc on
@@ -239,7 +227,7 @@ proc mim_pitch::main {} {
     variable root
     variable per_um
 
-    # read the inputs
+    # Read the inputs
     set netlist [file normalize [file join $root build xschem pixel.spice]]
     if {[info exists ::mim_pitch_netlist]} {
         set netlist [file normalize $::mim_pitch_netlist]
@@ -260,7 +248,7 @@ proc mim_pitch::main {} {
         file delete -force $cell.mag
     }
 
-    # set full DRC as the kit's standard DRC script does and learn the internal grid
+    # Set full DRC
     magic::drc euclidean on
     magic::drc style drc(full)
     if {[magic::drc list style] ne "drc(full)"} {
@@ -280,7 +268,7 @@ proc mim_pitch::main {} {
     }
     report "kit rules [join $listed {, }]"
 
-    # draw each capacitor as one unit
+    # Draw the capacitors
     set units {}
     set margin 0
     foreach {key name} {chold XCHOLD cpd XCPD} {
@@ -293,8 +281,7 @@ proc mim_pitch::main {} {
         }
     }
 
-    # Keep every plate far enough from the cell edges that the copies across an edge keep the
-    # capm spacing, the capm spacing to unrelated met3 and the wide met3 spacing.
+    # Keep each plate half the kit's plate spacing from the cell edges, so that abutting copies keep the capm and wide met3 spacings.
     set edge [expr {max([dict get $rules capm.2a], [dict get $rules capm.11] + $margin, [dict get $rules met3.3d] + 2 * $margin)}]
     set edge [expr {($edge + 1) / 2}]
     if {[info exists ::mim_pitch_edge]} {
@@ -311,7 +298,7 @@ proc mim_pitch::main {} {
         chold [list [expr {$edge - [lindex $chold_capm 0]}] [expr {$edge - [lindex $chold_capm 1]}]] \
         cpd [list [expr {$size - $edge - $cpd_width - [lindex $cpd_capm 0]}] [expr {$edge - [lindex $cpd_capm 1]}]]]
 
-    # place both units in the pixel cell
+    # Place CHOLD and CPD
     magic::cellname create mim_pitch_cell
     magic::load mim_pitch_cell
     magic::drc off
@@ -330,7 +317,7 @@ proc mim_pitch::main {} {
     }
     report "placement capm [figure $edge] um from the cell edges beside it, [join $where {, }]"
 
-    # check that the units fit the cell and stay apart
+    # Check the fit
     set faults {}
     foreach key {chold cpd} {
         lassign [dict get $placed $key] bounds
@@ -343,7 +330,7 @@ proc mim_pitch::main {} {
         lappend faults "chold and cpd overlap"
     }
 
-    # tile the pixel cell 2 x 2 at the pitch
+    # Tile 2 x 2 at the pitch
     magic::cellname create mim_pitch_array
     magic::load mim_pitch_array
     magic::drc off
@@ -362,8 +349,7 @@ proc mim_pitch::main {} {
     }
     magic::save mim_pitch_array
 
-    # run full DRC on the tile and on a flat copy of it
-    # Check the flat copy too, so that the verdict does not rest on how Magic lists the errors of subcells.
+    # Check a flat copy too, so that the verdict does not rest on how Magic lists the errors of subcells.
     set tile [drc_errors]
     magic::flatten mim_pitch_flat
     magic::load mim_pitch_flat
@@ -388,7 +374,7 @@ proc mim_pitch::main {} {
         lappend faults "[lindex $flat 0] drc errors in a flat copy"
     }
 
-    # measure the least capm distance to the cell edges
+    # Measure the edge distance
     set least_x ""
     set least_y ""
     foreach key {chold cpd} {
@@ -406,7 +392,7 @@ proc mim_pitch::main {} {
     }
     report "capm to cell edge [figure $least_x] um in x, [figure $least_y] um in y"
 
-    # look for MiM layers in the diode window of each copy
+    # Search the diode windows
     set diode [internal "diode size" $diode_size]
     set clearance [internal "diode margin" $diode_margin]
     set low [expr {$size - $diode - 2 * $clearance}]

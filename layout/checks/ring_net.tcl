@@ -1,8 +1,5 @@
 # Ring net check
 
-# Extract a ring cell with Magic and confirm that it is one net, its port, with no device.
-# Usage: tclsh layout/checks/ring_net.tcl CELL.mag PORT
-
 proc fail {message} {
     puts "ring_net: FAIL $message"
     exit 1
@@ -21,7 +18,7 @@ if {![info exists env(PDK_ROOT)]} {
     fail "$cell: PDK_ROOT is not set"
 }
 
-# extract in a folder of its own
+# Extract in a folder of its own
 set folder [file normalize [file join build checks ring_net $cell]]
 file delete -force $folder
 file mkdir $folder
@@ -45,7 +42,7 @@ if {![file isfile $extracted]} {
     fail "$cell: Magic wrote no extraction"
 }
 
-# read every line of the extraction
+# Read the extraction
 set nets {}
 set ports {}
 set devices 0
@@ -64,7 +61,7 @@ foreach line $lines {
         port {lappend ports [lindex $line 1]}
         node {lappend nets [lindex $line 1]}
         substrate {
-            # skip the substrate that no tap ties
+            # Skip the untied substrate
             if {[lindex $line 6] ne "space"} {
                 lappend nets [lindex $line 1]
             }
@@ -77,7 +74,7 @@ if {![string match "tech sky130A*" [lsearch -inline $lines "tech *"]]} {
     fail "$cell: the extraction is not of sky130A"
 }
 
-# judge
+# Judge the nets
 if {$devices} {
     fail "$cell: $devices devices or instances in a ring"
 }

@@ -273,7 +273,7 @@ tclsh layout/checks/ring_net.tcl build/layout/subring_min.mag VSS
 tclsh layout/checks/geometry.tcl build/layout/npair_min.mag
 ```
 
-It reads every cell in the layout's hierarchy and checks each marked cell on its own. Magic flattens and extracts each such cell in `build/checks/geometry/CELL/`.
+It reads every cell in the layout's hierarchy and checks each marked cell with everything below it. Magic flattens and extracts each such cell in `build/checks/geometry/CELL/`, so a `guard_ring` mark on a block such as the comparator judges every device of the block, its pairs' and mirrors' too. A cell that holds a marked pair or mirror must carry a `guard_ring` mark itself, so a block without a mark fails instead of passing on its children's checks.
 
 | Property | Value | What the check confirms |
 |---|---|---|
@@ -286,10 +286,10 @@ It prints each pair and mirror with its centroids in um, and each ring with its 
 | Last line | Meaning |
 |---|---|
 | `geometry: pass, 1 pair and 1 ring` | Every marked cell passed, and a cell with a marked mirror adds its count, as in `geometry: pass, 0 pairs, 1 mirror and 1 ring` |
-| `geometry: FAIL, 1 failure in 0 pairs and 1 ring, the first: ...` | A pair or a ring failed, and the lines above name each failure |
+| `geometry: FAIL, 1 failure in 0 pairs and 1 ring, the first: ...` | A pair, a mirror, a ring or an unmarked block failed, and the lines above name each failure |
 | `geometry: FAIL ...` | The layout is missing or garbled, Magic stopped, a line was unparsed, or no cell carries a mark |
 
-A device is a transistor gate or the body of a resistor, capacitor or diode. Tap that meets only at a corner counts as open. The ring check reads tap diffusion only, so a cut in the li or met1 strap over a closed tap passes it. The centroid check compares positions only, so halves of unequal area with one centroid pass it, and lvs is what catches unequal halves. Until the comparator exists, the ring check runs on the swept mirrors, pairs and resistor arrays. `tests/test_geometry.tcl` tests the check on pairs drawn by `tests/cases/geometry_pairs.tcl`, with halves A and B in both orders and each half moved by one grid step, and on grouped mirrors given the `centroid_drains` mark, which must fail.
+A device is a transistor gate or the body of a resistor, capacitor or diode. Tap that meets only at a corner counts as open. The ring check reads tap diffusion only, so a cut in the li or met1 strap over a closed tap passes it. The centroid check compares positions only, so halves of unequal area with one centroid pass it, and lvs is what catches unequal halves. Metal over the gates of one half is not judged here either, and the wiring check of the extraction (Diffusion-end stress above) covers the pairs' own tracks. Until the comparator exists, the ring check runs on the swept mirrors, pairs and resistor arrays. `tests/test_geometry.tcl` tests the check on pairs drawn by `tests/cases/geometry_pairs.tcl`, with halves A and B in both orders and each half moved by one grid step, and on grouped mirrors given the `centroid_drains` mark, which must fail. It also draws the layout review's case of a comparator without a mark, one `npair_min` in its ring with a bare nfet outside any ring and a met2 wire over one A gate, which fails for the missing mark and, with a `guard_ring` mark, for the nfet outside the ring, and a ring whose tap is cut and bridged only by li and met1, which fails.
 
 ## Faults
 
