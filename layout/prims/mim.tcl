@@ -1,12 +1,12 @@
 # MiM capacitor arrays
 
 namespace eval prim {
-    # unit limits of the kit's cap_mim_m3_1 device generator
-    variable mim_min_size 2.0
-    variable mim_max_size 30.0
+    # Unit limits of the kit's cap_mim_m3_1 generator
+    variable mim_min_size 2.0 ;# um
+    variable mim_max_size 30.0 ;# um
 }
 
-# Draw an array of cap_mim_m3_1 units on one met3 bottom plate
+# Draw a MiM capacitor array
 proc prim::mim_array {args} {
     variable mim_min_size
     variable mim_max_size
@@ -16,7 +16,7 @@ proc prim::mim_array {args} {
     dict with options {}
     set cell [cell_name $name]
 
-    # check parameters
+    # Check parameters
     set width [at_least $cell W $w $mim_min_size]
     set length [at_least $cell L $l $mim_min_size]
     set largest [steps $cell maximum $mim_max_size]
@@ -34,34 +34,36 @@ proc prim::mim_array {args} {
     set ring [expr {int($dummies)}]
     set folder [output_folder $cell $folder]
 
-    # place units on a grid, inside a ring of dummies if asked
-    # Keep 1.2 um between units, so that the 0.4 um halos of met4 plates wider than 3 um stay apart (met4.5a).
-    set gap 240
-    set contact_inset 20
-    set top_inset 10
-    set strap 100
-    # Draw each dummy tie via 0.8 um square, so that Magic's via3 grid always places a cut in it.
-    set tie 160
-    set tie_gap 30
-    set tie_end 10
+    # Place units on a grid
+    # Keep the halos of met4 plates wider than 3 um apart (met4.5a), which needs more than capm.2a.
+    set halo [rule met4_wide_halo]
+    set gap [expr {max([rule mim_spacing], 2 * $halo + [rule met4_wide_spacing])}]
+    set contact_inset [expr {[rule mim_contact_enclosure] + [rule mim_contact_margin]}]
+    set top_inset [rule top_plate_inset]
+    set strap [expr {[rule met4_width] + [rule top_strap_margin]}]
+    # Draw each dummy tie via two via3 pitches square, so that Magic's via3 grid always places a cut in it.
+    set tie [expr {2 * ([rule via3_size] + [rule via3_spacing])}]
+    set tie_gap [expr {[rule mim_via3_spacing] + [rule tie_gap_margin]}]
+    set tie_end [expr {[rule met4_via3_enclosure] + [rule tie_end_margin]}]
+    set surround [expr {[rule mim_plate_enclosure] + [rule plate_margin]}]
     set pitch_x [expr {$width + $gap}]
     set pitch_y [expr {$length + $gap}]
     set all_rows [expr {$row_count + 2 * $ring}]
     set all_columns [expr {$column_count + 2 * $ring}]
     if {$ring} {
-        set margin [expr {$tie_gap + $tie + $tie_end + 40}]
+        set margin [expr {$tie_gap + $tie + $tie_end + $surround}]
     } else {
-        set margin 40
+        set margin $surround
     }
 
     start_cell $cell
 
-    # paint the shared bottom plate
+    # Paint the shared bottom plate
     set plate_x2 [expr {$all_columns * $pitch_x - $gap + $margin}]
     set plate_y2 [expr {$all_rows * $pitch_y - $gap + $margin}]
     paint metal3 -$margin -$margin $plate_x2 $plate_y2
 
-    # paint each unit with its top plate contact
+    # Paint each unit
     for {set row 0} {$row < $all_rows} {incr row} {
         for {set column 0} {$column < $all_columns} {incr column} {
             set x1 [expr {$column * $pitch_x}]
@@ -76,7 +78,7 @@ proc prim::mim_array {args} {
         }
     }
 
-    # join the active top plates on met4
+    # Join the active top plates on met4
     set first $ring
     set last_row [expr {$ring + $row_count - 1}]
     set last_column [expr {$ring + $column_count - 1}]
@@ -98,7 +100,7 @@ proc prim::mim_array {args} {
         }
     }
 
-    # tie each dummy top plate down to the bottom plate, outward
+    # Tie dummy plates down
     if {$ring} {
         for {set row 0} {$row < $all_rows} {incr row} {
             for {set column 0} {$column < $all_columns} {incr column} {
@@ -127,7 +129,7 @@ proc prim::mim_array {args} {
                     set inner [list $low_x [expr {$y2 - $contact_inset}] [expr {$low_x + $tie}] [expr {$y2 - $contact_inset}]]
                 }
 
-                # run one met4 arm from the contact over the via
+                # Run a met4 arm over the via
                 lassign $via via_x1 via_y1 via_x2 via_y2
                 lassign $inner inner_x1 inner_y1 inner_x2 inner_y2
                 paint metal4 [expr {min($via_x1, $inner_x1) - $tie_end}] [expr {min($via_y1, $inner_y1) - $tie_end}] \
@@ -137,12 +139,12 @@ proc prim::mim_array {args} {
         }
     }
 
-    # label the ports on their plates
+    # Label the ports
     set x1 [expr {$first * $pitch_x}]
     set y1 [expr {$first * $pitch_y}]
     label_metal TOP 1 metal4 [expr {$x1 + $top_inset}] [expr {$y1 + $contact_inset}] \
         [expr {$x1 + $contact_inset}] [expr {$y1 + $length - $contact_inset}]
-    label_metal BOT 2 metal3 -$margin -$margin [expr {-$margin + 40}] [expr {-$margin + 40}]
+    label_metal BOT 2 metal3 -$margin -$margin [expr {-$margin + $surround}] [expr {-$margin + $surround}]
 
     set model sky130_fd_pr__cap_mim_m3_1
     set size "W=[format %g $w] L=[format %g $l]"

@@ -1,8 +1,6 @@
 # Current mirrors
 
-# Draw a mirror row with its reference, outputs, dummies and guard ring
-# The centroid pattern gives every finger a diffusion of its own and places each device's fingers in pairs about the row's centre.
-# The grouped pattern runs one diffusion with the reference first.
+# Draw a mirror row
 proc prim::mirror {args} {
     variable rings
     set options [options mirror {
@@ -15,10 +13,10 @@ proc prim::mirror {args} {
         refuse $cell "pattern '$pattern' is neither centroid nor grouped"
     }
 
-    # check parameters
+    # Check parameters
     set kind [device $cell $device]
-    set width [at_least $cell W $w [dict get $kind min_w]]
-    set length [at_least $cell L $l [dict get $kind min_l]]
+    set width [at_least $cell W $w [rule_um [dict get $kind min_w]]]
+    set length [at_least $cell L $l [rule_um [dict get $kind min_l]]]
     set finger_count [whole $cell fingers $fingers 2]
     if {$finger_count % 2} {
         refuse $cell "fingers $fingers is odd, and each device needs its fingers in pairs"
@@ -33,9 +31,8 @@ proc prim::mirror {args} {
     set ring_width [ring_width $cell $ring]
     set folder [output_folder $cell $folder]
 
-    # place gates along the row
-    set end 62
-    set middle 66
+    # Place gates along the row
+    lassign [row_spacing $length] gap end middle pitch
     set gates [list dummy]
     if {$pattern eq "grouped"} {
         foreach multiple $multiples device_index [range [llength $multiples]] {
@@ -51,7 +48,7 @@ proc prim::mirror {args} {
         }
         lappend gates {*}[centroid_order $counts]
         set island [expr {2 * $end + $length}]
-        set island_gap 54
+        set island_gap [rule diff_spacing]
         set island_pitch [expr {$island + $island_gap}]
         set dummy_gap [expr {2 * $end + $island_gap}]
         set first_island [expr {$length + $dummy_gap - $end}]
@@ -60,14 +57,18 @@ proc prim::mirror {args} {
     }
     lappend gates dummy
 
-    # find the box that the ring must clear
+    # Find the ring opening
     set device_count [llength $multiples]
-    set track_height 46
-    set track_pitch 74
-    set first_track [expr {$width + 38}]
+    set bar [gate_bar $width]
+    set track_height [track_height]
+    set track_pitch [expr {$track_height + [rule met1_spacing]}]
+    set first_track [expr {[dict get $bar strap_high] + [rule track_rise]}]
     set top_track [expr {$first_track + ($device_count - 1) * $track_pitch + $track_height}]
-    set need [list -68 -140 [expr {$row_end + 68}] [expr {$top_track + 40}]]
-    lassign $need x1 y1 x2 y2
+    set side [expr {[rule diff_spacing] + [rule ring_row_margin]}]
+    set x1 [expr {-$side}]
+    set y1 [expr {[dict get $bar bottom] - [rule li_spacing] - [rule ring_bar_margin]}]
+    set x2 [expr {$row_end + $side}]
+    set y2 [expr {$top_track + [rule met1_spacing] + [rule ring_track_margin]}]
     if {$ring_size ne ""} {
         if {[llength $ring_size] != 2} {
             refuse $cell "ring size '$ring_size' is not a width and a height"
@@ -79,7 +80,7 @@ proc prim::mirror {args} {
             refuse $cell "ring size '$ring_size' is too small for its contents,\
                 which need [um [expr {$x2 - $x1}]] by [um [expr {$y2 - $y1}]]"
         }
-        # centre the row in the larger opening
+        # Centre the row
         set x1 [expr {$x1 - ($size_x - ($x2 - $x1)) / 2}]
         set y1 [expr {$y1 - ($size_y - ($y2 - $y1)) / 2}]
         set x2 [expr {$x1 + $size_x}]
@@ -97,22 +98,24 @@ proc prim::mirror {args} {
         set drains [draw_grouped $kind $gates $width $length $row_end $y1 $first_track $track_pitch]
     }
 
-    # run one metal track for each device
+    # Run a track per device
     set names [list IREF]
     for {set index 1} {$index < $device_count} {incr index} {
         lappend names OUT$index
     }
+    set metal_end [rule met1_mcon_end_enclosure]
     set index 0
     foreach owner [range $device_count] port_name $names {
         set lefts [dict get $drains $owner]
         set bottom [expr {$first_track + $owner * $track_pitch}]
-        set left [expr {[tcl::mathfunc::min {*}$lefts] - 12}]
-        set right [expr {max([tcl::mathfunc::max {*}$lefts] + 46, $left + 74)}]
+        set left [expr {[tcl::mathfunc::min {*}$lefts] - $metal_end}]
+        set right [expr {[tcl::mathfunc::max {*}$lefts] + [rule mcon_size] + $metal_end}]
+        set right [expr {max($right, $left + [track_length])}]
         paint metal1 $left $bottom $right [expr {$bottom + $track_height}]
         label_port $port_name [incr index] $left $bottom $right [expr {$bottom + $track_height}]
     }
 
-    # close the ring around the row
+    # Close the ring
     lassign [draw_ring $ring_kind $x1 $y1 $x2 $y2 $ring_width] px1 py1 px2 py2
     label_port $rail [incr index] $px1 $py1 $px2 $py2
     magic::property guard_ring $ring_kind
@@ -142,99 +145,124 @@ proc prim::mirror {args} {
     return $cell
 }
 
-# Paint one diffusion with end dummies, and return the drain columns of each device
+# Return strap and gate bar heights
+proc prim::gate_bar {width} {
+    set enclosure [rule diff_contact_enclosure]
+    set li_over [rule li_contact_enclosure]
+    set spacing [expr {max([rule poly_contact_diff_spacing], [rule poly_contact_pdiff_spacing])}]
+    set contact_top [expr {-$spacing - [rule gate_bar_margin]}]
+    set contact_bottom [expr {$contact_top - [rule contact_size]}]
+    return [dict create \
+        strap_low [expr {$enclosure - $li_over}] strap_high [expr {$width - $enclosure + $li_over}] \
+        contact_bottom $contact_bottom contact_top $contact_top \
+        bottom [expr {$contact_bottom - [rule poly_contact_end_enclosure]}] top [expr {$contact_top + [rule poly_contact_end_enclosure]}]]
+}
+
+# Paint a dummy gate and pad
+proc prim::draw_dummy_gate {left width length bar} {
+    dict with bar {}
+    set cut [rule contact_size]
+    set half [expr {$cut / 2}]
+    set centre [expr {$left + $length / 2}]
+    set pad [expr {max($half + [rule poly_contact_end_enclosure], int(ceil($length / 2.0)))}]
+    paint poly $left $top [expr {$left + $length}] [expr {$width + [rule poly_endcap]}]
+    paint poly [expr {$centre - $pad}] $bottom [expr {$centre + $pad}] $top
+    paint polycont [expr {$centre - $half}] $contact_bottom [expr {$centre - $half + $cut}] $contact_top
+    return [expr {$centre - $half}]
+}
+
+# Paint a drain strap
+proc prim::draw_drain {left owner bar first_track track_pitch} {
+    dict with bar {}
+    set cut [rule contact_size]
+    set via [rule mcon_size]
+    set via_bottom [expr {$first_track + $owner * $track_pitch + [rule met1_mcon_enclosure]}]
+    set low $strap_low
+
+    # Tie the reference drain to the gate bar
+    if {$owner == 0} {
+        set low $bottom
+        paint polycont $left $contact_bottom [expr {$left + $cut}] $contact_top
+    }
+    paint locali $left $low [expr {$left + $cut}] [expr {$via_bottom + $via}]
+    paint viali $left $via_bottom [expr {$left + $via}] [expr {$via_bottom + $via}]
+}
+
+# Paint a grouped row
 proc prim::draw_grouped {kind gates width length row_end y1 first_track track_pitch} {
-    set end 62
-    set middle 66
-    set pitch [expr {$length + $middle}]
+    lassign [row_spacing $length] gap end middle pitch
+    set bar [gate_bar $width]
     set gate_count [llength $gates]
     set contact [dict get $kind contact]
+    set cut [rule contact_size]
+    set enclosure [rule diff_contact_enclosure]
     paint [dict get $kind diffusion] 0 0 $row_end $width
     set drains [dict create]
     set first_active [expr {$end + $pitch}]
     set last_active [expr {$end + ($gate_count - 2) * $pitch + $length}]
-    paint poly $first_active -98 $last_active -32
+    paint poly $first_active [dict get $bar bottom] $last_active [dict get $bar top]
     for {set gate 0} {$gate < $gate_count} {incr gate} {
         set left [expr {$end + $gate * $pitch}]
         if {[lindex $gates $gate] eq "dummy"} {
-            paint poly $left -32 [expr {$left + $length}] [expr {$width + 26}]
-            set centre [expr {$left + $length / 2}]
-            set pad [expr {max(33, ($length + 1) / 2)}]
-            paint poly [expr {$centre - $pad}] -98 [expr {$centre + $pad}] -32
-            paint polycont [expr {$centre - 17}] -82 [expr {$centre + 17}] -48
+            draw_dummy_gate $left $width $length $bar
         } else {
-            paint poly $left -98 [expr {$left + $length}] [expr {$width + 26}]
+            paint poly $left [dict get $bar bottom] [expr {$left + $length}] [expr {$width + [rule poly_endcap]}]
         }
         paint [dict get $kind gate] $left 0 [expr {$left + $length}] $width
     }
 
-    # contact every source and drain region
-    for {set region 0} {$region <= $gate_count} {incr region} {
-        if {$region == 0} {
-            set left 12
-        } else {
-            set left [expr {$end + ($region - 1) * $pitch + $length + 16}]
-        }
-        set right [expr {$left + 34}]
-        paint $contact $left 12 $right [expr {$width - 12}]
+    # Contact every region
+    set columns [contact_columns $length $gate_count]
+    foreach left $columns region [range [llength $columns]] {
+        paint $contact $left $enclosure [expr {$left + $cut}] [expr {$width - $enclosure}]
         if {$region % 2 || $region == 0 || $region == $gate_count} {
-            # tie source down to the ring
-            paint locali $left $y1 $right [expr {$width + 4}]
+            # Tie the source down to the ring
+            paint locali $left $y1 [expr {$left + $cut}] [dict get $bar strap_high]
         } else {
             set owner [lindex $gates $region]
-            set track_bottom [expr {$first_track + $owner * $track_pitch}]
-            set bottom -4
-            if {$owner == 0} {
-                # tie reference drain to the shared gate
-                set bottom -98
-                paint polycont $left -82 $right -48
-            }
-            paint locali $left $bottom $right [expr {$track_bottom + 40}]
-            paint viali $left [expr {$track_bottom + 6}] $right [expr {$track_bottom + 40}]
+            draw_drain $left $owner $bar $first_track $track_pitch
             dict lappend drains $owner $left
         }
     }
 
-    # tie dummy gates to the rail
-    paint locali 12 -98 [expr {$end + $length + 16 + 34}] -32
-    set last_left [expr {$end + ($gate_count - 2) * $pitch + $length + 16}]
-    paint locali $last_left -98 [expr {$row_end - 12}] -32
+    # Tie dummy gates to the rail
+    paint locali [lindex $columns 0] [dict get $bar bottom] [expr {[lindex $columns 1] + $cut}] [dict get $bar top]
+    paint locali [lindex $columns end-1] [dict get $bar bottom] [expr {[lindex $columns end] + $cut}] [dict get $bar top]
 
     return $drains
 }
 
-# Paint a diffusion for each finger between two field dummies
+# Paint a row of islands
 proc prim::draw_islands {kind gates width length first_island island_pitch row_end y1 first_track track_pitch} {
-    set end 62
+    lassign [row_spacing $length] gap end middle pitch
+    set bar [gate_bar $width]
     set contact [dict get $kind contact]
+    set cut [rule contact_size]
+    set enclosure [rule diff_contact_enclosure]
     set actives [lrange $gates 1 end-1]
     set island_count [llength $actives]
     set drains [dict create]
 
-    # tie both field dummies down to the ring
+    # Tie field dummies to the ring
     foreach left [list 0 [expr {$row_end - $length}]] {
-        paint poly $left -32 [expr {$left + $length}] [expr {$width + 26}]
-        set centre [expr {$left + $length / 2}]
-        set pad [expr {max(33, ($length + 1) / 2)}]
-        paint poly [expr {$centre - $pad}] -98 [expr {$centre + $pad}] -32
-        paint polycont [expr {$centre - 17}] -82 [expr {$centre + 17}] -48
-        paint locali [expr {$centre - 17}] $y1 [expr {$centre + 17}] -32
+        set pad_left [draw_dummy_gate $left $width $length $bar]
+        paint locali $pad_left $y1 [expr {$pad_left + $cut}] [dict get $bar top]
     }
 
-    # join every gate below the row
+    # Join every gate below the row
     set first_gate [expr {$first_island + $end}]
     set last_gate [expr {$first_island + ($island_count - 1) * $island_pitch + $end + $length}]
-    paint poly $first_gate -98 $last_gate -32
+    paint poly $first_gate [dict get $bar bottom] $last_gate [dict get $bar top]
 
-    # paint each finger with its source away from the row's centre
+    # Paint fingers, sources outward
     foreach owner $actives island [range $island_count] {
         set x0 [expr {$first_island + $island * $island_pitch}]
         set gate [expr {$x0 + $end}]
         paint [dict get $kind diffusion] $x0 0 [expr {$x0 + 2 * $end + $length}] $width
-        paint poly $gate -98 [expr {$gate + $length}] [expr {$width + 26}]
+        paint poly $gate [dict get $bar bottom] [expr {$gate + $length}] [expr {$width + [rule poly_endcap]}]
         paint [dict get $kind gate] $gate 0 [expr {$gate + $length}] $width
-        set near [expr {$x0 + 12}]
-        set far [expr {$gate + $length + 16}]
+        set near [expr {$x0 + $enclosure}]
+        set far [expr {$gate + $length + $gap}]
         if {2 * $island < $island_count} {
             set source $near
             set drain $far
@@ -243,24 +271,16 @@ proc prim::draw_islands {kind gates width length first_island island_pitch row_e
             set drain $near
         }
         foreach left [list $source $drain] {
-            paint $contact $left 12 [expr {$left + 34}] [expr {$width - 12}]
+            paint $contact $left $enclosure [expr {$left + $cut}] [expr {$width - $enclosure}]
         }
-        paint locali $source $y1 [expr {$source + 34}] [expr {$width + 4}]
-        set track_bottom [expr {$first_track + $owner * $track_pitch}]
-        set bottom -4
-        if {$owner == 0} {
-            # tie reference drain to the shared gate
-            set bottom -98
-            paint polycont $drain -82 [expr {$drain + 34}] -48
-        }
-        paint locali $drain $bottom [expr {$drain + 34}] [expr {$track_bottom + 40}]
-        paint viali $drain [expr {$track_bottom + 6}] [expr {$drain + 34}] [expr {$track_bottom + 40}]
+        paint locali $source $y1 [expr {$source + $cut}] [dict get $bar strap_high]
+        draw_drain $drain $owner $bar $first_track $track_pitch
         dict lappend drains $owner $drain
     }
     return $drains
 }
 
-# Order the fingers of each device in pairs about the centre, each device spread along the row by its share
+# Order fingers in pairs about the centre
 proc prim::centroid_order {counts} {
     set pairs {}
     set used {}

@@ -1,6 +1,6 @@
 # Common-centroid pairs
 
-# Draw a differential pair in two complementary rows, or ABBA in one row
+# Draw a common-centroid pair
 proc prim::pair {args} {
     variable rings
     set options [options pair {
@@ -10,10 +10,10 @@ proc prim::pair {args} {
     dict with options {}
     set cell [cell_name $name]
 
-    # check parameters
+    # Check parameters
     set kind [device $cell $device]
-    set width [at_least $cell W $w [dict get $kind min_w]]
-    set length [at_least $cell L $l [dict get $kind min_l]]
+    set width [at_least $cell W $w [rule_um [dict get $kind min_w]]]
+    set length [at_least $cell L $l [rule_um [dict get $kind min_l]]]
     # The second row holds B where the first holds A, so both halves see the same diffusion ends and positions.
     switch -- $pattern {
         AB/BA {set row_patterns {AB BA}}
@@ -30,28 +30,19 @@ proc prim::pair {args} {
     set ring_width [ring_width $cell $ring]
     set folder [output_folder $cell $folder]
 
-    # spell each row as one letter for each two-finger unit
+    # Spell each row in units
     set repeats [expr {$finger_count / $group}]
     set rows {}
     foreach row_pattern $row_patterns {
         lappend rows [split [string repeat $row_pattern $repeats] ""]
     }
 
-    # place gates and contact columns along the row
-    set end 62
-    set middle 66
-    set pitch [expr {$length + $middle}]
+    # Place gates and contact columns along the row
+    lassign [row_spacing $length] gap end middle pitch
     set unit_count [llength [lindex $rows 0]]
     set gate_count [expr {2 * $unit_count + 2}]
     set row_end [expr {2 * $end + $gate_count * $length + ($gate_count - 1) * $middle}]
-    set columns {}
-    for {set region 0} {$region <= $gate_count} {incr region} {
-        if {$region == 0} {
-            lappend columns 12
-        } else {
-            lappend columns [expr {$end + ($region - 1) * $pitch + $length + 16}]
-        }
-    }
+    set columns [contact_columns $length $gate_count]
     set drain_columns {}
     set source_columns {}
     for {set region 1} {$region < $gate_count} {incr region} {
@@ -62,43 +53,66 @@ proc prim::pair {args} {
         }
     }
 
-    # stack the tracks of one row in its own frame
-    set track_height 46
-    set inner_gate -176
-    set outer_gate -250
-    set inner_drain [expr {$width + 38}]
-    set outer_drain [expr {$width + 112}]
-    set source_track -324
-    set low_edge [expr {$source_track - 40}]
-    set high_edge [expr {$outer_drain + $track_height + 40}]
+    # Read the rules in grid steps
+    set cut [rule contact_size]
+    set enclosure [rule diff_contact_enclosure]
+    set li_over [rule li_contact_enclosure]
+    set poly_end [rule poly_contact_end_enclosure]
+    set poly_over [rule poly_contact_enclosure]
+    set via [rule mcon_size]
+    set via_inset [rule met1_mcon_enclosure]
+    set metal_end [rule met1_mcon_end_enclosure]
+
+    # Stack the gate bar below the row
+    set strap_low [expr {$enclosure - $li_over}]
+    set strap_high [expr {$width - $enclosure + $li_over}]
+    set contact_top [expr {$strap_low - [rule li_spacing] - $li_over - [rule gate_strap_margin]}]
+    set contact_bottom [expr {$contact_top - $cut}]
+    set bar_top [expr {$contact_top + $poly_end}]
+    set bar_bottom [expr {$contact_bottom - $poly_end}]
+
+    # Stack the tracks of one row
+    set track_height [track_height]
+    set track_pitch [expr {$track_height + [rule met1_spacing]}]
+    set clearance [expr {[rule met1_spacing] + [rule ring_track_margin]}]
+    set inner_gate [expr {$bar_bottom - [rule strap_track_gap] - $track_height}]
+    set outer_gate [expr {$inner_gate - $track_pitch}]
+    set source_track [expr {$outer_gate - $track_pitch}]
+    set inner_drain [expr {$strap_high + [rule track_rise]}]
+    set outer_drain [expr {$inner_drain + $track_pitch}]
+    set low_edge [expr {$source_track - $clearance}]
+    set high_edge [expr {$outer_drain + $track_height + $clearance}]
+    set second_base [expr {2 * ($outer_drain + $track_height) + [rule met1_spacing]}]
+    set side [expr {[rule diff_spacing] + [rule ring_row_margin]}]
 
     # Swap the inner and outer tracks in the second row, so that each half's tracks have the same neighbours.
     set frames [list {0 1}]
     set gate_tracks [list [dict create GA $inner_gate GB $outer_gate]]
     set drain_tracks [list [dict create DA $inner_drain DB $outer_drain]]
     if {[llength $rows] == 2} {
-        lappend frames [list [expr {2 * $width + 344}] -1]
+        lappend frames [list $second_base -1]
         lappend gate_tracks [dict create GA $outer_gate GB $inner_gate]
         lappend drain_tracks [dict create DA $outer_drain DB $inner_drain]
     }
 
-    # keep one li riser for each net left of the rows when there are two
+    # Place a riser per net
     set nets {GA GB DA DB S}
     set risers [dict create]
-    set track_left [expr {[lindex $drain_columns 0] - 12}]
-    set source_left [expr {[lindex $source_columns 0] - 12}]
+    set track_left [expr {[lindex $drain_columns 0] - $metal_end}]
+    set source_left [expr {[lindex $source_columns 0] - $metal_end}]
+    set riser_width [expr {max($cut, $via)}]
     if {[llength $rows] == 2} {
-        foreach net $nets position {0 1 2 3 4} {
-            dict set risers $net [expr {-102 - $position * 68}]
+        foreach net $nets position [range [llength $nets]] {
+            dict set risers $net [expr {-$side - $riser_width - $position * ($riser_width + [rule li_spacing])}]
         }
-        set x1 [expr {[dict get $risers S] - 12 - 40}]
+        set x1 [expr {[dict get $risers S] - $metal_end - $clearance}]
     } else {
-        set x1 -68
+        set x1 [expr {-$side}]
     }
-    set x2 [expr {$row_end + 68}]
+    set x2 [expr {$row_end + $side}]
     set y1 $low_edge
     if {[llength $rows] == 2} {
-        set y2 [expr {2 * $width + 344 - $low_edge}]
+        set y2 [expr {$second_base - $low_edge}]
     } else {
         set y2 $high_edge
     }
@@ -108,57 +122,59 @@ proc prim::pair {args} {
     set contact [dict get $kind contact]
     set ring_kind [dict get $kind ring]
     set rail [dict get $rings $ring_kind port]
-    set track_right [expr {[lindex $drain_columns end] + 46}]
-    set source_right [expr {[lindex $source_columns end] + 46}]
+    set track_right [expr {[lindex $drain_columns end] + $via + $metal_end}]
+    set source_right [expr {[lindex $source_columns end] + $via + $metal_end}]
 
     set labels [dict create]
     foreach letters $rows frame $frames gate_track $gate_tracks drain_track $drain_tracks {
         lassign $frame base sense
 
-        # paint diffusion and gates
+        # Paint diffusion and gates
         row_paint $frame $diffusion 0 0 $row_end $width
         for {set gate 0} {$gate < $gate_count} {incr gate} {
             set left [expr {$end + $gate * $pitch}]
-            row_paint $frame poly $left -116 [expr {$left + $length}] [expr {$width + 26}]
+            row_paint $frame poly $left $bar_bottom [expr {$left + $length}] [expr {$width + [rule poly_endcap]}]
             row_paint $frame [dict get $kind gate] $left 0 [expr {$left + $length}] $width
         }
 
-        # tie end dummies to the rail through the outer columns
+        # Tie end dummies to the rail
         set outer_left [lindex $columns 0]
         set outer_right [lindex $columns end]
         set last_gate [expr {$end + ($gate_count - 1) * $pitch}]
-        row_paint $frame poly 2 -116 [expr {$end + $length}] -50
-        row_paint $frame poly $last_gate -116 [expr {$outer_right + 44}] -50
+        row_paint $frame poly [expr {$outer_left - $poly_over}] $bar_bottom [expr {$end + $length}] $bar_top
+        row_paint $frame poly $last_gate $bar_bottom [expr {$outer_right + $cut + $poly_over}] $bar_top
         foreach left [list $outer_left $outer_right] {
-            row_paint $frame $contact $left 12 [expr {$left + 34}] [expr {$width - 12}]
-            row_paint $frame polycont $left -100 [expr {$left + 34}] -66
-            row_paint $frame locali $left $low_edge [expr {$left + 34}] [expr {$width + 4}]
+            row_paint $frame $contact $left $enclosure [expr {$left + $cut}] [expr {$width - $enclosure}]
+            row_paint $frame polycont $left $contact_bottom [expr {$left + $cut}] $contact_top
+            row_paint $frame locali $left $low_edge [expr {$left + $cut}] $strap_high
         }
 
-        # join the two gates of each unit and run its gate strap down
+        # Join each unit's gates
         foreach letter $letters left $drain_columns unit [range $unit_count] {
             set first_gate [expr {$end + (2 * $unit + 1) * $pitch}]
-            row_paint $frame poly $first_gate -116 [expr {$first_gate + $pitch + $length}] -50
-            row_paint $frame polycont $left -100 [expr {$left + 34}] -66
-            row_paint $frame locali $left -244 [expr {$left + 34}] -50
-            set bottom [dict get $gate_track G$letter]
-            row_paint $frame viali $left [expr {$bottom + 6}] [expr {$left + 34}] [expr {$bottom + 40}]
+            row_paint $frame poly $first_gate $bar_bottom [expr {$first_gate + $pitch + $length}] $bar_top
+            row_paint $frame polycont $left $contact_bottom [expr {$left + $cut}] $contact_top
+            row_paint $frame locali $left [expr {$outer_gate + $via_inset}] [expr {$left + $cut}] \
+                [expr {$contact_top + $li_over}]
+            set bottom [expr {[dict get $gate_track G$letter] + $via_inset}]
+            row_paint $frame viali $left $bottom [expr {$left + $via}] [expr {$bottom + $via}]
 
-            # run the drain strap up across both drain tracks
-            row_paint $frame $contact $left 12 [expr {$left + 34}] [expr {$width - 12}]
-            row_paint $frame locali $left -4 [expr {$left + 34}] [expr {$width + 152}]
-            set bottom [dict get $drain_track D$letter]
-            row_paint $frame viali $left [expr {$bottom + 6}] [expr {$left + 34}] [expr {$bottom + 40}]
+            # Run the drain strap up
+            row_paint $frame $contact $left $enclosure [expr {$left + $cut}] [expr {$width - $enclosure}]
+            row_paint $frame locali $left $strap_low [expr {$left + $cut}] [expr {$outer_drain + $via_inset + $via}]
+            set bottom [expr {[dict get $drain_track D$letter] + $via_inset}]
+            row_paint $frame viali $left $bottom [expr {$left + $via}] [expr {$bottom + $via}]
         }
 
-        # run every source strap down to the source track
+        # Run source straps down
         foreach left $source_columns {
-            row_paint $frame $contact $left 12 [expr {$left + 34}] [expr {$width - 12}]
-            row_paint $frame locali $left [expr {$source_track + 6}] [expr {$left + 34}] [expr {$width + 4}]
-            row_paint $frame viali $left [expr {$source_track + 6}] [expr {$left + 34}] [expr {$source_track + 40}]
+            set bottom [expr {$source_track + $via_inset}]
+            row_paint $frame $contact $left $enclosure [expr {$left + $cut}] [expr {$width - $enclosure}]
+            row_paint $frame locali $left $bottom [expr {$left + $cut}] $strap_high
+            row_paint $frame viali $left $bottom [expr {$left + $via}] [expr {$bottom + $via}]
         }
 
-        # paint the tracks of this row
+        # Paint the row's tracks
         foreach net {GA GB DA DB S} {
             switch $net {
                 S {set bottom $source_track; set left $source_left; set right $source_right}
@@ -166,9 +182,10 @@ proc prim::pair {args} {
                 DA - DB {set bottom [dict get $drain_track $net]; set left $track_left; set right $track_right}
             }
             if {[dict exists $risers $net]} {
-                set left [expr {[dict get $risers $net] - 12}]
-                set via [dict get $risers $net]
-                row_paint $frame viali $via [expr {$bottom + 6}] [expr {$via + 34}] [expr {$bottom + 40}]
+                set riser [dict get $risers $net]
+                set left [expr {$riser - $metal_end}]
+                row_paint $frame viali $riser [expr {$bottom + $via_inset}] [expr {$riser + $via}] \
+                    [expr {$bottom + $via_inset + $via}]
             }
             row_paint $frame metal1 $left $bottom $right [expr {$bottom + $track_height}]
             if {$base == 0} {
@@ -177,7 +194,7 @@ proc prim::pair {args} {
         }
     }
 
-    # join the two rows through the risers
+    # Join the rows at the risers
     if {[llength $rows] == 2} {
         set top_frame [lindex $frames 1]
         foreach net $nets {
@@ -189,20 +206,20 @@ proc prim::pair {args} {
                     DA - DB {lappend heights [dict get $drain_track $net]}
                 }
             }
-            set low [expr {[lindex $heights 0] + 6}]
-            set high [row_y $top_frame [expr {[lindex $heights 1] + 6}]]
+            set low [expr {[lindex $heights 0] + $via_inset}]
+            set high [row_y $top_frame [expr {[lindex $heights 1] + $via_inset}]]
             set left [dict get $risers $net]
-            paint locali $left [expr {min($low, $high)}] [expr {$left + 34}] [expr {max($low, $high)}]
+            paint locali $left [expr {min($low, $high)}] [expr {$left + $cut}] [expr {max($low, $high)}]
         }
     }
 
-    # label the ports on the first row
+    # Label ports on the first row
     set index 0
     foreach net {GA GB DA DB S} {
         label_port $net [incr index] {*}[dict get $labels $net]
     }
 
-    # close the ring around the rows
+    # Close the ring
     lassign [draw_ring $ring_kind $x1 $y1 $x2 $y2 $ring_width] px1 py1 px2 py2
     label_port $rail [incr index] $px1 $py1 $px2 $py2
     magic::property centroid_halves {GA GB}

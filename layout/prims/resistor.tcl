@@ -1,7 +1,7 @@
 # Resistor arrays
 
 namespace eval prim {
-    # Widths that the kit models for res_xhigh_po, with their subcircuits
+    # Modelled widths in um
     variable xhigh_po_widths {
         0.35 sky130_fd_pr__res_xhigh_po_0p35
         0.69 sky130_fd_pr__res_xhigh_po_0p69
@@ -9,15 +9,13 @@ namespace eval prim {
         2.85 sky130_fd_pr__res_xhigh_po_2p85
         5.73 sky130_fd_pr__res_xhigh_po_5p73
     }
-    # Take 0.51 um, not the generator's 0.5 um, which draws a 0.34 um body under Magic's 0.35 um width (P+ poly.1a).
-    variable xhigh_po_min_l 0.51
 }
 
-# Draw a row of res_xhigh_po segments in series, with end dummies and guard ring
+# Draw a resistor array
 proc prim::res_array {args} {
     variable rings
+    variable step
     variable xhigh_po_widths
-    variable xhigh_po_min_l
     set options [options res_array {
         name required w required l required segments 1 dummies 1
         ring 0.17 folder build/layout
@@ -25,7 +23,7 @@ proc prim::res_array {args} {
     dict with options {}
     set cell [cell_name $name]
 
-    # check parameters
+    # Check parameters
     set width [steps $cell W $w]
     set model ""
     dict for {known subcircuit} $xhigh_po_widths {
@@ -37,7 +35,11 @@ proc prim::res_array {args} {
         refuse $cell "W $w um is not a width that the kit models for res_xhigh_po,\
             known: [dict keys $xhigh_po_widths]"
     }
-    set length [at_least $cell L $l $xhigh_po_min_l]
+    set width [at_least $cell W $w [rule_um resistor_width]]
+    # Keep the body as long as the P+ poly.1a width, which the kit generator's least L of 0.5 um misses.
+    set delta [rule resistor_length_delta]
+    set shortest [format %g [expr {([rule resistor_width] + 2 * $delta) * $step}]]
+    set length [at_least $cell L $l $shortest]
     set segment_count [whole $cell segments $segments 1]
     if {$dummies ni {0 1}} {
         refuse $cell "dummies '$dummies' is not 0 or 1"
@@ -45,17 +47,14 @@ proc prim::res_array {args} {
     set ring_width [ring_width $cell $ring]
     set folder [output_folder $cell $folder]
 
-    # Draw the body 0.16 um shorter than L, because the kit's extraction adds 0.16 um.
-    set body [expr {$length - 32}]
-    # Make each head 2.16 um long, which holds the 2 um resistor contact (licon.1c).
-    set head 432
-    # Keep segments 0.21 um apart, the kit's least spacing of precision resistors (poly.2).
-    set space 42
-    # Keep the tap ring 0.48 um from the resistors (poly.9).
-    set clear 96
-    set pitch [expr {$width + $space}]
+    # Draw the body shorter than L, because the kit's extraction adds a delta at each end.
+    set body [expr {$length - 2 * $delta}]
+    set li_over [rule li_contact_enclosure]
+    set head [expr {[rule resistor_contact_length] + 2 * $li_over}]
+    set clear [rule resistor_diff_spacing]
+    set pitch [expr {$width + [rule poly_spacing]}]
 
-    # place segments along the row
+    # Place segments along the row
     set kinds {}
     if {$dummies} {
         lappend kinds dummy
@@ -81,7 +80,7 @@ proc prim::res_array {args} {
     start_cell $cell
     set rail [dict get $rings substrate port]
 
-    # paint bodies and contact heads
+    # Paint bodies and contact heads
     foreach left $lefts {
         set right [expr {$left + $width}]
         paint xpc $left $bottom $right 0
@@ -89,7 +88,7 @@ proc prim::res_array {args} {
         paint xpc $left $body $right $top
     }
 
-    # join active segments at alternate ends
+    # Join active segments at alternate ends
     set first [expr {$dummies ? 1 : 0}]
     set last [expr {$first + $segment_count - 1}]
     for {set position $first} {$position < $last} {incr position} {
@@ -102,7 +101,7 @@ proc prim::res_array {args} {
         }
     }
 
-    # tie dummy heads to the ring
+    # Tie dummy heads to the ring
     if {$dummies} {
         foreach {from to} [list $x1 [lindex $lefts 0] $row_end $x2] {
             paint locali $from $bottom $to 0
@@ -110,7 +109,9 @@ proc prim::res_array {args} {
         }
     }
 
-    # bring both ends up to metal
+    # Bring both ends up to metal
+    set side_inset [expr {([rule resistor_width] - [rule mcon_size]) / 2}]
+    set end_inset [expr {[rule met1_mcon_end_enclosure] + [rule resistor_via_margin]}]
     set last_at_top [expr {$segment_count % 2}]
     set index 0
     foreach {port_name position at_top} [list R1 $first 0 R2 $last $last_at_top] {
@@ -118,13 +119,13 @@ proc prim::res_array {args} {
         set right [expr {$left + $width}]
         set head_bottom [expr {$at_top ? $body : $bottom}]
         set head_top [expr {$at_top ? $top : 0}]
-        paint viali [expr {$left + 18}] [expr {$head_bottom + 20}] \
-            [expr {$right - 18}] [expr {$head_top - 20}]
+        paint viali [expr {$left + $side_inset}] [expr {$head_bottom + $end_inset}] \
+            [expr {$right - $side_inset}] [expr {$head_top - $end_inset}]
         paint metal1 $left $head_bottom $right $head_top
         label_port $port_name [incr index] $left $head_bottom $right $head_top
     }
 
-    # close the ring around the row
+    # Close the ring
     lassign [draw_ring substrate $x1 $y1 $x2 $y2 $ring_width] px1 py1 px2 py2
     label_port $rail [incr index] $px1 $py1 $px2 $py2
     magic::property guard_ring substrate

@@ -1,9 +1,9 @@
 # Guard rings
 
-# Draw a closed tap ring around an inner box as a cell of its own
+# Draw a guard ring cell
 proc prim::ring {kind args} {
     variable rings
-    variable min_ring_opening
+    variable step
     set options [options "$kind ring" {
         name required inner required width 0.17 folder build/layout
     } $args]
@@ -15,9 +15,9 @@ proc prim::ring {kind args} {
     }
     set ring_width [ring_width $cell $width]
     lassign [box_steps $cell "inner box" $inner] x1 y1 x2 y2
-    set opening [steps $cell opening $min_ring_opening]
+    set opening [ring_opening]
     if {$x2 - $x1 < $opening || $y2 - $y1 < $opening} {
-        refuse $cell "inner box '$inner' is smaller than the minimum opening of $min_ring_opening um"
+        refuse $cell "inner box '$inner' is smaller than the minimum opening of [format %g [expr {$opening * $step}]] um"
     }
     set folder [output_folder $cell $folder]
 
