@@ -32,6 +32,8 @@ prim::substrate_ring -name my_ring -inner {0 0 14 14} -width 0.34 -folder build/
 
 Run such a script with `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc SCRIPT.tcl`. Lengths are in um on the 0.005 um grid.
 
+The rules live once in the dict `prim::rules` in `layout/prims/common.tcl`, in um, each with the kit's rule name beside it, followed by the margins that the layout keeps over them. The procs read a rule in grid steps with `prim::rule NAME`, and after sourcing `layout/prims.tcl` you can read one the same way, or in um with `prim::rule_um NAME`. To widen a rule, set it in your own Magic session before you draw, for example `dict set prim::rules contact_gate_spacing 0.07`, and every offset derived from it follows. A rule off the 0.005 um grid stops the drawing with an error.
+
 ### Mirror
 
 `prim::mirror` draws a diode-connected reference and its outputs in one row with a shared gate. With the default pattern `centroid`, every finger has a diffusion of its own with its source on the side away from the row's centre, and the fingers of each device stand in pairs about the centre. Every finger therefore sees the same diffusion ends, and every device has its centroid at the row's centre. A poly dummy on the field at each end, tied to the rail, gives the outer fingers the same poly neighbours as the inner ones. With `grouped`, the row is one diffusion with the reference first and a shorted dummy gate at each end. It is shorter, but the reference and the outputs then see different diffusion ends and different positions, which shows up as ratio error. The sources are strapped to the guard ring, which is also the body tap. The reference drains tie to the gate bar below the row, and each device has its own met1 track above the row.
