@@ -338,7 +338,7 @@ The pixel follows the architecture plan with changes that measurement forced. Th
 | `column_bias` | two res_xhigh_po references into diode-connected nfets, each filtered by res_xhigh_po segments and a MiM, giving VBN for the comparators and the gate of four long column sinks |
 | `tile2x2` | four pixels in two rows and two columns, and the column bias |
 
-Each testbench is an xschem schematic in `benches/`. After each run, signoff starts the testbench's post script, which reads the data that the control block wrote with `wrdata` and prints its figures. The measurements live in `benches/post/measure.tcl`, and a script that cannot measure prints one line on stderr and exits 1.
+Each testbench is an xschem schematic in `benches/`. After each run, signoff starts the testbench's post script, which reads the data that the control block wrote with `wrdata` and prints its figures. The measurements live in `benches/post/measure.tcl`, and a script that cannot measure prints one line on stderr and exits 1. The integration post script takes the INL limit from the row inl and the range of the INL from the least swing of the row swing, both read from `signoff/pixel.limits.toml` by `benches/post/limits.tcl`, and fails when the file, a row or a bound is missing or garbled.
 
 | Testbench | Post script | Rows of `signoff/pixel.toml` |
 |---|---|---|
@@ -383,7 +383,7 @@ The handover testbench runs full 30 ms frames of the tile with the freeze that V
 
 The params testbench measures C_pd, the well from the reset release to the trip, the dark current at DC, and the noise of both readout chains with PD and HOLD floating, and `benches/post/params.tcl` feeds them to the pixel model with one ramp for every corner (Vmin 0.9 V, ΔV2 0.7 V, t_min 345 µs) and an OUT2 calibration averaged over 16 frames. The first follower is an lvt device, the column sinks are long devices on a filtered reference of their own, and CHOLD is 8 x 8 µm, so the schematic keeps the design's margins of 3 dB on DR and 1 dB on the handover SNR, with read noise under 30 e. `doc/pixel_budget.rst` gives the method, the sizing runs, the chain's noise by device, the figures at every corner and the cost of the half_hold_cap fault. The noise bench also prints the read noise weighted by the CDS transfer. The hot rows miss from 40 °C up for DR and from 55 °C up for the handover SNR, so they stay on `signoff/pending`.
 
-`tests/test_measure.tcl`, `tests/test_readout.tcl` and `tests/test_cds_noise.tcl` check the measurements on synthetic data, `tests/test_noise_hand.tcl` compares the OUT1 noise density with a hand calculation from the PDK's noise parameters, `tests/test_column_filter.tcl` checks the bias filters' corners and settling, `tests/test_resistor_noise.tcl` lists the resistor noise that ngspice leaves out, `tests/test_mim_pitch.tcl` checks that CHOLD and CPD fit the 15 µm pitch, `tests/test_params_hand.tcl` compares the params testbench's figures at tt, 27 °C with hand figures, `tests/test_trnoise.tcl` checks the trnoise sources that `benches/post/trnoise.tcl` sizes for the full-length testbenches, `tests/test_cpd_hand.tcl` compares the capacitance of the diode and CPD with the PDK's junction and MiM figures, and `tests/test_offset_hand.tcl` compares the offset spread with the PDK's mismatch constants. `tests/test_xschem.tcl` checks that `make` stops on a broken schematic. `tests/test_ramp.tcl` checks the ramp and the RST level of every pixel testbench but the handover testbench, whose VTS holds the reference levels in the reset and the handover level after t_int, `tests/test_frames.tcl` and `tests/test_reset_post.tcl` check the photocurrent and reset measurements on synthetic runs, `tests/test_photocurrent_hand.tcl` compares the PD drop and the trip time with the params and cpd testbenches' figures, `tests/test_reset_hand.tcl` compares the reset error and the clamp with a DC simulation, `tests/test_reset_halves.tcl` runs the photocurrent testbench without MRP and without MRN, and `tests/test_transfer_plot.tcl` checks the generator of the transfer plot. `tests/test_readback.tcl` checks the handover testbench's read-back on synthetic runs, `tests/test_droop_post.tcl` and `tests/test_droop_hand.tcl` check the droop measurement and compare it with the leakage into HOLD at DC, and `tests/test_handover_noise.tcl` runs the short form of the handover SNR's second method.
+`tests/test_measure.tcl`, `tests/test_readout.tcl` and `tests/test_cds_noise.tcl` check the measurements on synthetic data, `tests/test_limits.tcl` checks the limits file reader and the integration post script on other, missing and garbled limits, `tests/test_noise_hand.tcl` compares the OUT1 noise density with a hand calculation from the PDK's noise parameters, `tests/test_column_filter.tcl` checks the bias filters' corners and settling, `tests/test_resistor_noise.tcl` lists the resistor noise that ngspice leaves out, `tests/test_mim_pitch.tcl` checks that CHOLD and CPD fit the 15 µm pitch, `tests/test_params_hand.tcl` compares the params testbench's figures at tt, 27 °C with hand figures, `tests/test_trnoise.tcl` checks the trnoise sources that `benches/post/trnoise.tcl` sizes for the full-length testbenches, `tests/test_cpd_hand.tcl` compares the capacitance of the diode and CPD with the PDK's junction and MiM figures, and `tests/test_offset_hand.tcl` compares the offset spread with the PDK's mismatch constants. `tests/test_xschem.tcl` checks that `make` stops on a broken schematic. `tests/test_ramp.tcl` checks the ramp and the RST level of every pixel testbench but the handover testbench, whose VTS holds the reference levels in the reset and the handover level after t_int, `tests/test_frames.tcl` and `tests/test_reset_post.tcl` check the photocurrent and reset measurements on synthetic runs, `tests/test_photocurrent_hand.tcl` compares the PD drop and the trip time with the params and cpd testbenches' figures, `tests/test_reset_hand.tcl` compares the reset error and the clamp with a DC simulation, `tests/test_reset_halves.tcl` runs the photocurrent testbench without MRP and without MRN, and `tests/test_transfer_plot.tcl` checks the generator of the transfer plot. `tests/test_readback.tcl` checks the handover testbench's read-back on synthetic runs, `tests/test_droop_post.tcl` and `tests/test_droop_hand.tcl` check the droop measurement and compare it with the leakage into HOLD at DC, and `tests/test_handover_noise.tcl` runs the short form of the handover SNR's second method.
 
 ## Layout of the repository
 

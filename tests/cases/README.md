@@ -4,6 +4,8 @@ Inputs that the project writes for its own tests go here.
 
 `measure/` holds small wrdata tables for `tests/test_measure.tcl`. `measure/tables/` has one table for each reading case, and each other folder stands for one run folder of a post script, holding the file that script reads.
 
+`limits/` holds small limits files for `tests/test_limits.tcl`: a good one, one with other INL and swing limits for a copy of the integration post script, and one for each refusal, a missing row, garbled bounds, a value over two lines, a repeated row, a repeated bound, a row without a name and an empty file.
+
 `cpd/` holds the deck of `tests/test_cpd_hand.tcl`, the pixel's diode and CPD alone, discharged as in the cpd testbench.
 
 `trnoise/` holds the decks of `tests/test_trnoise.tcl`, a shot-noise current source integrating on a capacitor and a resistor's thermal noise on a capacitor. The test fills in each trnoise source.
