@@ -42,10 +42,10 @@ C {lab_pin.sym} 0 -150 3 0 {name=l2 lab=0}
 C {vsource.sym} 160 -200 0 0 {name=vbias_supply value=\{vdd\}}
 C {lab_pin.sym} 160 -250 1 0 {name=l3 lab=vbias_dd}
 C {lab_pin.sym} 160 -150 3 0 {name=l4 lab=0}
-C {vsource.sym} 320 -200 0 0 {name=vthreshold value=\{vdd-0.70\}}
+C {vsource.sym} 320 -200 0 0 {name=vthreshold value=\{v_threshold\}}
 C {lab_pin.sym} 320 -250 1 0 {name=l5 lab=vcomp}
 C {lab_pin.sym} 320 -150 3 0 {name=l6 lab=0}
-C {vsource.sym} 480 -200 0 0 {name=vinput value=\{vdd-0.70\}}
+C {vsource.sym} 480 -200 0 0 {name=vinput value=\{v_threshold\}}
 C {lab_pin.sym} 480 -250 1 0 {name=l7 lab=pd}
 C {lab_pin.sym} 480 -150 3 0 {name=l8 lab=0}
 C {column_bias.sym} 200 200 0 0 {name=xbias}
@@ -76,7 +76,8 @@ C {lab_pin.sym} 840 220 0 1 {name=l27 lab=cmp_b}
 C {lab_pin.sym} 560 220 0 0 {name=l28 lab=vbn}
 C {lab_pin.sym} 700 120 1 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 700 280 3 0 {name=l30 lab=0}
-C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".option gmin=1e-18
+C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_threshold=\{vdd-0.70\}
+.option gmin=1e-18
 .control
 set wr_singlescale
 set wr_vecnames

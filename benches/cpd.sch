@@ -52,10 +52,10 @@ C {lab_pin.sym} 0 -150 3 0 {name=l2 lab=0}
 C {vsource.sym} 160 -200 0 0 {name=vbias_supply value="pwl(0 \{vdd\} 1 \{vdd\})"}
 C {lab_pin.sym} 160 -250 1 0 {name=l3 lab=vbias_dd}
 C {lab_pin.sym} 160 -150 3 0 {name=l4 lab=0}
-C {vsource.sym} 380 -200 0 0 {name=vreset_rail value=\{vdd-0.15\}}
+C {vsource.sym} 380 -200 0 0 {name=vreset_rail value=\{v_rail\}}
 C {lab_pin.sym} 380 -250 1 0 {name=l5 lab=vrst}
 C {lab_pin.sym} 380 -150 3 0 {name=l6 lab=0}
-C {vsource.sym} 540 -200 0 0 {name=vthreshold value=\{vdd-0.70\}}
+C {vsource.sym} 540 -200 0 0 {name=vthreshold value=\{v_threshold\}}
 C {lab_pin.sym} 540 -250 1 0 {name=l7 lab=vcomp}
 C {lab_pin.sym} 540 -150 3 0 {name=l8 lab=0}
 C {iopin.sym} 700 -200 0 0 {name=p1 lab=vts}
@@ -101,6 +101,7 @@ C {lab_pin.sym} 560 260 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 840 180 0 1 {name=l41 lab=out1}
 C {lab_pin.sym} 840 220 0 1 {name=l42 lab=out2}
 C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=0.9 dv2=0.7 t_min=345u t_int=30m v_antibloom=0.6
+.param v_rail=\{vdd-0.15\} v_threshold=\{vdd-0.70\}
 .option gmin=1e-18
 bramp vts 0 v = \{v_min\} + \{dv2\} * \{t_min\} / max(time - 1u, \{t_min\})
 iphoto xdut.pd 0 pwl(0 0 1.5u 0 1.51u 0.5n)

@@ -49,10 +49,10 @@ N 800 220 840 220 {lab=out2}
 C {vsource.sym} 0 -200 0 0 {name=vsupply value="\{vdd\}"}
 C {lab_pin.sym} 0 -250 1 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -150 3 0 {name=l2 lab=0}
-C {vsource.sym} 380 -200 0 0 {name=vreset_rail value="\{vdd-0.15\}"}
+C {vsource.sym} 380 -200 0 0 {name=vreset_rail value="\{v_rail\}"}
 C {lab_pin.sym} 380 -250 1 0 {name=l5 lab=vrst}
 C {lab_pin.sym} 380 -150 3 0 {name=l6 lab=0}
-C {vsource.sym} 540 -200 0 0 {name=vthreshold value="pwl(0 \{vdd-0.70\} \{t_freeze\} \{vdd-0.70\} \{t_freeze+300u\} \{vdd-0.67\} \{t_freeze+300u+20n\} \{vdd\})"}
+C {vsource.sym} 540 -200 0 0 {name=vthreshold value="pwl(0 \{v_threshold\} \{t_freeze\} \{v_threshold\} \{t_freeze+300u\} \{v_threshold+0.03\} \{t_freeze+300u+20n\} \{vdd\})"}
 C {lab_pin.sym} 540 -250 1 0 {name=l7 lab=vcomp}
 C {lab_pin.sym} 540 -150 3 0 {name=l8 lab=0}
 C {vsource.sym} 700 -200 0 0 {name=vramp value="pwl(0 0 \{t_freeze+350u\} 0 \{t_freeze+350u+20n\} \{dv2-dv2*t_min/t_int\})"}
@@ -100,6 +100,7 @@ C {lab_pin.sym} 560 260 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 840 180 0 1 {name=l41 lab=out1}
 C {lab_pin.sym} 840 220 0 1 {name=l42 lab=out2}
 C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=0.9 dv2=0.7 t_min=345u t_int=30m v_antibloom=0.6
+.param v_rail=\{vdd-0.15\} v_threshold=\{vdd-0.70\}
 .param t_reset=4u t_freeze=\{t_reset+t_int\} t_read=\{t_freeze+450u\} t_select=30u i_bright=100p
 .csparam t_reset=\{t_reset\} t_min=\{t_min\} t_int=\{t_int\} v_min=\{v_min\} dv2=\{dv2\} t_read=\{t_read\} t_select=\{t_select\}
 .option gmin=1e-18

@@ -44,10 +44,10 @@ N 300 230 340 230 {lab=out2_1}
 C {vsource.sym} 0 -200 0 0 {name=vsupply value=\{vdd\}}
 C {lab_pin.sym} 0 -250 1 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -150 3 0 {name=l2 lab=0}
-C {vsource.sym} 160 -200 0 0 {name=vreset_rail value=\{vdd-0.15\}}
+C {vsource.sym} 160 -200 0 0 {name=vreset_rail value=\{v_rail\}}
 C {lab_pin.sym} 160 -250 1 0 {name=l3 lab=vrst}
 C {lab_pin.sym} 160 -150 3 0 {name=l4 lab=0}
-C {vsource.sym} 320 -200 0 0 {name=vthreshold value="pwl(0 \{vdd-0.70\} 11.105u \{vdd-0.70\} 11.115u \{vdd-0.685\} 11.135u \{vdd\})"}
+C {vsource.sym} 320 -200 0 0 {name=vthreshold value="pwl(0 \{v_threshold\} 11.105u \{v_threshold\} 11.115u \{v_threshold+0.015\} 11.135u \{vdd\})"}
 C {lab_pin.sym} 320 -250 1 0 {name=l5 lab=vcomp}
 C {lab_pin.sym} 320 -150 3 0 {name=l6 lab=0}
 C {iopin.sym} 480 -200 0 0 {name=p1 lab=vts}
@@ -90,6 +90,7 @@ C {capa.sym} 2480 -200 0 0 {name=cout2_1 value=2p}
 C {lab_pin.sym} 2480 -250 1 0 {name=l36 lab=out2_1}
 C {lab_pin.sym} 2480 -150 3 0 {name=l37 lab=0}
 C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=0.9 dv2=0.7 t_min=345u t_int=30m v_antibloom=0.6 time_scale=3000
+.param v_rail=\{vdd-0.15\} v_threshold=\{vdd-0.70\}
 .option gmin=1e-18
 bramp vts 0 v = \{v_min\} + \{dv2\} * \{t_min\} / max(\{time_scale\} * (time - 3.1u), \{t_min\})
 iphoto xdut.xpix00.pd 0 pwl(0 0 3.1u 0 3.11u 0 13.1u 0 13.11u 0)

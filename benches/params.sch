@@ -54,10 +54,10 @@ C {lab_pin.sym} 0 -150 3 0 {name=l2 lab=0}
 C {vsource.sym} 160 -200 0 0 {name=vreference value="dc 0 ac 1"}
 C {lab_pin.sym} 160 -250 1 0 {name=l3 lab=reference}
 C {lab_pin.sym} 160 -150 3 0 {name=l4 lab=0}
-C {vsource.sym} 380 -200 0 0 {name=vreset_rail value=\{vdd-0.15\}}
+C {vsource.sym} 380 -200 0 0 {name=vreset_rail value=\{v_rail\}}
 C {lab_pin.sym} 380 -250 1 0 {name=l5 lab=vrst}
 C {lab_pin.sym} 380 -150 3 0 {name=l6 lab=0}
-C {vsource.sym} 540 -200 0 0 {name=vthreshold value=\{vdd-0.70\}}
+C {vsource.sym} 540 -200 0 0 {name=vthreshold value=\{v_threshold\}}
 C {lab_pin.sym} 540 -250 1 0 {name=l7 lab=vcomp}
 C {lab_pin.sym} 540 -150 3 0 {name=l8 lab=0}
 C {vsource.sym} 700 -200 0 0 {name=vramp value=0}
@@ -110,10 +110,11 @@ C {res.sym} 2200 -200 0 0 {name=rreference value=1k}
 C {lab_pin.sym} 2200 -250 1 0 {name=l43 lab=reference}
 C {lab_pin.sym} 2200 -150 3 0 {name=l44 lab=0}
 C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=0.9 dv2=0.7 t_min=345u t_int=30m v_antibloom=0.6 calibration_frames=16
+.param v_rail=\{vdd-0.15\} v_threshold=\{vdd-0.70\}
 .csparam v_min=\{v_min\} dv2=\{dv2\} t_min=\{t_min\} t_int=\{t_int\} v_antibloom=\{v_antibloom\} calibration_frames=\{calibration_frames\}
 .option gmin=1e-18
 bramp vts_ramp 0 v = \{v_min\} + \{dv2\} * \{t_min\} / max(time - 1u, \{t_min\})
-vpd_level pd_level 0 \{vdd-0.15\}
+vpd_level pd_level 0 \{v_rail\}
 lpd pd_level xdut.pd 1e12
 vhold_level hold_level 0 \{v_min + dv2\}
 lhold hold_level xdut.hold 1e12

@@ -52,10 +52,10 @@ N 300 230 340 230 {lab=out2_1}
 C {vsource.sym} 0 -200 0 0 {name=vsupply value="\{vdd\}"}
 C {lab_pin.sym} 0 -250 1 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -150 3 0 {name=l2 lab=0}
-C {vsource.sym} 200 -200 0 0 {name=vreset_rail value="pwl(0 \{vdd-0.15\} \{t_sweep_start+2u\} \{vdd-0.15\} \{t_sweep_start+3u\} \{vdd-0.05\} \{t_sweep_start+8u\} \{vdd-0.05\} \{t_sweep_start+8u+t_sweep\} \{vdd-1.05\} \{t_sweep_start+9u+t_sweep\} \{vdd-0.05\} \{t_sweep_start+14u+t_sweep\} \{vdd-0.05\} \{t_sweep_start+14u+2*t_sweep\} \{vdd-1.05\})"}
+C {vsource.sym} 200 -200 0 0 {name=vreset_rail value="pwl(0 \{v_rail\} \{t_sweep_start+2u\} \{v_rail\} \{t_sweep_start+3u\} \{vdd-0.05\} \{t_sweep_start+8u\} \{vdd-0.05\} \{t_sweep_start+8u+t_sweep\} \{vdd-1.05\} \{t_sweep_start+9u+t_sweep\} \{vdd-0.05\} \{t_sweep_start+14u+t_sweep\} \{vdd-0.05\} \{t_sweep_start+14u+2*t_sweep\} \{vdd-1.05\})"}
 C {lab_pin.sym} 200 -250 1 0 {name=l3 lab=vrst}
 C {lab_pin.sym} 200 -150 3 0 {name=l4 lab=0}
-C {vsource.sym} 400 -200 0 0 {name=vthreshold value="pwl(0 \{vdd-0.70\} \{5*t_frame+t_freeze_high\} \{vdd-0.70\} \{5*t_frame+t_freeze_high+20n\} \{vdd\} \{5*t_frame+t_freeze_high+t_sample1+1u\} \{vdd\} \{5*t_frame+t_freeze_high+t_sample1+1.02u\} \{vdd-0.70\} \{5*t_frame+t_freeze_low\} \{vdd-0.70\} \{5*t_frame+t_freeze_low+20n\} \{vdd\} \{t_sweep_start\} \{vdd\} \{t_sweep_start+20n\} \{vdd-0.70\})"}
+C {vsource.sym} 400 -200 0 0 {name=vthreshold value="pwl(0 \{v_threshold\} \{5*t_frame+t_freeze_high\} \{v_threshold\} \{5*t_frame+t_freeze_high+20n\} \{vdd\} \{5*t_frame+t_freeze_high+t_sample1+1u\} \{vdd\} \{5*t_frame+t_freeze_high+t_sample1+1.02u\} \{v_threshold\} \{5*t_frame+t_freeze_low\} \{v_threshold\} \{5*t_frame+t_freeze_low+20n\} \{vdd\} \{t_sweep_start\} \{vdd\} \{t_sweep_start+20n\} \{v_threshold\})"}
 C {lab_pin.sym} 400 -250 1 0 {name=l5 lab=vcomp}
 C {lab_pin.sym} 400 -150 3 0 {name=l6 lab=0}
 C {vsource.sym} 600 -200 0 0 {name=vreset_hold value="pwl(0 0 \{t_sweep_start\} 0 \{t_sweep_start+20n\} \{vdd-v_antibloom\})"}
@@ -110,6 +110,7 @@ C {lab_pin.sym} 340 190 0 1 {name=l41 lab=out2_0}
 C {lab_pin.sym} 340 210 0 1 {name=l42 lab=out1_1}
 C {lab_pin.sym} 340 230 0 1 {name=l43 lab=out2_1}
 C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=0.9 dv2=0.7 t_min=345u t_int=30m v_antibloom=0.6
+.param v_rail=\{vdd-0.15\} v_threshold=\{vdd-0.70\}
 .param t_reset=4u t_frame=30.01m t_sample0=\{t_reset+2u\} t_sample1=\{t_reset+4u\} i_overload=5n
 .param t_freeze_high=\{t_reset+5u\} t_freeze_low=\{t_reset+30*t_min\}
 .param t_sweep_start=\{5*t_frame+t_freeze_low+t_sample1+2u\} t_sweep=200u

@@ -44,10 +44,10 @@ N 300 230 340 230 {lab=out2_1}
 C {vsource.sym} 0 -200 0 0 {name=vsupply value="\{vdd\}"}
 C {lab_pin.sym} 0 -250 1 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -150 3 0 {name=l2 lab=0}
-C {vsource.sym} 200 -200 0 0 {name=vreset_rail value="\{vdd-0.15\}"}
+C {vsource.sym} 200 -200 0 0 {name=vreset_rail value="\{v_rail\}"}
 C {lab_pin.sym} 200 -250 1 0 {name=l3 lab=vrst}
 C {lab_pin.sym} 200 -150 3 0 {name=l4 lab=0}
-C {vsource.sym} 400 -200 0 0 {name=vthreshold value="\{vdd-0.70\}"}
+C {vsource.sym} 400 -200 0 0 {name=vthreshold value="\{v_threshold\}"}
 C {lab_pin.sym} 400 -250 1 0 {name=l5 lab=vcomp}
 C {lab_pin.sym} 400 -150 3 0 {name=l6 lab=0}
 C {vsource.sym} 600 -200 0 0 {name=vreset value="pwl(0 \{vdd\} \{t_reset\} \{vdd\} \{t_reset+20n\} \{v_antibloom\} \{t_frame-20n\} \{v_antibloom\} \{t_frame\} \{vdd\}) r=0"}
@@ -90,6 +90,7 @@ C {lab_pin.sym} 340 190 0 1 {name=l33 lab=out2_0}
 C {lab_pin.sym} 340 210 0 1 {name=l34 lab=out1_1}
 C {lab_pin.sym} 340 230 0 1 {name=l35 lab=out2_1}
 C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=0.9 dv2=0.7 t_min=345u t_int=30m v_antibloom=0.6
+.param v_rail=\{vdd-0.15\} v_threshold=\{vdd-0.70\}
 .param t_reset=4u t_frame=504u i_overload=5n
 .csparam t_reset=\{t_reset\} t_frame=\{t_frame\} i_overload=\{i_overload\}
 bramp vts 0 v = \{v_min\} + \{dv2\} * \{t_min\} / max(time - \{t_frame\} * floor(time / \{t_frame\}) - \{t_reset\}, \{t_min\})

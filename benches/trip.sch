@@ -54,10 +54,10 @@ N 660 230 700 230 {lab=0}
 C {vsource.sym} 0 -200 0 0 {name=vsupply value=\{vdd\}}
 C {lab_pin.sym} 0 -250 1 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -150 3 0 {name=l2 lab=0}
-C {vsource.sym} 160 -200 0 0 {name=vreset_rail value=\{vdd-0.15\}}
+C {vsource.sym} 160 -200 0 0 {name=vreset_rail value=\{v_rail\}}
 C {lab_pin.sym} 160 -250 1 0 {name=l3 lab=vrst}
 C {lab_pin.sym} 160 -150 3 0 {name=l4 lab=0}
-C {vsource.sym} 320 -200 0 0 {name=vthreshold value=\{vdd-0.70\}}
+C {vsource.sym} 320 -200 0 0 {name=vthreshold value=\{v_threshold\}}
 C {lab_pin.sym} 320 -250 1 0 {name=l5 lab=vcomp}
 C {lab_pin.sym} 320 -150 3 0 {name=l6 lab=0}
 C {iopin.sym} 480 -200 0 0 {name=p1 lab=vts}
@@ -111,6 +111,7 @@ C {lab_pin.sym} 660 190 0 0 {name=l44 lab=0}
 C {lab_pin.sym} 660 210 0 0 {name=l45 lab=0}
 C {lab_pin.sym} 660 230 0 0 {name=l46 lab=0}
 C {code_shown.sym} 0 420 0 0 {name=control only_toplevel=false value=".param v_min=0.9 dv2=0.7 t_min=345u t_int=30m v_antibloom=0.6
+.param v_rail=\{vdd-0.15\} v_threshold=\{vdd-0.70\}
 .option gmin=1e-18
 bramp vts 0 v = \{v_min\} + \{dv2\} * \{t_min\} / max(time - 1u, \{t_min\})
 iphoto xdut.xpix00.pd 0 pwl(0 0.5n 21u 0.5n 21.01u 55p)

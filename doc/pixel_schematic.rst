@@ -248,8 +248,9 @@ Testbenches
 Each testbench is a schematic in ``benches/`` whose control block runs the
 analysis and writes its data with ``wrdata``. A post script in
 ``benches/post/`` reads the data and prints the figures of the rows. VRST is
-VDD - 0.15 V and VCOMP is VRST - 0.55 V in every testbench, and each column
-line carries 2 pF. Every pixel testbench drives VTS with the ramp of the
+VDD - 0.15 V and VCOMP is VRST - 0.55 V in every testbench, each set once as
+the parameters ``v_rail`` and ``v_threshold``, and each column line carries
+2 pF. Every pixel testbench drives VTS with the ramp of the
 reference thesis, equation (35), with one setting for every corner (Vmin
 0.9 V, ΔV2 0.7 V, t_min 345 µs, from the reset release), and RST falls from
 VDD to the anti-blooming level of 0.6 V. ``tests/test_ramp.tcl`` checks both
