@@ -15,7 +15,7 @@ You need the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic, netgen, ngspice, KLa
 
 `signoff` is a required tool. Its last line decides. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which is not signed off either. `make test` fails on `SIGNOFF FAIL` and `SIGNOFF ERROR`. The test runner ends with the line `N passed, N failed`.
 
-CI runs `bash .ci/run`, which installs the system packages it uses, prints `signoff/pending` and runs `make` and `make test`.
+CI runs `bash .ci/run`, which stops with a message when `PDK_ROOT` is not set, installs the system packages it uses, prints `signoff/pending` and runs `make` and `make test`.
 
 ## Drawing a primitive
 
