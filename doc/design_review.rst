@@ -13,8 +13,8 @@ and the four cases of the second review. The design review's figures come from
 its probe circuits on the PDK's models. The second review's figures are hand
 calculations, and nothing was simulated for them. The figures given for
 findings 1 to 9 come from ``signoff run signoff/pixel.toml`` and the runs
-named in ``doc/pixel_schematic.rst`` and ``doc/pixel_budget.rst``, on the
-pixel's schematic. No layout exists yet.
+named in *Pixel schematic* and *Measured pixel budget*, on the pixel's
+schematic. No layout exists yet.
 
 The primitive library has nfet and
 pfet current mirrors, common-centroid pairs, res_xhigh_po and cap_mim_m3_1
@@ -26,10 +26,11 @@ extraction hides because it writes no sa or sb, and that the tracks of one
 half had other neighbours than its twin's. The mirrors now give every finger
 its own diffusion in pairs about the row's centre, the pairs stand in two
 complementary rows with crossed tracks, and the stress testbench and the
-wiring check in ``benches/stress/`` show both in the README's figures. The
+wiring check in ``benches/stress/`` show both in *TowPixel Layout Kit*,
+section Diffusion-end stress. The
 pixel model of the reference thesis and the plan budget script are in
-``model/``, tested by ``tests/test_model.tcl``, and ``doc/plan_budget.rst``
-gives the budget they print. The comparator, pixel, column bias and 2x2 tile
+``model/``, tested by ``tests/test_model.tcl``, and *Plan budget* gives the
+budget they print. The comparator, pixel, column bias and 2x2 tile
 are drawn in xschem (``xschem/``), and the cpd, integration, comparator, trip
 and params testbenches are in ``benches/``. ``signoff/pixel.toml`` runs every
 row of the specification on the schematic but the pitch and fill factor
@@ -68,7 +69,7 @@ Findings of the design review
        (``tests/cases/model/first_plan.params``) and gets 29.48 dB, which
        reads as 29.5 dB at one decimal. It runs the plan budget at tt and ff
        and gets the plan's figures, with a sum of 131.99 dB at ff
-       (``doc/plan_budget.rst``). The params testbench with the model as its
+       (*Plan budget*). The params testbench with the model as its
        post script prints DR, SNR_h and their sum at tt, ss and ff, -40 °C
        and 27 °C, 1.62 V and 1.98 V. With CHOLD at 6.7 x 6.7 µm the sum was
        129.51 dB at ff, 27 °C, 1.98 V. The read chain was then redrawn (an
@@ -77,7 +78,8 @@ Findings of the design review
        With CHOLD at 8 x 8 µm, t_min 345 µs and the OUT2 calibration's noise
        counted, the worst figures are DR 103.58 dB (ff, 27 °C, 1.98 V),
        SNR_h 31.26 dB (ff, 27 °C, 1.62 V) and a sum of 135.00 dB, the
-       design's margins of 3 dB and 1 dB (``doc/pixel_budget.rst``).
+       design's margins of 3 dB and 1 dB (*Measured pixel budget*, section The
+       design's margins).
        ``pixel:spec:dynamic_range`` and ``pixel:spec:handover_snr`` are met
        on the schematic.
    * - 2
@@ -98,7 +100,8 @@ Findings of the design review
        gives 38.60 fF and 50.08 fF and a PD step of -203.8 mV on enable, the
        chosen one -56.0 mV. With the lvt first follower and CPD at
        2.8 x 2.8 µm, C_pd is 20.5 fF to 28.4 fF at reset and 22.4 fF to
-       29.4 fF at the trip over the sign-off run (``doc/pixel_schematic.rst``).
+       29.4 fF at the trip over the sign-off run (*Pixel schematic*, section
+       Photodiode capacitance).
        The noise bench refers the read noise to PD with this C_pd at tt, ss
        and ff (``pixel:spec:read_noise``, finding 3).
    * - 3
@@ -117,7 +120,8 @@ Findings of the design review
        of 1 / 8 µm and a filtered reference of their own, the chain is
        98.7 µV at ff, 27 °C, 1.62 V and the worst read noise is 29.23 e at
        ss, 85 °C, 1.62 V (``pixel:spec:read_noise``, met on the schematic,
-       ``doc/pixel_budget.rst``). ``tests/test_noise_hand.tcl`` compares the
+       *Measured pixel budget*, section The read noise).
+       ``tests/test_noise_hand.tcl`` compares the
        OUT1 density with a hand calculation.
    * - 4
      - PD is read above VDD in the reset sample
@@ -134,7 +138,8 @@ Findings of the design review
        1.62 V, the worst INL 1.0838 % at tt, -40 °C, 1.62 V, and the worst of
        40 samples is 0.5996 V. The drain-side select of the plan gave 12 % INL, because
        the idle column couples into PD through MS1, so the selects sit on
-       the source side (``doc/pixel_schematic.rst``). The delete_pfet_reset
+       the source side (*Pixel schematic*, section Row select on the source
+       side). The delete_pfet_reset
        fault fails ``pixel:spec:swing`` in the sign-off run.
    * - 5
      - The comparator pair is in triode at the trip on cold corners
@@ -203,7 +208,7 @@ Findings of the design review
        at 40 °C, 55 °C and 85 °C prints finite figures. i_d is 17.5 fA at
        40 °C and 2.05 pA at 85 °C, DR falls to 97.75 dB at 40 °C and
        66.33 dB at 85 °C, where the pixel is ``dark_saturated``
-       (``doc/pixel_budget.rst``). ``pixel:spec:dynamic_range_hot`` and
+       (*Measured pixel budget*). ``pixel:spec:dynamic_range_hot`` and
        ``pixel:spec:handover_snr_hot`` are missed on the schematic and stay
        pending.
    * - 9
@@ -219,14 +224,14 @@ Findings of the design review
        cost is written down, the fault is listed as a miss if the finished
        design has more margin, and CHOLD is never shrunk to catch it.
      - ``tests/test_model.tcl`` computes the cost of halving CHOLD in the
-       plan budget, 2.37 dB at tt and 2.42 dB at ff (``doc/plan_budget.rst``).
+       plan budget, 2.37 dB at tt and 2.42 dB at ff (*Plan budget*).
        With shot noise the logarithmic ramp gives 45.3 dB at ff, about 15 dB
        of margin, not 30 dB. The params testbench prints SNR_h with full and
        half CHOLD (``handover_snr_half_hold_db``). CHOLD of 8 x 8 µm leaves
        1.26 dB of margin at ff, 27 °C, 1.62 V, and halving the MiM costs
        2.11 dB there, so the half_hold_cap fault fails
        ``pixel:spec:handover_snr`` and the sign-off run counts it as caught
-       (``doc/pixel_budget.rst``).
+       (*Measured pixel budget*, section The half_hold_cap fault).
 
 Cases of the second review
 --------------------------
@@ -259,7 +264,8 @@ case whose part is not built yet stands on the pending list under its own key.
        testbench reads OUT2 of pixels that trip 1 % and 5 % before t_int
        after the select edge, with VTS back at Vmax, and the row
        ``sel_untrip`` holds the held value to VTS at the trip within the
-       least σ_V2 of the binding points (``doc/handover.rst``). The
+       least σ_V2 of the binding points (*Handover from OUT1 to OUT2*, section
+       Figures). The
        photocurrent and reset testbenches do not carry the freeze yet
        (``unbuilt:bench:photocurrent_freeze``).
      - Rule for the pixel. A global control forces every transmission gate
@@ -282,7 +288,7 @@ case whose part is not built yet stands on the pending list under its own key.
        in σ_V2. The rows ``out2_transfer_error``, ``out2_transfer_error_mc``
        and ``handover_step`` gate the corrected transfer, and the params
        testbench prints the handover SNR that a reference in every frame
-       would give (``doc/handover.rst``).
+       would give (*Handover from OUT1 to OUT2*, section The OUT2 reference).
      - Rule for the readout. Each pixel gets an OUT2 reference read with HOLD
        floating at known VTS levels, and the reference is subtracted from
        OUT2. Its noise enters σ_V2. A gated figure gives the corrected OUT2

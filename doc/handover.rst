@@ -5,7 +5,7 @@ A pixel that trips before t_int is read on OUT2, which holds the ramp at the
 trip, and a pixel that does not trip is read on OUT1 after CDS. This page
 gives the frame that makes the two outputs meet, the OUT2 reference, the
 handover testbench that measures the read-back of both outputs, and the HOLD
-droop testbench (``doc/droop.rst``).
+droop testbench (*Hold droop*).
 
 The frame
 ---------
@@ -246,7 +246,7 @@ schematic. The rows at -40 °C and 27 °C run two frames, and the others one.
      - -38.150 %
 
 At 85 °C the pixel trips in the dark within 6 ms, and HOLD droops by tens of
-millivolts before the read (``doc/droop.rst``), so the hot row misses there
+millivolts before the read (*Hold droop*), so the hot row misses there
 and stays on the pending list.
 
 Findings

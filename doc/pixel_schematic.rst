@@ -9,7 +9,8 @@ layout exists yet, so every row is met on the schematic only.
 
 Every figure below comes from one of three runs. The *sign-off run* is
 ``signoff run signoff/pixel.toml`` on commit 93adb47, before MB1, MB2 and the
-freeze. The README gives the rows from a later run. The *crossing
+freeze. *TowPixel Layout Kit*, section Pixel schematic, gives the rows from a
+later run. The *crossing
 runs* are ``signoff sim`` of each testbench at the nominal sample on a
 configuration of extra corners (see Crossings). The *candidate runs* are the cpd
 and comparator testbenches on copies of the netlists with one change each (see
@@ -28,7 +29,8 @@ RST falls to 0.6 V, not to ground. In bright light a tripped pixel keeps
 integrating, and MRN, with its gate at that level, then carries the
 photocurrent from VRST and holds PD above ground. The photocurrent testbench
 gives PD's lowest level under a 5 nA overload, and the params testbench gives
-the leakage that the level adds at PD = VCOMP (``doc/photocurrent.rst``).
+the leakage that the level adds at PD = VCOMP (*Photocurrent, reset and
+bright-light recovery*, section The anti-blooming level).
 
 .. list-table:: Pixel
    :header-rows: 1
@@ -68,7 +70,7 @@ the leakage that the level adds at PD = VCOMP (``doc/photocurrent.rst``).
    * - MB1, MB2
      - nfet_01v8
      - 0.42 / 8
-     - bias of the sources of MS1 and MS2 from VBN, so that a read does not depend on how long the source floated (``doc/handover.rst`` gives their currents)
+     - bias of the sources of MS1 and MS2 from VBN, so that a read does not depend on how long the source floated (*Handover from OUT1 to OUT2*, section Findings, gives their currents)
    * - MTN, MTP
      - nfet_01v8, pfet_01v8
      - 0.42 / 0.15, 0.42 / 0.5
@@ -76,7 +78,7 @@ the leakage that the level adds at PD = VCOMP (``doc/photocurrent.rst``).
    * - CHOLD
      - cap_mim_m3_1
      - 8 x 8
-     - hold capacitor, sized in ``doc/pixel_budget.rst``
+     - hold capacitor, sized in *Measured pixel budget*, section Choosing CHOLD and t_min
    * - XCMP
      - comparator
      - below
@@ -147,7 +149,8 @@ of L 17.5 µm in series from VDD into a diode-connected nfet_01v8.
 
 The long sinks have about a third of the follower's transconductance for their
 current, and the filters keep both references' noise off the column lines
-(``doc/pixel_budget.rst``). The tile holds four pixels in two rows and two
+(*Measured pixel budget*, section The bias filters). The tile holds four
+pixels in two rows and two
 columns, and the column bias.
 
 Every matched group is one that the primitive procs draw. The input pair is
@@ -217,20 +220,34 @@ Row select on the source side
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The plan puts the row selects on the drain side of the followers. That was
-drawn first and fails the swing and INL rows on the schematic. A draft of the
-integration testbench on that pixel, with CPD at 2.5 x 2.5 µm, gave these
-figures. While SEL is
+drawn first and fails the swing and INL rows on the schematic. While SEL is
 low, the column sink holds the column line at 0 V, so MS1 is strongly inverted
 with its channel tied to the column. When SEL rises, the column rises by about
-0.9 V, and the channel couples that rise into PD. The integration testbench
-measured a PD lift of 0.37 V at the SEL edge at tt, 27 °C, 1.62 V. MS1 then
-sits in triode in both samples, and INL over the first 0.5 V was 12 % at tt and
-12.3 % to 13.6 % at ss, -40 °C and 85 °C and ff, 85 °C, with no swing that
-meets 2 %. With the selects on the source side, an idle follower is cut off
-from its column line and the same testbench gives the swing and INL figures
-below. The lvt select W 2 µm, L 0.15 µm drops a few millivolts at 1 µA, so
-the plan's concern about a source-side select does not arise at the reset
-level of VDD - 0.15 V.
+0.9 V, and the channel couples that rise into PD. MS1 then sits in triode in
+both samples. A draft of the integration testbench on that pixel, with CPD at
+2.5 x 2.5 µm, gave these figures.
+
+.. list-table:: Drain-side selects in the draft integration testbench
+   :header-rows: 1
+
+   * - Corner
+     - PD lift at the SEL edge (V)
+     - INL over the first 0.5 V (%)
+     - Swing with INL of 2 % or less
+   * - tt, 27 °C, 1.62 V
+     - 0.37
+     - 12
+     - none
+   * - ss at -40 °C and 85 °C, ff at 85 °C
+     -
+     - 12.3 to 13.6
+     - none
+
+With the selects on the source side, an idle follower is cut off from its
+column line and the same testbench gives the swing and INL figures of the
+sign-off run below. The lvt select W 2 µm, L 0.15 µm drops a few millivolts
+at 1 µA, so the plan's concern about a source-side select does not arise at
+the reset level of VDD - 0.15 V.
 
 Photodiode capacitance
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -239,7 +256,7 @@ CPD is 2.8 x 2.8 µm. The sign-off run measured C_pd from 20.5 fF (ff, low C)
 to 28.4 fF (ss, high C, -40 °C) at the reset level, and 22.4 fF to 29.4 fF at
 the trip, within the stretch bound of 30 fF. The plan budgets 25 fF at tt.
 The read noise and dynamic range rows that depend on it are judged by the
-noise and params benches, and ``doc/pixel_budget.rst`` gives their figures
+noise and params benches, and *Measured pixel budget* gives their figures
 and the runs that chose CPD.
 
 Testbenches
@@ -297,7 +314,8 @@ in every pixel testbench.
        then the dark current at DC, the leakage that the anti-blooming level
        adds at PD = VCOMP, and AC and .noise of both readout chains with PD
        and HOLD floating and VTS at the handover level. signoff runs it as
-       the ``noise`` and ``params`` benches (``doc/pixel_budget.rst``).
+       the ``noise`` and ``params`` benches (*Measured pixel budget*, section
+       The testbench).
      - ``read_noise_e``, ``sigma_v2_uv``, ``well_e``,
        ``dark_current_ratio``, ``antibloom_leakage_fa``,
        ``antibloom_leakage_ratio``, ``dynamic_range_db``,
@@ -306,10 +324,11 @@ in every pixel testbench.
      - tile
      - Five 30 ms frames at real time from 0.5 fA to 100 pA and a 5 nA
        overload, then two freezes that calibrate OUT2 and a sweep of PD
-       through VRST (``doc/photocurrent.rst``)
+       through VRST (*Photocurrent, reset and bright-light recovery*, section
+       The frame)
      - ``lag_e``, ``reset_error_mv``, ``pd_min_v``, ``overload_ratio``,
        the transfer table ``transfer.txt`` and the figures of
-       ``doc/photocurrent.rst``
+       *Photocurrent, reset and bright-light recovery*
 
 The swing is the largest PD swing from the reset level up to which the CDS
 output against the collected charge has INL of 2 % or less. PD is read at the
@@ -429,10 +448,11 @@ from the operating point, where the nfet alone has pulled PD to VRST, and with
 the photocurrent gated to its window the CDS transfer stays linear for 0.61 V
 to 0.91 V. The fault delete_pfet_reset_error applies the same patch, and the
 reset error row catches it, because a 4 µs reset from the clamp leaves PD
-400 mV to 577 mV below VRST (``doc/photocurrent.rst``). The first fault stays on
+400 mV to 577 mV below VRST (*Photocurrent, reset and bright-light
+recovery*, section The complementary reset). The first fault stays on
 ``signoff/pending``. The fault half_hold_cap
 halves CHOLD, and the sign-off run counts it as caught by the handover_snr
-row (``doc/pixel_budget.rst``). Before the photocurrent was gated to its
+row (*Measured pixel budget*, section The half_hold_cap fault). Before the photocurrent was gated to its
 window, the integration testbench on a copy without MRP gave swings of 0 V to
 0.52 V, with the photocurrent flowing through each reset.
 
@@ -491,7 +511,8 @@ transistors, and the passives are named beside them.
 
 The crossing runs and the candidate runs of this page were made with CHOLD
 at 6.7 x 6.7 µm and the first read chain (MS1 nfet_01v8, the sinks on VBN),
-before the changes of ``doc/pixel_budget.rst``, and were not repeated on the
+before the changes that *Measured pixel budget* gives in its section What
+changed, and were not repeated on the
 present circuit. Every part worked at every crossing, and
 no row was missed there. The trip
 testbench's nominal sample gave these figures at both supplies.

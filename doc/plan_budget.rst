@@ -126,4 +126,4 @@ the plan gives it. These figures of the plan's text and of the reviews do not.
        0.01 dB.
 
 The budget measured on the pixel's schematic, with the params testbench and
-the resized CHOLD, is in ``doc/pixel_budget.rst``.
+the resized CHOLD, is in *Measured pixel budget*.

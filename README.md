@@ -240,7 +240,7 @@ Half A is the lighter side of every swept pair, so the comparator puts PD on GA.
 
 ### Resistor and MiM figures
 
-The resistor bench `benches/resistor.sp` applies 0.1 V across each array at 27 °C. Its limits come from the kit's body and head terms at 1.7 kohm/sq (ff) and 2.3 kohm/sq (ss), with 3 % margin. The MiM bench `benches/mim.sp` drives TOP at 1 MHz and reads the current into BOT. Its limits run from the cap_mim_m3_1 model at low capacitance less 2 % to the model at high capacitance plus 10 %. The figures are from `signoff run signoff/primitives.toml` on the commit that added them.
+The resistor bench `benches/resistor.sp` applies 0.1 V across each array at 27 °C. Its limits come from the kit's body and head terms at 1.7 kohm/sq (ff) and 2.3 kohm/sq (ss), with 3 % margin. The MiM bench `benches/mim.sp` drives TOP at 1 MHz and reads the current into BOT. Its limits run from the cap_mim_m3_1 model at low capacitance less 2 % to the model at high capacitance plus 10 %. The figures are from `signoff run signoff/primitives.toml` on commit ef16ea5.
 
 | Cell | tt | ss | ff | Limits |
 |---|---|---|---|---|
@@ -310,7 +310,7 @@ The pixel model in `model/` is the image-sensor model of the reference thesis (H
 tclsh model/pixel.tcl --params tests/cases/model/plan_tt.params
 ```
 
-It prints `dynamic_range_db`, `handover_snr_db` and every intermediate figure in signoff's `name = number` form, and exits non-zero on a missing, unknown or garbled parameter. The params bench runs it on the parameters that it measures. At the edges of the range, where the pixel trips in the dark, there is no handover or the dark current is negative, it prints finite figures with a flag. `model/README.md` lists the parameters, the figures and the edges.
+It prints `dynamic_range_db`, `handover_snr_db` and every intermediate figure in signoff's `name = number` form, and exits non-zero on a missing, unknown or garbled parameter. The params bench runs it on the parameters that it measures. At the edges of the range, where the pixel trips in the dark, there is no handover or the dark current is negative, it prints finite figures with a flag. The page *Pixel model* beside the model lists the parameters, the figures and the edges.
 
 The budget script prints the plan budget of the architecture, one column for each parameter file, and names the worst column.
 
@@ -325,11 +325,11 @@ tclsh model/budget.tcl model/budget/plan_tt.params model/budget/plan_ff.params
 | Handover SNR with CHOLD halved | 28.91 dB | 28.46 dB |
 | DR1 + 20 log(ΔV2 / σ_V2) | 133.00 dB | 131.99 dB |
 
-These figures come from the plan's estimates, not from a simulation of the pixel. `doc/plan_budget.rst` gives the whole table and where it differs from the plan. `tests/test_model.tcl` reproduces the thesis's reference sensor (73.0 dB) and Vout2 noise (740 µV), and the other cases in `tests/cases/model/`.
+These figures come from the plan's estimates, not from a simulation of the pixel. The page *Plan budget* gives the whole table, and its section Where the budget differs from the plan gives the differences. `tests/test_model.tcl` reproduces the thesis's reference sensor (73.0 dB) and Vout2 noise (740 µV), and the other cases in `tests/cases/model/`.
 
 ## Pixel schematic
 
-The pixel follows the architecture plan with changes that measurement forced. The comparator's PD-side device sits on the diode side of its load, the row selects sit on the source side of the followers, and the first follower is an lvt device whose column sink has a filtered reference of its own (`doc/pixel_budget.rst`). `doc/pixel_schematic.rst` gives every device, the candidates that were measured and the figures of each run. `xschem/README.md` gives the ports of each cell.
+The pixel follows the architecture plan with changes that measurement forced. The comparator's PD-side device sits on the diode side of its load, the row selects sit on the source side of the followers, and the first follower is an lvt device whose column sink has a filtered reference of its own (*Measured pixel budget*, section Choosing the read chain). The page *Pixel schematic* gives every device, the candidates that were measured and the figures of each run. The page *Schematics* beside the schematics gives the ports of each cell.
 
 | Cell | What it is |
 |---|---|
@@ -371,17 +371,17 @@ Each testbench is an xschem schematic in `benches/`. After each run, signoff sta
 | pd_above_ground (own) | at least 0 V | 0.0296 V at ss, -40 °C, 1.98 V |
 | recovery_overload (own) | at least 100 | 107.96 at ss, 27 °C, 1.62 V |
 | antibloom_leakage (own) | at most 0.1 | 4.8e-6 at ff, 85 °C, 1.62 V |
-| out2_transfer_error (own) | within ±3 % | -1.934 % at tt, 27 °C, 1.98 V (`doc/handover.rst`) |
+| out2_transfer_error (own) | within ±3 % | -1.934 % at tt, 27 °C, 1.98 V (*Handover from OUT1 to OUT2*, section Figures) |
 | out2_transfer_error_mc (own) | within ±3 % | -0.7543 % at tt, 27 °C, 1.62 V, 40 samples |
 | handover_step (own) | within ±3 % | -1.8576 % at tt, 27 °C, 1.98 V |
 | sel_untrip (own) | within ±166 µV | 69.155 µV at ff, -40 °C, 1.98 V |
-| hold_droop_imax (own, stretch) | within ±3 % | -5.0688 % at ff, 85 °C, 1.62 V, missed (`doc/droop.rst`) |
+| hold_droop_imax (own, stretch) | within ±3 % | -5.0688 % at ff, 85 °C, 1.62 V, missed (*Hold droop*) |
 
-Every pixel testbench drives VTS with the ramp of the reference thesis, equation (35), and RST falls from VDD to the anti-blooming level of 0.6 V, at which MRN holds PD above ground in bright light. The photocurrent testbench runs five 30 ms frames of the tile at real time and gives the transfer curve, the lag and the lowest PD, and the reset testbench gives the reset error from the clamp. `doc/photocurrent.rst` gives the frame, the measurements, the transfer curve at three corners, the reset time, the two halves of the reset and what they show about the readout. The reset pfet fault no longer fails the swing row, so `delete_pfet_reset_error` stands in with the reset error row and `signoff/pending` lists the first.
+Every pixel testbench drives VTS with the ramp of the reference thesis, equation (35), and RST falls from VDD to the anti-blooming level of 0.6 V, at which MRN holds PD above ground in bright light. The photocurrent testbench runs five 30 ms frames of the tile at real time and gives the transfer curve, the lag and the lowest PD, and the reset testbench gives the reset error from the clamp. The page *Photocurrent, reset and bright-light recovery* gives the frame, the measurements, the transfer curve at three corners, the reset time, the two halves of the reset and what they show about the readout. The reset pfet fault no longer fails the swing row, so `delete_pfet_reset_error` stands in with the reset error row and `signoff/pending` lists the first.
 
-The handover testbench runs full 30 ms frames of the tile with the freeze that VCOMP applies from t_int, three slow OUT2 references in every reset and a point set around the handover current, and reads the photocurrent back from OUT1 after CDS and from OUT2 through the references. The droop testbench holds Vmax on HOLD for a whole frame. MB1 and MB2 bias the followers' sources, so that a read does not depend on how long a source floated. `doc/handover.rst` gives the frame, the choice of a stored OUT2 reference over one in every frame, its drift with temperature and the figures, `doc/handover_noise.rst` the second method for the handover SNR with trnoise sources, and `doc/droop.rst` the droop.
+The handover testbench runs full 30 ms frames of the tile with the freeze that VCOMP applies from t_int, three slow OUT2 references in every reset and a point set around the handover current, and reads the photocurrent back from OUT1 after CDS and from OUT2 through the references. The droop testbench holds Vmax on HOLD for a whole frame. MB1 and MB2 bias the followers' sources, so that a read does not depend on how long a source floated. The page *Handover from OUT1 to OUT2* gives the frame, the choice of a stored OUT2 reference over one in every frame, its drift with temperature and the figures, *Handover noise* the second method for the handover SNR with trnoise sources, and *Hold droop* the droop.
 
-The params testbench measures C_pd, the well from the reset release to the trip, the dark current at DC, and the noise of both readout chains with PD and HOLD floating, and `benches/post/params.tcl` feeds them to the pixel model with one ramp for every corner (Vmin 0.9 V, ΔV2 0.7 V, t_min 345 µs) and an OUT2 calibration averaged over 16 frames. The first follower is an lvt device, the column sinks are long devices on a filtered reference of their own, and CHOLD is 8 x 8 µm, so the schematic keeps the design's margins of 3 dB on DR and 1 dB on the handover SNR, with read noise under 30 e. `doc/pixel_budget.rst` gives the method, the sizing runs, the chain's noise by device, the figures at every corner and the cost of the half_hold_cap fault. The noise bench also prints the read noise weighted by the CDS transfer. The hot rows miss from 40 °C up for DR and from 55 °C up for the handover SNR, so they stay on `signoff/pending`.
+The params testbench measures C_pd, the well from the reset release to the trip, the dark current at DC, and the noise of both readout chains with PD and HOLD floating, and `benches/post/params.tcl` feeds them to the pixel model with one ramp for every corner (Vmin 0.9 V, ΔV2 0.7 V, t_min 345 µs) and an OUT2 calibration averaged over 16 frames. The first follower is an lvt device, the column sinks are long devices on a filtered reference of their own, and CHOLD is 8 x 8 µm, so the schematic keeps the design's margins of 3 dB on DR and 1 dB on the handover SNR, with read noise under 30 e. The page *Measured pixel budget* gives the method, the sizing runs, the chain's noise by device, the figures at every corner and the cost of the half_hold_cap fault. The noise bench also prints the read noise weighted by the CDS transfer. The hot rows miss from 40 °C up for DR and from 55 °C up for the handover SNR, so they stay on `signoff/pending`.
 
 `tests/test_measure.tcl`, `tests/test_readout.tcl` and `tests/test_cds_noise.tcl` check the measurements on synthetic data, `tests/test_limits.tcl` checks the limits file reader and the integration post script on other, missing and garbled limits, `tests/test_noise_hand.tcl` compares the OUT1 noise density with a hand calculation from the PDK's noise parameters, `tests/test_column_filter.tcl` checks the bias filters' corners and settling, `tests/test_resistor_noise.tcl` lists the resistor noise that ngspice leaves out, `tests/test_mim_pitch.tcl` checks that CHOLD and CPD fit the 15 µm pitch, `tests/test_params_hand.tcl` compares the params testbench's figures at tt, 27 °C with hand figures, `tests/test_trnoise.tcl` checks the trnoise sources that `benches/post/trnoise.tcl` sizes for the full-length testbenches, `tests/test_cpd_hand.tcl` compares the capacitance of the diode and CPD with the PDK's junction and MiM figures, and `tests/test_offset_hand.tcl` compares the offset spread with the PDK's mismatch constants. `tests/test_xschem.tcl` checks that `make` stops on a broken schematic. `tests/test_ramp.tcl` checks the ramp and the RST level of every pixel testbench but the handover testbench, whose VTS holds the reference levels in the reset and the handover level after t_int, `tests/test_frames.tcl` and `tests/test_reset_post.tcl` check the photocurrent and reset measurements on synthetic runs, `tests/test_photocurrent_hand.tcl` compares the PD drop and the trip time with the params and cpd testbenches' figures, `tests/test_reset_hand.tcl` compares the reset error and the clamp with a DC simulation, `tests/test_reset_halves.tcl` runs the photocurrent testbench without MRP and without MRN, and `tests/test_transfer_plot.tcl` checks the generator of the transfer plot. `tests/test_readback.tcl` checks the handover testbench's read-back on synthetic runs, `tests/test_droop_post.tcl` and `tests/test_droop_hand.tcl` check the droop measurement and compare it with the leakage into HOLD at DC, and `tests/test_handover_noise.tcl` runs the short form of the handover SNR's second method.
 

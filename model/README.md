@@ -97,7 +97,7 @@ A value of 0 dB for `handover_snr_db` is a stand-in. The true SNR of a zero hand
 tclsh model/budget.tcl model/budget/plan_tt.params model/budget/plan_ff.params
 ```
 
-A budget file takes `sigma_out1` (chain noise at OUT1, V) and `gain_sf1` (gain of the first follower) in place of `read_noise`, and the model parameters `t_int`, `temperature`, `v_reset`, `v_trip`, `swing`, `c_pd`, `i_d`, `c_hold`, `gain_sf2`, `sigma_sf2`, `dv2` and `t_min`. The read noise is √2 · `sigma_out1` / `gain_sf1` · `c_pd` / q. Each row of the table names the parameters that move it, and the last lines name the worst column for DR, handover SNR and the sum. `--ramp log` prints the same table with the logarithmic ramp. `doc/plan_budget.rst` gives the table and where it differs from the plan.
+A budget file takes `sigma_out1` (chain noise at OUT1, V) and `gain_sf1` (gain of the first follower) in place of `read_noise`, and the model parameters `t_int`, `temperature`, `v_reset`, `v_trip`, `swing`, `c_pd`, `i_d`, `c_hold`, `gain_sf2`, `sigma_sf2`, `dv2` and `t_min`. The read noise is √2 · `sigma_out1` / `gain_sf1` · `c_pd` / q. Each row of the table names the parameters that move it, and the last lines name the worst column for DR, handover SNR and the sum. `--ramp log` prints the same table with the logarithmic ramp. The page *Plan budget* gives the table, and its section Where the budget differs from the plan gives the differences.
 
 ## Tests
 
@@ -106,7 +106,7 @@ A budget file takes `sigma_out1` (chain noise at OUT1, V) and `gain_sf1` (gain o
 | Test | What it compares |
 |---|---|
 | Thesis cases | Table 1 (73.0, 68.3 and 63.9 dB), Table 2 (116.6 dB), section 4.1 (118.7 dB), Table 8 (106.4 dB and 34.5 dB), Table 11 (110.6 dB and 34.0 dB), equation (36) (740 µV within 2 %), equations (37) and (40) (within 0.2 %) |
-| First plan | the first plan's inputs of finding 1 of the design review, 29.45 dB to 29.65 dB |
+| First plan | the first plan's inputs of finding 1 of *Design review table*, 29.45 dB to 29.65 dB |
 | Edges | i_d · t_int at 0.99 and 1.01 times q_ef, i_d of 3.4 pA, 2.0 pA at 85 °C, -0.2 fA, a swing 1 mV short of the trip and one that just covers it |
 | Equations | each equation at one point against the arithmetic written out in the test |
 | Printed figures | every figure of `plan_tt` against a hand calculation, the substitute SNR at 85 °C, and the OUT2 low end against the closed form of the quadratic |
@@ -120,5 +120,5 @@ These rules of the second review of the plan concern the model and the params be
 
 | Rule | Why | Where it stands |
 |---|---|---|
-| q_ef is the charge collected from reset release to the actual comparator trip, with one VCOMP rule for every corner, and the linear swing must cover the trip point. | The linear swing can be larger than VRST minus VCOMP, which overstates imax and the dynamic range. | The model takes the well from the trip (`c_pd`, `v_reset`, `v_trip`) and fails the handover when `swing` does not cover it, shown by the cases `trip_past_swing` and `trip_at_swing`. The params testbench gives the model `q_ef` directly, as the photocharge from the reset release to the measured trip, with VCOMP = VDD - 0.70 V at every corner (`doc/pixel_budget.rst`). |
+| q_ef is the charge collected from reset release to the actual comparator trip, with one VCOMP rule for every corner, and the linear swing must cover the trip point. | The linear swing can be larger than VRST minus VCOMP, which overstates imax and the dynamic range. | The model takes the well from the trip (`c_pd`, `v_reset`, `v_trip`) and fails the handover when `swing` does not cover it, shown by the cases `trip_past_swing` and `trip_at_swing`. The params testbench gives the model `q_ef` directly, as the photocharge from the reset release to the measured trip, with VCOMP = VDD - 0.70 V at every corner (*Measured pixel budget*, section The testbench). |
 | When q_ef / t_int minus i_d is zero or negative, `handover_snr_db` is a failing value, and the substitute SNR is printed under a name that no row uses. | The substitute photocurrent gives about 31 dB at 85 °C, where the pixel has no handover. | Built. The case `hot_handover_85c` shows it, and the case `dark_charge_1p01` shows a substitute of 30.9 dB that would pass the row. |
