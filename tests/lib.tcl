@@ -165,7 +165,7 @@ proc run_kit_deck {folder deck} {
 }
 
 # Run a post script on a run folder and return its exit status, stdout and stderr
-# An empty folder or temperature leaves SIGNOFF_DIR or SIGNOFF_TEMP unset.
+# Leave SIGNOFF_DIR or SIGNOFF_TEMP unset for an empty folder or temperature
 proc run_post {script folder {temperature ""}} {
     foreach {name value} [list SIGNOFF_DIR $folder SIGNOFF_TEMP $temperature] {
         if {$value eq ""} {
@@ -236,7 +236,7 @@ proc deck_at_tt {title body supply} {
 }
 
 # Run the params testbench at tt, 27 C, 1.62 V in a fresh folder, and return the folder, status and output
-# The deck is also the folder's cells.spice, because the post scripts read the diodes from there.
+# Write the deck also as the folder's cells.spice, because the post scripts read the diodes from there.
 proc run_params_at_tt {name bench} {
     set folder [fresh_folder $name]
     set body [join [lrange [split [read_text $bench] \n] 1 end] \n]
@@ -356,6 +356,7 @@ proc sample_pwl {points times} {
     }
     return $values
 }
+
 # Value of a piecewise-linear waveform at one time
 proc pwl_at {points time} {
     return [lindex [sample_pwl $points [list $time]] 0]

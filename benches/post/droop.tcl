@@ -3,16 +3,13 @@
 source [file join [file dirname [file normalize [info script]]] frames.tcl]
 
 namespace eval droop {
-    # Columns of the trip run and of the frame run beside time
-    variable trip_columns {pd cmp hold supply}
-    variable columns {pd cmp hold vts vcomp sel supply}
+    variable trip_columns {pd cmp hold supply} ;# columns of the trip run beside time
+    variable columns {pd cmp hold vts vcomp sel supply} ;# columns of the frame run beside time
+    variable names {t_reset t_min t_int v_min dv2 t_read t_select} ;# settings that the bench prints, each positive
 
-    # Settings that the bench prints, each a positive number
-    variable names {t_reset t_min t_int v_min dv2 t_read t_select}
-
-    # Largest distance of the held level from Vmax, V
-    # The trip steps HOLD up by about 4 mV, so a held level further off means that the pixel did not hold Vmax.
-    variable held_tolerance 0.05
+    # Take a held level past the tolerance as a pixel that did not hold Vmax, because the trip steps HOLD up
+    # by only about 4 mV.
+    variable held_tolerance 0.05 ;# largest distance of the held level from Vmax, V
 }
 
 # Check the bench's setting and return it as a dict
@@ -47,7 +44,8 @@ proc droop::highest {table name from to} {
 }
 
 # Time of the trip after the release in the trip run, or the frame run's failure
-# The trip run steps finely up to t_min and a little beyond, and the frame run names a later trip or none.
+# Look in the frame run only to name a later trip or none, because the trip run steps finely up to t_min and
+# a little beyond.
 proc droop::trip_time {trip frame setting} {
     dict with setting {}
     set half [measure::half_supply $trip]
@@ -75,8 +73,8 @@ proc droop::trip_time {trip frame setting} {
 }
 
 # Figures of one run from its waveforms and setting
-# HOLD is read at t_min after the release, where VTS leaves Vmax, and just before the read's SEL edge,
-# whose step on HOLD is no droop.
+# Read HOLD at t_min after the release, where VTS leaves Vmax, and just before the read's SEL edge, because
+# that edge's step on HOLD is no droop.
 proc droop::figures {trip frame setting} {
     variable held_tolerance
     set trip_time [trip_time $trip $frame $setting]

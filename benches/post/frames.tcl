@@ -3,43 +3,25 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval frames {
-    # Pixels of the tile, as row and column digits
-    variable pixels {00 01 10 11}
+    variable pixels {00 01 10 11} ;# pixels of the tile, as row and column digits
+    variable frames {0 1 2 3 4} ;# full frames of the bench
+    variable last_reset 5 ;# frame that freezes the pixels twice for the OUT2 calibration
+    variable recovery_pixel 00 ;# pixel that holds the dark, bright and overload frames
 
-    # Full frames of the bench, and the frame that freezes the pixels twice for the OUT2 calibration
-    variable frames {0 1 2 3 4}
-    variable last_reset 5
+    # Start the window 0.1 V down, because PD settles for tens of microseconds after the reset sample's select edge.
+    variable window_top 0.1 ;# top of the window for C_pd and the hot dark current, below the reset level, V
+    variable window_bottom 0.2 ;# bottom of that window, below the reset level, V
+    variable settle_delay 1e-6 ;# start of the window's search after the reset sample's select edge, s
+    variable level_delay 0.15e-6 ;# read of the reset level after the release, before any select edge, s
+    variable sample_lead 10e-9 ;# sample of an output before its select edge falls, s
+    variable release_middle 10e-9 ;# half the RST edge, from the start of the release to its middle, s
 
-    # Pixel that holds the dark, bright and overload frames
-    variable recovery_pixel 00
-
-    # Window below the reset level for the capacitance and the hot dark current, V
-    # It starts 0.1 V down, because PD settles for tens of microseconds after the reset sample's select edge.
-    variable window_top 0.1
-    variable window_bottom 0.2
-
-    # Time after the reset sample's select edge from which the window is searched, s
-    variable settle_delay 1e-6
-
-    # Time after the release at which the reset level is read, before any select edge, s
-    variable level_delay 0.15e-6
-
-    # Time before a select edge falls at which an output is sampled, s
-    variable sample_lead 10e-9
-
-    # Half the RST edge, from the start of the release to its middle, s
-    variable release_middle 10e-9
-
-    # Share of the ramp's span below Vmax within which a held ramp counts as saturated
-    # A comparator's trip and a freeze step HOLD by a few millivolts apart, so a pixel that trips
-    # before t_min / 0.99 counts as saturated.
-    variable saturation_share 0.01
-
-    variable electron 1.602176634e-19
-
-    # Range of C_pd that a calibration may return, F
-    variable least_capacitance 5e-15
-    variable most_capacitance 200e-15
+    # Count a pixel that trips before t_min / 0.99 as saturated, because a comparator's trip and a freeze
+    # step HOLD by a few millivolts apart.
+    variable saturation_share 0.01 ;# share of the ramp's span below Vmax of a saturated held ramp
+    variable electron 1.602176634e-19 ;# elementary charge, C
+    variable least_capacitance 5e-15 ;# least C_pd that a calibration may return, F
+    variable most_capacitance 200e-15 ;# largest C_pd that a calibration may return, F
 }
 
 # Check a waveform table once and keep its columns for fast look-ups
@@ -228,9 +210,9 @@ proc frames::setting {values} {
 }
 
 # Capacitance of PD near the reset level, dark current and well charge from the recovery pixel
-# The dark frame follows a dark frame. Its dark signal is PD between the two samples, as OUT1 reads it,
-# or the slope over the window if the pixel trips in the dark.
-# The bright frame's slope holds the photocurrent and the dark current, so both slopes give C_pd.
+# Take the dark signal from a dark frame after a dark frame, as PD between the two samples as OUT1 reads it,
+# or as the slope over the window if the pixel trips in the dark.
+# Take C_pd from both slopes, because the bright frame's slope holds the photocurrent and the dark current.
 proc frames::calibration {table setting} {
     variable recovery_pixel
     variable window_top
@@ -323,7 +305,8 @@ proc frames::sweep_transfer {table setting pixel} {
 }
 
 # Held OUT2 of one pixel at both freezes of the last frame, as {high_level high_output low_level low_output}
-# A frozen pixel holds the ramp of the freeze edge, so this calibrates OUT2 with HOLD floating, as it is read.
+# Calibrate OUT2 on the freezes, because a frozen pixel holds the ramp of the freeze edge with HOLD floating,
+# as it is read.
 proc frames::held_calibration {table setting pixel} {
     variable last_reset
     variable sample_lead
@@ -351,8 +334,9 @@ proc frames::held_ramp {calibration output} {
 }
 
 # Figures of one pixel in one frame
-# A pixel reads from OUT1 while its PD swing read through OUT1 stays below VRST - VCOMP, the nominal well.
-# The select edge pulls PD down while a row is read, so OUT1's own level at VCOMP would pick OUT2 too early.
+# Read a pixel from OUT1 while its PD swing read through OUT1 stays below VRST - VCOMP, the nominal well,
+# because the select edge pulls PD down while a row is read and OUT1's own level at VCOMP would pick OUT2
+# too early.
 proc frames::point {table setting calibration out1 held pixel frame} {
     variable saturation_share
     set times [times $setting $pixel $frame]
@@ -460,8 +444,9 @@ proc frames::measure {table setting} {
         measure::fail "frame 4 of pixel $recovery_pixel must be the overload frame"
     }
 
-    # Calibrate both outputs and find how far a floating HOLD moves while its pixel is read
-    # The reset sample of the last frame reads OUT2 with HOLD driven at Vmax through the gate.
+    # Calibrate both outputs and the shift of a floating HOLD
+    # Take the shift against the last frame's reset sample, because it reads OUT2 with HOLD driven at Vmax
+    # through the gate.
     set out1 [dict create]
     set held [dict create]
     set hold_shift 0.0
@@ -542,8 +527,7 @@ proc frames::worst_ratio {points key hand {least 0}} {
     return $worst
 }
 
-# Worst read-back error over the readable points, percent, or an empty string for none
-# A readable point lies above the dark current and below the brightest readable current.
+# Worst read-back error over the points above the dark current and below imax, percent, or an empty string for none
 proc frames::worst_readback {points dark_current imax output} {
     set worst ""
     foreach point $points {

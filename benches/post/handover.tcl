@@ -36,8 +36,9 @@ measure::post handover {
     lappend figures reference_low_out2_v $low_output \
         reference_gain [expr {($middle_output - $low_output) / ($middle_level - $low_level)}]
 
-    # Print the step where OUT1 still reads the point below the handover
-    # A pixel that saturates in the dark, as at 85 C, reads nothing on OUT1, so the step's row then has no value.
+    # Print the handover step
+    # Print it only where OUT1 reads the point below the handover, because a pixel that saturates in the dark,
+    # as at 85 C, reads nothing on OUT1.
     if {[dict exists $below error_out1]} {
         lappend figures handover_step_pct [readback::handover_step $points] \
             out1_error_0p95x_pct [dict get $below error_out1]

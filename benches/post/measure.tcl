@@ -1,8 +1,7 @@
 # Bench measurements
 
 namespace eval measure {
-    # Least output span that can be judged, V
-    variable least_span 1e-6
+    variable least_span 1e-6 ;# least output span that can be judged, V
 }
 
 proc measure::fail {reason} {
@@ -69,7 +68,7 @@ proc measure::read_table {path {names {}}} {
     set lines [split [read $channel] \n]
     close $channel
 
-    # drop blank lines at the end
+    # Drop blank lines at the end
     while {[llength $lines] && [string trim [lindex $lines end]] eq ""} {
         set lines [lrange $lines 0 end-1]
     }
@@ -77,7 +76,7 @@ proc measure::read_table {path {names {}}} {
         fail "$path: empty"
     }
 
-    # read the header
+    # Read the header
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[llength $header] == 0} {
         fail "$path line 1: blank where the header line should be"
@@ -88,7 +87,7 @@ proc measure::read_table {path {names {}}} {
         }
     }
 
-    # read the rows
+    # Read the rows
     set columns [lrepeat [llength $header] {}]
     set number 1
     foreach line [lrange $lines 1 end] {
@@ -148,7 +147,7 @@ proc measure::line_fit {xs ys} {
         fail "line fit: every x is [lindex $xs 0]"
     }
 
-    # fit about the means
+    # Fit about the means
     set mean_x 0.0
     set mean_y 0.0
     foreach x $xs y $ys {
@@ -198,7 +197,7 @@ proc measure::transfer {charges swings outputs} {
     set sorted_swings [lmap position $order {lindex $swings $position}]
     set sorted_outputs [lmap position $order {lindex $outputs $position}]
 
-    # refuse a repeated charge and a swing that does not grow
+    # Refuse a repeated charge and a shrinking swing
     for {set position 1} {$position < [llength $order]} {incr position} {
         set charge [lindex $sorted_charges $position]
         set before [lindex $sorted_charges $position-1]
@@ -307,6 +306,7 @@ proc measure::inl_endpoint_over {charges swings outputs range} {
     return [inl_endpoint_pct {*}[up_to_range "end-point INL over range" $charges $swings $outputs $range]]
 }
 
+# Check the times and values of a waveform
 # Allow repeated times, since wrdata prints nine digits and a fast edge takes smaller steps.
 proc measure::waveform {what times values} {
     numbers "$what times" $times
@@ -392,7 +392,7 @@ proc measure::offset {inputs reference output level} {
         fail "offset: [llength $inputs] points, at least 2 needed"
     }
 
-    # refuse a sweep that is not monotonic
+    # Refuse a sweep that is not monotonic
     set rising [expr {[lindex $inputs 1] > [lindex $inputs 0]}]
     for {set position 1} {$position < [llength $inputs]} {incr position} {
         set step [expr {[lindex $inputs $position] - [lindex $inputs $position-1]}]
@@ -401,7 +401,7 @@ proc measure::offset {inputs reference output level} {
         }
     }
 
-    # find each change of side, passing over samples on the level
+    # Find each change of side
     set crossings {}
     set side 0
     set previous -1
@@ -424,7 +424,7 @@ proc measure::offset {inputs reference output level} {
         fail "offset: the output crosses $level V [llength $crossings] times, so the result is undecided"
     }
 
-    # interpolate between the two sides, or take the first sample on the level
+    # Interpolate the crossing
     lassign [lindex $crossings 0] before after
     if {$after - $before > 1} {
         set at [expr {$before + 1}]

@@ -2,8 +2,8 @@
 
 source [file join [file dirname [file normalize [info script]]] readout.tcl]
 
-# Run the pixel model on the measured parameters
-# The held noise is referred to HOLD, where the ramp's span is dv2, so the model gets a gain of 1 for SF2.
+# Figures of the pixel model on the measured parameters
+# Give the model a gain of 1 for SF2, because the held noise is referred to HOLD, where the ramp's span is dv2.
 proc model_figures {folder figures calibration_frames {name pixel}} {
     dict with figures {}
     set path [file join $folder $name.params]
@@ -57,7 +57,7 @@ measure::post params {
     }
     set model [model_printed [model_figures $env(SIGNOFF_DIR) $figures $calibration_frames]]
 
-    # Run the model again with an OUT2 reference sampled in every frame, the alternative to the stored one
+    # Run the model with a reference in every frame
     set per_frame [model_figures $env(SIGNOFF_DIR) $figures 1 per_frame]
     dict with figures {}
     concat [list well_e $well_e \

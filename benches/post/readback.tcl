@@ -3,49 +3,26 @@
 source [file join [file dirname [file normalize [info script]]] frames.tcl]
 
 namespace eval readback {
-    # Pixels of the tile, as row and column digits
-    variable pixels {00 01 10 11}
-
-    # Settings of the handover testbench that must be positive
+    variable pixels {00 01 10 11} ;# pixels of the tile, as row and column digits
     variable times {dv2 t_min t_int i_calibration span edge_rate t_select t_row t_ref_read t_read t_vts_hold
-        t_ramp t_back t_cycle t_reset t_freeze t_frame trip_least trip_half trip_share crossing_half freeze_fine sweep_time}
+        t_ramp t_back t_cycle t_reset t_freeze t_frame trip_least trip_half trip_share crossing_half freeze_fine
+        sweep_time} ;# settings of the handover testbench that must be positive
+    variable levels {v_min v_handover v_middle v_max v_threshold dark_current frames first_end second_start
+        second_end} ;# other settings of the testbench
+    variable sweep_start 10e-6 ;# start of the sweep of PD, s
+    variable sweep_settle 5e-6 ;# time that OUT1 takes to follow the sweep, s
+    variable reference_start 10e-6 ;# start of the first slow reference cycle after the frame's start, s
 
-    # Other settings of the testbench
-    variable levels {v_min v_handover v_middle v_max v_threshold dark_current frames first_end second_start second_end}
-
-    # Time at which the sweep of PD starts, and the time it takes OUT1 to follow, s
-    variable sweep_start 10e-6
-    variable sweep_settle 5e-6
-
-    # Start of the first slow reference cycle after the frame's start, s
-    variable reference_start 10e-6
-
-    # Cycles before the first reference, because a dummy cycle sets the comparator as every later reference finds it
-    variable dummy_cycles 1
-
-    # Time before a select edge falls at which an output is sampled, s
-    variable sample_lead 10e-9
-
-    # Time before a read's select edge rises at which HOLD and VTS are taken, s
-    variable before_read 1e-6
-
-    # Time after the release at which the reset level is read, s
-    variable level_delay 0.15e-6
-
-    # Half the RST edge, s
-    variable release_middle 10e-9
-
-    # Least distance between an event and the edge of the fine-step window that must hold it, s
-    variable least_margin 5e-6
-
-    # Share of the ramp's span below Vmax within which a held ramp counts as saturated
-    variable saturation_share 0.01
-
-    # Largest relative gap between a well that the post script measures and the one that the deck set its points from
-    variable well_match 1e-4
-
-    # Multiples of the handover current that the out2_transfer_error row takes
-    variable row_multiples {1 1.2 2}
+    # Run a dummy cycle before the first reference, because it sets the comparator as every later reference finds it.
+    variable dummy_cycles 1 ;# cycles before the first reference
+    variable sample_lead 10e-9 ;# sample of an output before its select edge falls, s
+    variable before_read 1e-6 ;# HOLD and VTS taken before a read's select edge rises, s
+    variable level_delay 0.15e-6 ;# read of the reset level after the release, s
+    variable release_middle 10e-9 ;# half the RST edge, s
+    variable least_margin 5e-6 ;# least distance of an event from the edge of its fine-step window, s
+    variable saturation_share 0.01 ;# share of the ramp's span below Vmax of a saturated held ramp
+    variable well_match 1e-4 ;# largest relative gap of the measured well to the one the deck set its points from
+    variable row_multiples {1 1.2 2} ;# multiples of the handover current that the out2_transfer_error row takes
 }
 
 # Check the testbench's setting and return it as a dict
@@ -276,8 +253,8 @@ proc readback::sweep {table setting} {
 }
 
 # Fine-step window of a pixel's trip in one frame, as {start end} from its release, or an empty list for none
-# The deck places a window around the trip that the well predicts for every point read from OUT2, so a trip
-# outside it was stepped coarsely.
+# Place the window where the deck places it, around the trip that the well predicts for every point read
+# from OUT2, because a trip outside it was stepped coarsely.
 proc readback::trip_window {setting calibration pixel frame} {
     if {[dict get $setting multiple_${pixel}_$frame] < 1} {
         return {}
@@ -369,8 +346,9 @@ proc readback::point {table setting calibration sweep pixel frame} {
         dict set point error_out1 [expr {100.0 * ([dict get $point readback_out1] - $photocurrent) / $photocurrent}]
     }
 
-    # Read back from OUT2 through the frame's references, where the trip had fine steps
-    # A point below the handover trips on the freeze's coarse steps, and OUT1 reads it.
+    # Read back from OUT2 through the frame's references
+    # Read only a trip with fine steps, because a point below the handover trips on the freeze's coarse steps
+    # and OUT1 reads it.
     if {!$fine} {
         return $point
     }
@@ -454,7 +432,7 @@ proc readback::untrip_error {points} {
 }
 
 # Step of PD at the freeze, from an untripped pixel, with its integration slope taken away, V
-# The slope comes from the millisecond before the freeze, where the pixel integrates alone.
+# Take the slope from the millisecond before the freeze, where the pixel integrates alone.
 proc readback::freeze_step {table setting pixel frame} {
     dict with setting {}
     set freeze [expr {$frame * $t_frame + $t_freeze}]

@@ -3,34 +3,25 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval readout {
-    variable charge 1.602176634e-19
-    variable boltzmann 1.380649e-23
-    variable pi 3.14159265358979
+    variable charge 1.602176634e-19 ;# elementary charge, C
+    variable boltzmann 1.380649e-23 ;# Boltzmann constant, J/K
+    variable pi 3.14159265358979 ;# circle constant
 
-    # Window of the photodiode capacitance below the reset rail, V, as the cpd testbench takes it
-    variable cpd_upper 0.02
-    variable cpd_lower 0.12
+    # Take the window of C_pd below the reset rail where the cpd testbench takes it
+    variable cpd_upper 0.02 ;# top of the window below the reset rail, V
+    variable cpd_lower 0.12 ;# bottom of the window below the reset rail, V
 
-    # Diode pw2nd_05v5 of the kit: js A/um2, jsw A/um, n and ns, eg eV, xti, tref C
-    # The model sets no ns, so the sidewall takes ngspice's default of 1.
-    variable diode {js 2.75e-15 jsw 6e-16 n 1.2928 ns 1.0 eg 1.05 xti 2 tref 30}
+    # Give the sidewall ngspice's default ns of 1, because the kit's model sets none.
+    variable diode {js 2.75e-15 jsw 6e-16 n 1.2928 ns 1.0 eg 1.05 xti 2 tref 30} ;# kit's pw2nd_05v5, js A/um2, jsw A/um, eg eV, tref C
 
-    # Crossover of the CDS weighting, in periods of the sample spacing T
-    # Above it the weighting takes its average of 2, and a whole number of periods cancels the first remainder.
-    variable cds_crossover_periods 1000
+    # Weight by the average of 2 above the crossover, where a whole number of periods cancels the first remainder.
+    variable cds_crossover_periods 1000 ;# crossover of the CDS weighting, periods of the sample spacing T
+    variable cds_steps_per_period 32 ;# fine grid below the crossover, steps a period
+    variable cds_log_step 0.01 ;# largest fine grid step, in ln f
 
-    # Fine grid below the crossover, in steps a period and the largest step in ln f
-    variable cds_steps_per_period 32
-    variable cds_log_step 0.01
-
-    # Share of the total's power that the diodes may exceed it by through rounding
-    variable rounding 1e-9
-
-    # Largest gap between the chain noise of the spectrum and of the noise2 totals
-    variable spectrum_match 0.02
-
-    # Least share of the chain's power that the CDS weighting must take away for a 1/f share
-    variable least_gap 1e-6
+    variable rounding 1e-9 ;# share of the total's power that the diodes may exceed it by through rounding
+    variable spectrum_match 0.02 ;# largest relative gap of the spectrum's chain noise to the noise2 totals'
+    variable least_gap 1e-6 ;# least share of the chain's power that the CDS weighting must take away
 }
 
 # Temperature of the run, C

@@ -1,10 +1,8 @@
 # Trnoise source sizing
 
 namespace eval trnoise {
-    # Elementary charge, C
-    variable charge 1.602176634e-19
-    # Boltzmann constant, J/K
-    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19 ;# elementary charge, C
+    variable boltzmann 1.380649e-23 ;# Boltzmann constant, J/K
 }
 
 proc trnoise::fail {reason} {
@@ -38,9 +36,8 @@ proc trnoise::not_negative {what text} {
     return $value
 }
 
-# Each argument defaults to an empty text, so that one left out is refused like an empty one.
-
 # One-sided shot noise density 2q|I|, A^2/Hz
+# Default each argument of the sizing procs to an empty text, so that one left out is refused like an empty one.
 proc trnoise::shot_density {{current ""}} {
     variable charge
     set current [number current $current]
@@ -55,7 +52,9 @@ proc trnoise::thermal_density {{resistance ""} {temperature ""}} {
     return [expr {4.0 * $boltzmann * $temperature * $resistance}]
 }
 
-# The white part of trnoise, rms NA sampled every NT and joined by straight lines, has the one-sided density 2 NA^2 NT well below 1/NT.
+# Rms amplitude NA of a trnoise source for a one-sided density, sampled every NT
+# Take NA from the density 2 NA^2 NT, which the white part of trnoise, NA sampled every NT and joined by
+# straight lines, has well below 1/NT.
 proc trnoise::amplitude {{density ""} {step ""}} {
     set density [not_negative density $density]
     set step [positive step $step]
