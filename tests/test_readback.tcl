@@ -18,6 +18,7 @@ set output [fresh_folder test_readback]
 # pixel and frame, as 10_1.
 set model {
     vdd 1.62 vrst 1.47 release_level 1.488 clamp 0.1 freeze_step 0.8e-3 dark_current 5e-15
+    source_bias 41e-9 hold_bias 38e-9
     capacitance {00 25e-15 01 24e-15 10 26e-15 11 25.5e-15}
     out1_gain {00 0.85 01 0.84 10 0.86 11 0.83} out1_offset {00 -0.1 01 -0.095 10 -0.105 11 -0.098}
     out2_gain {00 0.75 01 0.74 10 0.76 11 0.755} out2_offset {00 -0.45 01 -0.44 10 -0.46 11 -0.452} bend 0.1
@@ -40,7 +41,7 @@ proc deck_setting {model {frames 2}} {
         span 15e-3 edge_rate 20 t_select 30e-6 t_row 35e-6 t_ref_read 2e-6 t_read 900e-6 t_vts_hold 800e-6 \
         v_threshold 0.92 trip_least 20e-6 trip_half 80e-6 trip_share 2.7e-3 crossing_half 15e-6 freeze_fine 100e-6 \
         dark_current [dict get $model dark_current] sweep_time 100e-6 first_end 110e-6 second_start 120e-6 \
-        second_end 220e-6]
+        second_end 220e-6 source_bias [dict get $model source_bias] hold_bias [dict get $model hold_bias]]
     dict with setting {}
     set t_ramp [expr {2 * $span / $edge_rate}]
     set t_back [expr {$t_ref_read + $t_row + $t_select + 5e-6}]
@@ -465,8 +466,10 @@ set values [dict map {name value} $deck {format %.12e $value}]
 
 
 step "checking the setting"
+# Leave out the bias currents, because the post script reads them apart from the setting.
 set setting [attempt {readback::setting $values}]
-check setting_good [expr {[figure_of $setting frames] eq "2" && [llength [dict keys $setting]] == [llength [dict keys $deck]]}] \
+set timing [dict remove $deck source_bias hold_bias]
+check setting_good [expr {[figure_of $setting frames] eq "2" && [llength [dict keys $setting]] == [llength [dict keys $timing]]}] \
     "setting $setting"
 check_value setting_good_freeze [figure_of $setting t_freeze] [expr {6.328e-3 + 30e-3}] 1e-15
 check_value setting_good_handover [figure_of $setting v_handover] [expr {0.9 + 0.7 * 345e-6 / 30e-3}] 1e-12
@@ -833,6 +836,8 @@ proc expected_figures {setting model frames transfer untrip {out1_reads 1}} {
         handover_current_fa [expr {1e15 * [dict get $hands 01_0 photocurrent]}] \
         well_fc [expr {1e15 * [dict get $hands 01_0 well]}] \
         dark_current_fa [expr {1e15 * [dict get $model dark_current]}] \
+        source_bias_na [expr {1e9 * [dict get $model source_bias]}] \
+        hold_bias_na [expr {1e9 * [dict get $model hold_bias]}] \
         reference_low_out2_v [out2_of $model 00 $low] \
         reference_gain [expr {[dict get $model out2_gain 00] + [dict get $model bend] * ($low + $middle - 2 * $v_min)}]]
     if {$out1_reads} {
@@ -997,6 +1002,12 @@ foreach {file column} {frames.txt hold01 frames.txt out2_0 calibration.txt cmp11
 set folder [copy_run missing_value]
 write_run $folder [dict remove $deck well_10] $model
 check_post_fails post_missing_well $folder "measure: no value of well_10 among * values"
+
+foreach name {source_bias hold_bias} {
+    set folder [copy_run missing_$name]
+    write_run $folder [dict remove $deck $name] $model
+    check_post_fails post_missing_$name $folder "measure: no value of $name among * values"
+}
 
 set folder [copy_run short_run]
 file copy -force [file join $output one_frame frames.txt] [file join $folder frames.txt]
