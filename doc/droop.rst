@@ -41,7 +41,7 @@ before t_min at every corner and PD then rests on the anti-blooming clamp.
    * - SEL high for t_select = 30 µs, the signal read
      - 30.424 ms to t_read = 30.454 ms
 
-The handover testbench freezes at 20 V/s over 15 mV and reads 0.9 ms after t_int (*Handover from OUT1 to OUT2*, section The frame). This testbench keeps the earlier freeze at 100 V/s and its read 0.45 ms after t_int, so its droop spans 0.45 ms less of the frame. VCOMP is VDD - 0.70 V until the freeze. SEL stays low until the read, and
+The handover testbench freezes at 40 V/s over 30 mV and reads 0.9 ms after t_int (*Handover from OUT1 to OUT2*, section The frame). This testbench keeps the earlier freeze at 100 V/s and its read 0.45 ms after t_int, so its droop spans 0.45 ms less of the frame. VCOMP is VDD - 0.70 V until the freeze. SEL stays low until the read, and
 the read's SEL edge steps HOLD down, so the testbench reads HOLD just
 before that edge. VTS is back at Vmax by then, so the fall and the return of
 the ramp couple into HOLD by equal and opposite steps.
