@@ -75,13 +75,13 @@ proc fresh_folder {name} {
     return $folder
 }
 
-# Run parameter cases in one Magic session and check each outcome
-# Each case is {name expect procedure options}, and expect is built or refused.
-proc run_cases {top cases} {
+# Draw cases in one Magic session and return each one's outcome, files and message
+# Each case is {name procedure options ?prologue?}, and the prologue runs before its call.
+proc draw_cases {top cases {header ""}} {
     global root
-    set script "source [file join $root layout prims.tcl]\n"
+    set script "source [file join $root layout prims.tcl]\n$header\n"
     foreach case $cases {
-        lassign $case name expect procedure options
+        lassign $case name procedure options prologue
         set folder [file join $top $name]
         file mkdir $folder
         if {![dict exists $options -folder]} {
@@ -90,6 +90,7 @@ proc run_cases {top cases} {
         if {![dict exists $options -name]} {
             dict set options -name case_cell
         }
+        append script $prologue\n
         append script [string map [list @NAME@ $name @PROC@ $procedure @OPTIONS@ [list $options] @FOLDER@ $folder] {
             set failed [catch {prim::@PROC@ {*}@OPTIONS@} message]
             set files [llength [glob -nocomplain -directory @FOLDER@ *]]
@@ -103,6 +104,18 @@ proc run_cases {top cases} {
         lassign $line name outcome files message
         dict set outcomes $name [list $outcome $files $message]
     }
+    return $outcomes
+}
+
+# Run parameter cases in one Magic session and check each outcome
+# Each case is {name expect procedure options}, and expect is built or refused.
+proc run_cases {top cases} {
+    set drawn {}
+    foreach case $cases {
+        lassign $case name expect procedure options
+        lappend drawn [list $name $procedure $options]
+    }
+    set outcomes [draw_cases $top $drawn]
     foreach case $cases {
         lassign $case name expect
         if {![dict exists $outcomes $name]} {

@@ -47,32 +47,19 @@ set cases [list \
 
 # Draw every case in one Magic session, each with its own copy of the rules
 set top [fresh_folder rules]
-set script "source [file join $root layout prims.tcl]\nset today \$prim::rules\n"
+set drawn {}
 foreach {name expect changes procedure options} $cases {
-    set folder [file join $top $name]
-    file mkdir $folder
-    append script [string map [list @NAME@ $name @CHANGES@ [list $changes] @PROC@ $procedure \
-        @OPTIONS@ [list $options] @FOLDER@ [list $folder]] {
-        set prim::rules $today
-        dict for {rule value} @CHANGES@ {
-            if {$value eq "none"} {
-                set prim::rules [dict remove $prim::rules $rule]
-            } else {
-                dict set prim::rules $rule $value
-            }
+    set prologue "set prim::rules \$today"
+    dict for {rule value} $changes {
+        if {$value eq "none"} {
+            append prologue "\nset prim::rules \[dict remove \$prim::rules $rule\]"
+        } else {
+            append prologue "\ndict set prim::rules $rule [list $value]"
         }
-        set failed [catch {prim::@PROC@ -name @NAME@ -folder @FOLDER@ {*}@OPTIONS@} message]
-        set prim::rules $today
-        set files [llength [glob -nocomplain -directory @FOLDER@ *]]
-        puts "RESULT @NAME@ [expr {$failed ? "refused" : "built"}] $files [list $message]"
-    }]
+    }
+    lappend drawn [list $name $procedure [dict merge $options [list -name $name]] $prologue]
 }
-step "drawing [expr {[llength $cases] / 5}] cases in Magic"
-set outcomes {}
-foreach line [run_magic $top $script] {
-    lassign $line name outcome files message
-    dict set outcomes $name [list $outcome $files $message]
-}
+set outcomes [draw_cases $top $drawn {set today $prim::rules}]
 set sizes {}
 foreach {name expect changes procedure options} $cases {
     if {![dict exists $outcomes $name]} {

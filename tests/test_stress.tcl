@@ -4,7 +4,9 @@ source [file join [file dirname [info script]] lib.tcl]
 source benches/stress/stress.tcl
 source benches/stress/wiring.tcl
 
-set cases [file normalize tests/cases/stress]
+source tests/cases/stress/cases.tcl
+set cases [fresh_folder stress_cases]
+stress_cases::write $cases
 
 # Return the fingers of a case, or the error it raises
 proc case_fingers {name} {

@@ -15,13 +15,7 @@ namespace eval stress {
         pmoslvt {pdiff pdiffc pmos pmoslvt}
     }
 
-    variable unit_um 0.005 ;# um per grid step
     variable columns {model gate terminals substrate w l sa sb x y}
-}
-
-proc stress::um {steps} {
-    variable unit_um
-    return [format %.4f [expr {$steps * $unit_um}]]
 }
 
 # Return each transistor of a flat cell with its nets, size, sa, sb and gate centre, all lengths in um
@@ -103,7 +97,8 @@ proc stress::fingers {mag_path ext_path} {
             error "$ext_path: the gate at box $box is [expr {$gx2 - $gx1}] by [expr {$gy2 - $gy1}] steps, not l=$l by w=$w"
         }
         lappend result [dict create model $model gate $gate terminals [lsort $terminals] substrate $substrate \
-            w [um $w] l [um $l] sa [um $sa] sb [um $sb] x [um [expr {($gx1 + $gx2) / 2.0}]] y [um [expr {($gy1 + $gy2) / 2.0}]]]
+            w [geometry::um $w] l [geometry::um $l] sa [geometry::um $sa] sb [geometry::um $sb] \
+            x [geometry::um [expr {($gx1 + $gx2) / 2.0}]] y [geometry::um [expr {($gy1 + $gy2) / 2.0}]]]
     }
     if {[llength $result] == 0} {
         error "$ext_path holds no transistor"

@@ -90,13 +90,7 @@ namespace eval prim {
 # Rules in grid steps
 
 proc prim::rule {name} {
-    variable step
-    set value [rule_um $name]
-    set count [expr {round($value / $step)}]
-    if {abs($count * $step - $value) > 1e-9} {
-        error "prim: rule $name $value um is off the $step um grid"
-    }
-    return $count
+    return [steps prim "rule $name" [rule_um $name]]
 }
 
 proc prim::rule_um {name} {

@@ -1,10 +1,0 @@
-magic
-tech sky130A
-magscale 1 2
-timestamp 0
-<< ndiff >>
-rect 0 0 40 84
-rect 70 0 100 84
-<< nmos >>
-rect 40 0 70 84
-<< end >>

@@ -1,6 +1,6 @@
 # Stress cases
 
-Small flat layouts and their extractions, written by hand for `tests/test_stress.tcl`. Each `.mag` holds one nfet gate of 0.15 um by 0.42 um on a diffusion that ends 0.2 um before the gate and 0.15 um after it, in steps of 0.005 um, and each `.ext` names its device. The cases that the finger reader must refuse change one thing each.
+`cases.tcl` writes the small flat layouts and extractions that `tests/test_stress.tcl` reads, into a build folder at run time. Each holds one nfet gate of 0.15 um by 0.42 um on a diffusion that ends 0.2 um before the gate and 0.15 um after it. The cases that the finger reader must refuse change one thing each.
 
 | Case | Change |
 |---|---|
