@@ -79,6 +79,11 @@ of the reading, or through the two nearest ones beyond the ends. The third
 reference at ten times the handover signal keeps the bend of MS2's transfer
 out of the readings from 1 to 3 times the handover current.
 
+You also need each pixel's own well q_ef, which the testbench times under
+0.7 pA in a calibration frame (see What the testbench does). With one well
+for every pixel, each pixel's comparator offset and C_pd mismatch reach its
+read-back, and mismatch spreads the read-back beyond the row's ±3 %.
+
 The chip keeps each reference as the average of its last 16 readings, which
 every reset refreshes, and subtracts it from every frame's OUT2. This adds
 σ_V2 / √16 of noise, which the model and the params testbench count in σ_V2.
@@ -215,7 +220,8 @@ schematic. The rows at -40 °C and 27 °C run two frames, and the others one.
    * - ``out2_transfer_error_pct``
      - ±3 %
      - -1.934 % at tt, 27 °C, 1.98 V
-   * - ``out2_transfer_error_pct``, 40 samples
+   * - ``out2_transfer_error_pct``, 40 samples, each read back with its own
+       well
      - ±3 %
      - -0.7543 % at tt, 27 °C, 1.62 V
    * - ``handover_step_pct``

@@ -362,7 +362,7 @@ Each testbench is an xschem schematic in `benches/`. After each run, signoff sta
 | comparator_offset_sigma | at most 12 mV | 5.3712 mV at ss, 85 °C, 1.62 V |
 | mc_trip_error | within ±50 mV | 16.342 mV at ff, -40 °C, 1.62 V |
 | mc_swing | at least 0.4 V | 0.768 V at tt, -40 °C, 1.62 V |
-| read_noise | at most 50 e | 28.863 e at ss, 85 °C, 1.62 V |
+| read_noise | at most 50 e | 28.863 e at ss, 85 °C, 1.62 V, with 2 pF on each column line. A much lighter line without a band-limiting sampler fails this row |
 | dynamic_range | at least 100 dB | 103.546 dB at ff, 27 °C, 1.98 V |
 | handover_snr | at least 30 dB | 31.241 dB at ff, 27 °C, 1.98 V |
 | dynamic_range_hot | at least 100 dB | 66.276 dB at ff, 85 °C, 1.98 V, missed |
@@ -374,7 +374,7 @@ Each testbench is an xschem schematic in `benches/`. After each run, signoff sta
 | recovery_overload (own) | at least 100 | 107.96 at ss, 27 °C, 1.62 V |
 | antibloom_leakage (own) | at most 0.1 | 4.8e-6 at ff, 85 °C, 1.62 V |
 | out2_transfer_error (own) | within ±3 % | -1.934 % at tt, 27 °C, 1.98 V (*Handover from OUT1 to OUT2*, section Figures) |
-| out2_transfer_error_mc (own) | within ±3 % | -0.7543 % at tt, 27 °C, 1.62 V, 40 samples |
+| out2_transfer_error_mc (own) | within ±3 % | -0.7543 % at tt, 27 °C, 1.62 V, 40 samples, each read back with its own well |
 | handover_step (own) | within ±3 % | -1.8576 % at tt, 27 °C, 1.98 V |
 | sel_untrip (own) | within ±166 µV | 69.155 µV at ff, -40 °C, 1.98 V |
 | hold_droop_imax (own, stretch) | within ±3 % | -5.0688 % at ff, 85 °C, 1.62 V, missed (*Hold droop*) |

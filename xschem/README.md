@@ -42,7 +42,7 @@ The tables list the ports in the order of the `.subckt` line.
 | `VCOMP` | in | comparator threshold |
 | `VTS` | in | global ramp |
 | `VBN` | in | comparator bias from the column bias |
-| `OUT1` | out | column line of the integrating output |
+| `OUT1` | out | column line of the integrating output. The read noise row holds with 2 pF on each column line, and a much lighter line without a band-limiting sampler fails it |
 | `OUT2` | out | column line of the held output |
 
 ### column_bias
@@ -67,9 +67,9 @@ The tables list the ports in the order of the `.subckt` line.
 | `SEL1` | in | select of row 1 |
 | `VCOMP` | in | comparator threshold |
 | `VTS` | in | global ramp |
-| `OUT1_0` | out | OUT1 column line of column 0 |
+| `OUT1_0` | out | OUT1 column line of column 0, with the load that the pixel's `OUT1` needs |
 | `OUT2_0` | out | OUT2 column line of column 0 |
-| `OUT1_1` | out | OUT1 column line of column 1 |
+| `OUT1_1` | out | OUT1 column line of column 1, with the load that the pixel's `OUT1` needs |
 | `OUT2_1` | out | OUT2 column line of column 1 |
 
 VBN is an inner net of the tile. The column bias drives it and every pixel takes it.
