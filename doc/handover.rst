@@ -79,10 +79,10 @@ of the reading, or through the two nearest ones beyond the ends. The third
 reference at ten times the handover signal keeps the bend of MS2's transfer
 out of the readings from 1 to 3 times the handover current.
 
-You also need each pixel's own well q_ef, which the testbench times under
-0.7 pA in a calibration frame (see What the testbench does). With one well
-for every pixel, each pixel's comparator offset and C_pd mismatch reach its
-read-back, and mismatch spreads the read-back beyond the row's ±3 %.
+You also need each pixel's own well q_ef, which the testbench times in a
+calibration frame (see What the testbench does). With one well for every
+pixel, each pixel's comparator offset and C_pd mismatch reach its read-back,
+and mismatch spreads it beyond the row's ±3 %.
 
 The chip keeps each reference as the average of its last 16 readings, which
 every reset refreshes, and subtracts it from every frame's OUT2. This adds
